@@ -1,0 +1,45 @@
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set. It names the folder that holds sky130A)
+endif
+
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DEBIAN_PACKAGES := tcl tcllib make
+
+# FIRST FINGER COUNTS, PER SIDE
+PAIR_FINGERS := 8
+LOAD_FINGERS := 2
+
+ARRAYS := build/layout/opamp10_pair.gds build/layout/opamp10_load.gds
+
+.PHONY: all setup layout unit signoff test
+
+all: layout
+
+# SET-UP
+setup: build/setup.done
+
+build/setup.done:
+	dpkg -s $(DEBIAN_PACKAGES) >/dev/null 2>&1 || \
+	  { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y $(DEBIAN_PACKAGES); }
+	mkdir -p build
+	touch $@
+
+# LAYOUT
+layout: $(ARRAYS)
+
+$(ARRAYS) &: layout/tile.tcl layout/pattern.tcl $(wildcard layout/cells/*.mag) | setup
+	mkdir -p build/layout
+	rm -f $(ARRAYS)
+	PAIR_FINGERS=$(PAIR_FINGERS) LOAD_FINGERS=$(LOAD_FINGERS) LAYOUT_OUT=build/layout \
+	  magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/tile.tcl </dev/null >build/layout/tile.log 2>&1 || \
+	  { cat build/layout/tile.log; exit 1; }
+	for gds in $(ARRAYS); do test -s $$gds || { echo "tile: $$gds was not written"; exit 1; }; done
+
+# TESTS AND SIGN-OFF
+unit: | setup
+	tclsh tests/all.tcl
+
+signoff: layout
+	signoff run signoff/opamp10.toml
+
+test: unit signoff

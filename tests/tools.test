@@ -1,0 +1,68 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set check [file join $root .ci check-tools]
+
+# STUB TOOLS
+
+# A folder of stand-ins whose ngspice prints the given banner file, with
+# the named tools left out. The check runs with that folder as its whole PATH.
+proc run_check {banner {absent {}}} {
+    global check
+    set folder [makeDirectory stub_tools]
+    file delete -force {*}[glob -nocomplain -directory $folder *]
+    foreach tool {ngspice magic netgen klayout signoff} {
+        if {$tool in $absent} continue
+        set body "#!/bin/bash\n"
+        if {$tool eq "ngspice"} {
+            append body "echo \"\$(<$banner)\"\n"
+        }
+        set path [file join $folder $tool]
+        set channel [open $path w]
+        puts -nonewline $channel $body
+        close $channel
+        file attributes $path -permissions 0755
+    }
+    set code [catch {exec env PATH=$folder /bin/bash $check 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $code [string trim $output]]
+}
+
+# The fixture is what the installed ngspice 45 printed for ngspice -v.
+set good [file join $root tests fixtures ngspice-v.txt]
+proc case {name} {
+    global root
+    return [file join $root tests cases $name]
+}
+
+# VERSIONS
+
+test tools-all-there {every tool present and ngspice 45 passes} -body {
+    run_check $good
+} -result {0 {tools: ngspice 45, magic, netgen, klayout and signoff are on PATH}}
+
+test tools-ngspice-44 {one version below fails} -body {
+    run_check [case ngspice-v-44.txt]
+} -result {1 {ngspice reports version 44, not 45}}
+
+test tools-ngspice-46 {one version above fails} -body {
+    run_check [case ngspice-v-46.txt]
+} -result {1 {ngspice reports version 46, not 45}}
+
+test tools-ngspice-garbled {a banner with no version fails} -body {
+    run_check [case ngspice-v-garbled.txt]
+} -result {1 {ngspice -v printed no version}}
+
+# MISSING TOOLS
+
+test tools-missing-magic {a missing tool fails with its name} -body {
+    run_check $good magic
+} -result {1 {missing tool: magic}}
+
+test tools-missing-signoff-and-ngspice {every missing tool is named} -body {
+    run_check $good {ngspice signoff}
+} -result {1 {missing tool: ngspice
+missing tool: signoff}}
+
+cleanupTests
