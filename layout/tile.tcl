@@ -68,8 +68,8 @@ proc slot_centre {slots slot y0} {
 
 # ROW OF FINGERS
 
-# roles maps A and B to {gate net, drain net}; every source and every
-# dummy sits on source_net. Returns the x just past the last cell.
+# roles gives A and B their gate and drain nets. Every source and every
+# dummy sits on source_net.
 proc row {type y0 letters roles source_net} {
     global unit bus_slot gate_slot slot_of gate_slot_of
     set u $unit($type)
@@ -102,7 +102,7 @@ proc row {type y0 letters roles source_net} {
 # BUSES AND STRAPS
 
 # Each net's buses run from the left of the rows to its own metal3 strap
-# on the right, where via2 joins them. Returns the x past the last strap.
+# on the right, where via2 joins them.
 proc straps {x0 rows nets} {
     global bus_slot gate_slot slot_of gate_slot_of bus_reach strap_width strap_space
     set x [expr {$x0 + $strap_space}]
@@ -151,8 +151,7 @@ proc tap_ring {tap contact x1 y1 x2 y2} {
     return [list $ox1 $oy1 $ox2 $oy2]
 }
 
-# Carries a row's source bus from x_end left over the ring's left side
-# and drops a via1 there.
+# SOURCE BUS TO RING
 proc tie_to_ring {y0 net ring_outer_x x_end} {
     global bus_slot slot_of ring_width
     set y [slot_centre $bus_slot [dict get $slot_of $net] $y0]
