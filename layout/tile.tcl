@@ -54,6 +54,7 @@ set unit(nfet) {finger nfet_finger_w5_l2 dummy nfet_dummy_w5_l2 pitch 3.0 gate 1
 # Slots 0 to 2 lie over the 5 um diffusion, gate slots above the gate pads.
 set bus_slot {0 {0.30 0.90} 1 {2.20 2.80} 2 {4.10 4.70}}
 set gate_slot {0 {5.95 6.45} 1 {6.75 7.25}}
+set gate_pad_bottom 5.25
 set row_pitch 7.6
 set bus_reach -0.1
 set strap_width 0.6
@@ -66,31 +67,39 @@ proc slot_centre {slots slot y0} {
     return [expr {$y0 + ($low + $high) / 2.0}]
 }
 
+# Top of a row's highest gate bus, where its gate stubs end too.
+proc row_top {y0} {
+    global gate_slot gate_slot_of
+    set top $y0
+    foreach slot [dict values $gate_slot_of] {
+        set top [expr {max($top, $y0 + [lindex [dict get $gate_slot $slot] 1])}]
+    }
+    return $top
+}
+
 # ROW OF FINGERS
 
 # roles gives A and B their gate and drain nets. Every source and every
 # dummy sits on source_net.
 proc row {type y0 letters roles source_net} {
-    global unit bus_slot gate_slot slot_of gate_slot_of
+    global unit bus_slot gate_slot slot_of gate_slot_of gate_pad_bottom
     set u $unit($type)
     set pitch [dict get $u pitch]
     set x 0.0
     set source_y [slot_centre $bus_slot [dict get $slot_of $source_net] $y0]
     foreach letter $letters {
-        set source_x [expr {$x + [dict get $u source]}]
+        via1 [expr {$x + [dict get $u source]}] $source_y
         if {$letter eq "D"} {
             place [dict get $u dummy] $x $y0
-            via1 $source_x $source_y
         } else {
             place [dict get $u finger] $x $y0
             lassign [dict get $roles $letter] gate_net drain_net
-            via1 $source_x $source_y
             via1 [expr {$x + [dict get $u drain]}] \
                 [slot_centre $bus_slot [dict get $slot_of $drain_net] $y0]
 
             set gate_x [expr {$x + [dict get $u gate]}]
             set gate_y [slot_centre $gate_slot [dict get $gate_slot_of $gate_net] $y0]
-            rect metal1 [expr {$gate_x - 0.16}] [expr {$y0 + 5.25}] \
+            rect metal1 [expr {$gate_x - 0.16}] [expr {$y0 + $gate_pad_bottom}] \
                 [expr {$gate_x + 0.16}] [expr {$gate_y + 0.25}]
             via1 $gate_x $gate_y
         }
@@ -123,8 +132,9 @@ proc straps {x0 rows nets} {
             via2 $centre $y
         }
         set ys [lsort -real $ys]
-        rect metal3 $x [expr {[lindex $ys 0] - 0.3}] $right [expr {[lindex $ys end] + 0.3}]
-        dict set strap_box $net [list $x [expr {[lindex $ys 0] - 0.3}] $right [expr {[lindex $ys end] + 0.3}]]
+        set box [list $x [expr {[lindex $ys 0] - 0.3}] $right [expr {[lindex $ys end] + 0.3}]]
+        rect metal3 {*}$box
+        dict set strap_box $net $box
         set x [expr {$right + $strap_space}]
     }
     return [list $x $strap_box]
@@ -191,7 +201,7 @@ proc opamp10_pair {fingers} {
     set x1 [expr {-$ring_clear}]
     set y1 [expr {-$ring_clear}]
     set x2 [expr {$right + $ring_clear - 0.6}]
-    set y2 [expr {$row_pitch + 7.30 + $ring_clear}]
+    set y2 [expr {[row_top $row_pitch] + $ring_clear}]
     lassign [tap_ring mvnsd mvnsc $x1 $y1 $x2 $y2] nx1 ny1 nx2 ny2
     tie_to_ring 0.0 TAIL $nx1 0.0
     tie_to_ring $row_pitch TAIL $nx1 0.0
@@ -231,7 +241,7 @@ proc opamp10_load {fingers} {
     set x1 [expr {-$ring_clear}]
     set y1 [expr {-$ring_clear}]
     set x2 [expr {$right + $ring_clear - 0.6}]
-    set y2 [expr {6.50 + $ring_clear}]
+    set y2 [expr {[row_top 0.0] + $ring_clear}]
     lassign [tap_ring mvpsd mvpsc $x1 $y1 $x2 $y2] px1 py1 px2 py2
     tie_to_ring 0.0 VSS $px1 $row_end
 

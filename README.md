@@ -57,7 +57,7 @@ The figures below come from `signoff run signoff/opamp10.toml` on the layout tha
 
 | array | DRC | LVS | extraction | area | wiring |
 |---|---|---|---|---|---|
-| opamp10_pair | no violation | 20 devices and 6 ports match | passed | 640.42 um² | 132.1 fF |
-| opamp10_load | no violation | 6 devices and 3 ports match | passed | 226.14 um² | 16.7 fF |
+| opamp10_pair | no violation | 20 devices and 6 ports match | passed | 638.86 um² | 132.0 fF |
+| opamp10_load | no violation | 6 devices and 3 ports match | passed | 224.97 um² | 16.7 fF |
 
 The verdict is SIGNOFF OPEN, because every specification row of opamp10 waits for the block and its benches.
