@@ -3,9 +3,9 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-proc count {name} {
+proc count {name {make_status 0}} {
     global root
-    set code [catch {exec /bin/bash [file join $root .ci count] [file join $root tests cases $name] 2>@1} output]
+    set code [catch {exec /bin/bash [file join $root .ci count] [file join $root tests cases $name] $make_status 2>@1} output]
     regsub {\nchild process exited abnormally$} $output {} output
     return [list $code [string trim $output]]
 }
@@ -29,6 +29,15 @@ test count-file-error {a test file that did not load counts as failed} -body {
     count ci-file-error.txt
 } -result {1 {1 test files did not load
 1 passed, 1 failed}}
+
+test count-make-failed {a failed make fails the run though every count passed} -body {
+    count ci-open.txt 2
+} -result {1 {make test exited with 2
+18 passed, 1 failed}}
+
+test count-make-failed-counted {a failed make adds nothing when a failure is already counted} -body {
+    count ci-two-failed.txt 2
+} -result {1 {16 passed, 2 failed}}
 
 # VERDICTS
 

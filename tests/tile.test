@@ -11,7 +11,7 @@ proc tile {settings} {
     file delete -force {*}[glob -nocomplain -directory $out *]
     set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set code [catch {
-        exec env {*}$settings LAYOUT_OUT=$out \
+        exec env -u PAIR_FINGERS -u LOAD_FINGERS {*}$settings LAYOUT_OUT=$out \
             magic -dnull -noconsole -rcfile $rc [file join $root layout tile.tcl] < /dev/null 2>@1
     } output]
     regsub {\nchild process exited abnormally$} $output {} output
