@@ -4,16 +4,19 @@ endif
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DEBIAN_PACKAGES := tcl tcllib make
+BENCH_PACKAGES := strace time
+JOBS ?= $(shell nproc)
 
 # FIRST FINGER COUNTS, PER SIDE
 PAIR_FINGERS := 8
 LOAD_FINGERS := 2
 
 ARRAYS := build/layout/opamp10_pair.gds build/layout/opamp10_load.gds
+SIZER := bin/nial-sizer $(wildcard lib/nialsizer/*.tcl)
 
-.PHONY: all setup layout unit signoff test
+.PHONY: all setup characterize layout unit signoff test bench
 
-all: layout
+all: characterize layout
 
 # SET-UP
 setup: build/setup.done
@@ -23,6 +26,12 @@ build/setup.done:
 	  { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y $(DEBIAN_PACKAGES); }
 	mkdir -p build
 	touch $@
+
+# CHARACTERIZATION
+characterize: build/lut/mim.tsv
+
+build/lut/mim.tsv: $(SIZER) | setup
+	bin/nial-sizer characterize -j $(JOBS) --out build/lut
 
 # LAYOUT
 layout: $(ARRAYS)
@@ -42,4 +51,11 @@ unit: | setup
 signoff: layout
 	signoff run signoff/opamp10.toml
 
-test: unit signoff
+test: characterize unit signoff
+
+# BENCHMARKS, NOT RUN IN CI
+bench: characterize
+	dpkg -s $(BENCH_PACKAGES) >/dev/null 2>&1 || \
+	  { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y $(BENCH_PACKAGES); }
+	tclsh bench/characterize-loads.tcl
+	tclsh bench/lookup-accuracy.tcl

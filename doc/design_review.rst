@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The findings are those of "Design review of the architecture", made on the first plan before any design work. The plan in "nial-sizer architecture" carries every fix below. For each finding we keep the failing case, its severity, the fix and the test or run that covers it. None of these tests exists yet, so every finding also stands in signoff/pending under review:R1 to review:R9 until its test runs in CI.
+The findings are those of "Design review of the architecture", made on the first plan before any design work. The plan in "nial-sizer architecture" carries every fix below. For each finding we keep the failing case, its severity, the fix and the test or run that covers it. A finding stands in signoff/pending under review:R1 to review:R9 until all of its tests run in CI.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The findings are those of "Design review of the architecture", made on the first
      - The lookup grid stops short of M7's VSD, of the VSB of MR and M11, and falls between planes for M6, so the sizer stops or snaps to a plane with a 20 to 70 % Rz error.
      - high
      - VDS planes to 3.7 V with 0.45 V among them, nfet VSB to 1.2 V, linear interpolation in VGS, VDS and VSB, and an error only outside the grid.
-     - Not written yet. A test that sizes opamp10 at every corner without an out-of-grid error, and one where a point just outside the grid fails.
+     - Half written. In tests/lut.test a point just outside the grid fails on each of L, VGS, VDS and VSB, and tests/characterize.test checks that every deck sweeps VDS to 3.7 V with 0.45 V among its planes and nfet VSB to 1.2 V. The test that sizes opamp10 at every corner without an out-of-grid error waits for the sizer.
    * - R4
      - A 20 to 80 % slew window on a 0.4 V step reads about 0.86 of Itail/Cc, since the pair stops slewing below Itail/gm1.
      - high
@@ -36,7 +36,7 @@ The findings are those of "Design review of the architecture", made on the first
      - The library's process sections carry only the nominal MIM, so GBW and slew at slow_hot_low were predicted 12 % high with check at tt only.
      - medium
      - MIM density from the kit's capacitor parameter files at each corner, each specification corner with its own capacitor corner, and check at tt, slowest and fastest.
-     - Not written yet. A characterization test of the three MIM values, and check.md at three corners.
+     - Half written. tests/characterize.test runs the MIM unit at the low, nominal and high capacitor corners, asks for high above nominal above low, and holds the nominal unit within 1 % of 2 fF/um² over the drawn area widened by the kit's dw. check.md at three corners waits for ``nial-sizer check``.
    * - R6
      - The p2 expression dropped the C1·CL/Cc term, leaving gm6 6 to 10 % short and p2 at 2.1 rather than 2.3 GBW.
      - medium
@@ -56,4 +56,4 @@ The findings are those of "Design review of the architecture", made on the first
      - CI time closes only just once opamp50 lands, and the yield pass loaded the library three times per sample.
      - medium
      - The yield runner measures loop, slew and supply in one process per sample, and characterization sweeps only the seven process and temperature pairs in use.
-     - Partly. ``.ci/run`` prints the CI time. The process counts are not asserted in any test yet.
+     - Partly. ``.ci/run`` prints the CI time, and tests/characterize.test asserts seven characterization decks with one library load each. The yield runner's one process per sample waits for ``nial-sizer yield``.

@@ -1,0 +1,76 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require nialsizer
+
+set out [file join $root build bench loads]
+set process tt
+set temperature 27
+
+foreach tool {strace /usr/bin/time} {
+    if {[auto_execok $tool] eq ""} {
+        puts stderr "characterize-loads: $tool is needed, make bench installs it"
+        exit 1
+    }
+}
+
+# ONE RUN, MEASURED TWICE
+
+# Library loads are the opens of the combined library under strace. Wall
+# time and peak memory come from GNU time in a second run without strace.
+proc measure {folder} {
+    set library [::nialsizer::kit::library]
+    exec env -C $folder OMP_NUM_THREADS=1 strace -f -e trace=openat -o trace.txt \
+        ngspice -b deck.sp > [file join $folder ngspice.log] 2>@1 < /dev/null
+    ::nialsizer::ngspice::check $folder ""
+    set channel [open [file join $folder trace.txt]]
+    set loads [regexp -all -line "openat\\(\[^,\]*, \"[string map {. \\.} $library]\"" [read $channel]]
+    close $channel
+
+    exec env -C $folder OMP_NUM_THREADS=1 /usr/bin/time -f "%e %M" -o time.txt \
+        ngspice -b deck.sp > [file join $folder ngspice.log] 2>@1 < /dev/null
+    ::nialsizer::ngspice::check $folder ""
+    set channel [open [file join $folder time.txt]]
+    lassign [read $channel] wall peak
+    close $channel
+    return [list loads $loads wall $wall peak [expr {$peak / 1024.0}]]
+}
+
+proc total {runs} {
+    set loads 0
+    set wall 0.0
+    set peak 0.0
+    foreach run $runs {
+        incr loads [dict get $run loads]
+        set wall [expr {$wall + [dict get $run wall]}]
+        set peak [expr {max($peak, [dict get $run peak])}]
+    }
+    return [list processes [llength $runs] loads $loads wall $wall peak $peak]
+}
+
+# AS BUILT, EVERY LENGTH IN ONE PROCESS
+set folder [::nialsizer::ngspice::prepare [file join $out one] [::nialsizer::characterize::deck $process $temperature]]
+set built [total [list [measure $folder]]]
+
+# BASELINE, ONE PROCESS PER LENGTH
+set runs {}
+foreach l $::nialsizer::characterize::lengths {
+    set deck [::nialsizer::characterize::deck $process $temperature [list $l]]
+    set folder [::nialsizer::ngspice::prepare [file join $out length_$l] $deck]
+    lappend runs [measure $folder]
+}
+set baseline [total $runs]
+
+# REPORT
+puts "Characterization of [::nialsizer::kit::pair_name $process $temperature], both devices, run one process at a time"
+puts ""
+puts "| run | processes | library loads | wall s | peak MB |"
+puts "|---|---|---|---|---|"
+foreach name {{as built, one process} {one process per L}} figures [list $built $baseline] {
+    puts [format "| %s | %d | %d | %.1f | %.0f |" $name [dict get $figures processes] \
+        [dict get $figures loads] [dict get $figures wall] [dict get $figures peak]]
+}
+puts ""
+puts [format "Baseline over as built: %.1f times the loads, %.2f times the wall time, %.2f times the peak memory" \
+    [expr {double([dict get $baseline loads]) / [dict get $built loads]}] \
+    [expr {[dict get $baseline wall] / [dict get $built wall]}] \
+    [expr {[dict get $baseline peak] / [dict get $built peak]}]]

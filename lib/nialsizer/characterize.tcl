@@ -1,0 +1,272 @@
+namespace eval ::nialsizer::characterize {
+    # THE GRID
+    variable lengths {0.5 0.6 0.8 1 1.5 2 3 4}
+    variable vgs_stop 3.7
+    variable vgs_step 0.02
+    variable vds_planes {0.1 0.2 0.3 0.45 0.6 0.8 1.0 1.3 1.6 2.0 2.5 3.0 3.7}
+    variable vsb_planes {nfet {0 0.4 0.8 1.2} pfet {0}}
+    variable triode_vds 0.01
+
+    # Columns that ngspice saves for every point
+    variable saved {id gm gds gmbs vth cgg cgs cgd cdd}
+
+    # The MIM unit whose capacitance gives the density
+    variable mim_side 10
+}
+
+proc ::nialsizer::characterize::vgs_count {} {
+    variable vgs_stop
+    variable vgs_step
+    return [expr {round($vgs_stop / $vgs_step) + 1}]
+}
+
+proc ::nialsizer::characterize::header {} {
+    variable saved
+    return [join [list l vsb vds vgs {*}$saved] \t]
+}
+
+# Instance name of a device at one length, such as xnfet_l0p5
+proc ::nialsizer::characterize::instance {device l} {
+    return x${device}_l[string map {. p} $l]
+}
+
+proc ::nialsizer::characterize::vector {device l column} {
+    set model [::nialsizer::kit::model $device]
+    return "@m.[instance $device $l].m$model\[$column\]"
+}
+
+proc ::nialsizer::characterize::sweep_file {vsb vds} {
+    return sweep_vsb${vsb}_vds${vds}.txt
+}
+
+# Every VDS plane of the saturation grid and the triode plane, in sweep order
+proc ::nialsizer::characterize::all_vds {} {
+    variable triode_vds
+    variable vds_planes
+    return [list $triode_vds {*}$vds_planes]
+}
+
+# DECK OF ONE PROCESS AND TEMPERATURE PAIR
+
+# One process holds a finger of each device at each length. The nfets share
+# gate, drain and body sources, and VSB is stepped with alter. Each pfet has
+# its source and body on the swept node and its gate on ground, so that the
+# same sweep gives VSG, and its drain sits VSD below the source. The pfets
+# ride along in every sweep and are read from the VSB 0 sweeps only.
+proc ::nialsizer::characterize::deck {process temperature {lengths {}}} {
+    variable saved
+    variable vgs_stop
+    variable vgs_step
+    variable vsb_planes
+    if {$lengths eq ""} {
+        set lengths $::nialsizer::characterize::lengths
+    }
+    set lines [list "characterization of nfet and pfet at $process, $temperature C"]
+    lappend lines ".lib \"[::nialsizer::kit::library]\" $process"
+    lappend lines ".temp $temperature"
+    lappend lines ""
+
+    lappend lines "* NFET FINGERS"
+    lappend lines "vgs sweep 0 0"
+    lappend lines "vdn ndrain 0 0"
+    lappend lines "vbn nbody 0 0"
+    foreach l $lengths {
+        lappend lines "[instance nfet $l] ndrain sweep 0 nbody [::nialsizer::kit::model nfet] [::nialsizer::kit::finger_parameters $l]"
+    }
+    lappend lines ""
+
+    lappend lines "* PFET FINGERS"
+    lappend lines "vdp pdrain sweep 0"
+    foreach l $lengths {
+        lappend lines "[instance pfet $l] pdrain 0 sweep sweep [::nialsizer::kit::model pfet] [::nialsizer::kit::finger_parameters $l]"
+    }
+    lappend lines ""
+
+    lappend lines ".control"
+    foreach device {nfet pfet} {
+        foreach l $lengths {
+            set names {}
+            foreach column $saved {
+                lappend names [vector $device $l $column]
+            }
+            lappend lines "save [join $names]"
+        }
+    }
+    lappend lines "set wr_singlescale"
+    lappend lines "set wr_vecnames"
+    foreach vsb [dict get $vsb_planes nfet] {
+        lappend lines "alter vbn dc = -$vsb"
+        foreach vds [all_vds] {
+            lappend lines "alter vdn dc = $vds"
+            lappend lines "alter vdp dc = -$vds"
+            lappend lines "dc vgs 0 $vgs_stop $vgs_step"
+            lappend lines "wrdata [sweep_file $vsb $vds] all"
+            lappend lines "destroy all"
+        }
+    }
+    lappend lines ".endc"
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
+# TABLES OF ONE PAIR
+
+# Turns the sweep files of a finished run into one table per device and one
+# triode table per device. ngspice gives a pfet's ID and Vth as positive
+# magnitudes, and its sweep runs VSG, VSD and VBS, so both devices read
+# alike.
+proc ::nialsizer::characterize::write_tables {out lengths folder} {
+    variable saved
+    variable vsb_planes
+    variable triode_vds
+    file mkdir $out
+    set rows [vgs_count]
+    foreach device {nfet pfet} {
+        set names {}
+        foreach l $lengths {
+            foreach column $saved {
+                lappend names [vector $device $l $column]
+            }
+        }
+        foreach l $lengths {
+            set lines($l,saturation) {}
+            set lines($l,triode) {}
+        }
+        foreach vsb [dict get $vsb_planes $device] {
+            foreach vds [all_vds] {
+                set vectors [::nialsizer::ngspice::read_vectors $folder [sweep_file $vsb $vds] [list v-sweep {*}$names] $rows]
+                set region [expr {$vds == $triode_vds ? "triode" : "saturation"}]
+                foreach l $lengths {
+                    set columns [list [dict get $vectors v-sweep]]
+                    foreach column $saved {
+                        lappend columns [dict get $vectors [vector $device $l $column]]
+                    }
+                    lappend lines($l,$region) {*}[format_rows $l $vsb $vds $columns]
+                }
+            }
+        }
+        foreach region {saturation triode} file [list $device.tsv ${device}_triode.tsv] {
+            set channel [open [file join $out $file] w]
+            puts $channel [header]
+            foreach l $lengths {
+                puts $channel [join $lines($l,$region) \n]
+            }
+            close $channel
+        }
+    }
+}
+
+proc ::nialsizer::characterize::format_rows {l vsb vds columns} {
+    set lines {}
+    foreach vgs [lindex $columns 0] id [lindex $columns 1] gm [lindex $columns 2] gds [lindex $columns 3] \
+            gmbs [lindex $columns 4] vth [lindex $columns 5] cgg [lindex $columns 6] cgs [lindex $columns 7] \
+            cgd [lindex $columns 8] cdd [lindex $columns 9] {
+        lappend lines [format "%s\t%s\t%s\t%.4g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g" \
+            $l $vsb $vds $vgs $id $gm $gds $gmbs $vth $cgg $cgs $cgd $cdd]
+    }
+    return $lines
+}
+
+# MIM DENSITY
+
+# The process sections of the library carry only the nominal capacitor, so
+# each capacitor corner is a small deck of its own parameter file and the
+# capacitor models. The global models that the capacitor needs also read
+# the typical fet and resistor parameters, which leave the MIM untouched.
+proc ::nialsizer::characterize::mim_deck {corner} {
+    variable mim_side
+    set root [::nialsizer::kit::root]
+    set lines [list "MIM unit of $mim_side by $mim_side um at capacitor corner $corner"]
+    lappend lines ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
+    lappend lines ".include \"[file join $root continuous parameters_fet_tt.spice]\""
+    lappend lines ".include \"[file join $root continuous parameters_res_nom.spice]\""
+    lappend lines ".include \"[file join $root continuous parameters_cap_$corner.spice]\""
+    lappend lines ".include \"[file join $root continuous models_global.spice]\""
+    lappend lines ".include \"[file join $root continuous models_capacitors.spice]\""
+    lappend lines "vtop top 0 dc 0 ac 1"
+    lappend lines "xmim top 0 sky130_fd_pr__cap_mim_m3_1 w=$mim_side l=$mim_side"
+    lappend lines ".control"
+    lappend lines "ac lin 1 1e6 1e6"
+    lappend lines "let capacitance = abs(imag(i(vtop))) / (2 * pi * 1e6)"
+    lappend lines "set wr_singlescale"
+    lappend lines "set wr_vecnames"
+    lappend lines "wrdata mim.txt capacitance"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
+proc ::nialsizer::characterize::read_mim {folder} {
+    set vectors [::nialsizer::ngspice::read_vectors $folder mim.txt capacitance 1]
+    set value [lindex [dict get $vectors capacitance] 0]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "ngspice run in $folder failed: MIM capacitance '$value' is not a positive number"
+    }
+    return $value
+}
+
+proc ::nialsizer::characterize::write_mim {out runs} {
+    variable mim_side
+    set channel [open [file join $out mim.tsv] w]
+    puts $channel [join {cap w l c} \t]
+    foreach corner $::nialsizer::kit::capacitor_corners {
+        set value [read_mim [file join $runs mim_$corner]]
+        puts $channel [join [list $corner $mim_side $mim_side [format %.6g $value]] \t]
+    }
+    close $channel
+}
+
+# THE WHOLE CHARACTERIZATION
+
+# Runs every pair and capacitor corner under runs/ in out, at most jobs at a
+# time, and writes the tables of each pair as it finishes. The MIM table is
+# written last, so that the build can take it as the mark of a whole run.
+proc ::nialsizer::characterize::run {out jobs {pairs {}}} {
+    if {$pairs eq ""} {
+        set pairs $::nialsizer::kit::pairs
+    }
+    file delete [file join $out mim.tsv]
+    set runs_folder [file join $out runs]
+    set runs {}
+    foreach pair $pairs {
+        set name [::nialsizer::kit::pair_name {*}$pair]
+        set folder [file join $runs_folder $name]
+        ::nialsizer::ngspice::prepare $folder [deck {*}$pair]
+        lappend runs [list $folder [list [namespace current]::pair_done $out $name]]
+    }
+    foreach corner $::nialsizer::kit::capacitor_corners {
+        set folder [file join $runs_folder mim_$corner]
+        ::nialsizer::ngspice::prepare $folder [mim_deck $corner]
+        lappend runs [list $folder [list [namespace current]::mim_done $corner]]
+    }
+    variable clock_start [clock milliseconds]
+    ::nialsizer::ngspice::run_all $jobs $runs
+    write_mim $out $runs_folder
+    puts "characterize: tables in $out"
+}
+
+# Every table is read back as the sizer reads it, so that a plane left out
+# fails here. The sweep files are some 20 MB a pair, so only the deck and
+# its log stay.
+proc ::nialsizer::characterize::pair_done {out name folder} {
+    variable lengths
+    write_tables [file join $out $name] $lengths $folder
+    foreach device {nfet pfet} {
+        foreach region {saturation triode} {
+            ::nialsizer::lut::table $out $device $name $region
+        }
+    }
+    file delete {*}[glob -directory $folder sweep_*.txt]
+    progress "$name tables written and read back"
+}
+
+proc ::nialsizer::characterize::mim_done {corner folder} {
+    progress "MIM at capacitor corner $corner: [format %.2f [expr {[read_mim $folder] * 1e15}]] fF"
+}
+
+proc ::nialsizer::characterize::progress {text} {
+    variable clock_start
+    set seconds [expr {([clock milliseconds] - $clock_start) / 1000.0}]
+    puts [format "characterize: %6.1f s  %s" $seconds $text]
+    flush stdout
+}

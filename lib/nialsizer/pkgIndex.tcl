@@ -1,0 +1,6 @@
+package ifneeded nialsizer 0.1 [list apply {{dir} {
+    foreach part {kit ngspice characterize lut cli} {
+        source [file join $dir $part.tcl]
+    }
+    package provide nialsizer 0.1
+}} $dir]
