@@ -20,14 +20,14 @@ foreach tool {strace /usr/bin/time} {
 proc measure {folder} {
     set library [::nialsizer::kit::library]
     exec env -C $folder OMP_NUM_THREADS=1 strace -f -e trace=openat -o trace.txt \
-        ngspice -b deck.sp > [file join $folder ngspice.log] 2>@1 < /dev/null
+        ngspice -b deck.sp < /dev/null > [file join $folder ngspice.log] 2>@1
     ::nialsizer::ngspice::check $folder ""
     set channel [open [file join $folder trace.txt]]
     set loads [regexp -all -line "openat\\(\[^,\]*, \"[string map {. \\.} $library]\"" [read $channel]]
     close $channel
 
     exec env -C $folder OMP_NUM_THREADS=1 /usr/bin/time -f "%e %M" -o time.txt \
-        ngspice -b deck.sp > [file join $folder ngspice.log] 2>@1 < /dev/null
+        ngspice -b deck.sp < /dev/null > [file join $folder ngspice.log] 2>@1
     ::nialsizer::ngspice::check $folder ""
     set channel [open [file join $folder time.txt]]
     lassign [read $channel] wall peak

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The findings are those of "Design review of the architecture", made on the first plan before any design work. The plan in "nial-sizer architecture" carries every fix below. For each finding we keep the failing case, its severity, the fix and the test or run that covers it. A finding stands in signoff/pending under review:R1 to review:R9 until all of its tests run in CI.
+The findings are those of "Design review of the architecture". Its first round, made on the first plan before any design work, gave R1 to R9 in the table just below, and the later rounds gave R10 to R20 in the sections that follow. The plan in "nial-sizer architecture" carries every fix. For each finding we keep the failing case, its severity, the fix and the test or run that covers it. A finding stands in signoff/pending under review:R1 to review:R20 until all of its tests run in CI.
 
 .. list-table::
    :header-rows: 1
@@ -57,3 +57,118 @@ The findings are those of "Design review of the architecture", made on the first
      - medium
      - The yield runner measures loop, slew and supply in one process per sample, and characterization sweeps only the seven process and temperature pairs in use.
      - Partly. ``.ci/run`` prints the CI time, and tests/characterize.test asserts seven characterization decks with one library load each. The yield runner's one process per sample waits for ``nial-sizer yield``.
+
+Second review
+-------------
+
+R10 and R11 come from section "Second review" of "Design review of the architecture", a second reading of the plan against the specification made after the first arrays were laid out. Nothing was simulated for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R10
+     - The input pair's dummies, with gate, source and drain on the rail, sit in the tail-node well. At fast_cold_high with 2.75 V the tail is near 1.74 V, so each dummy's p+ drain is about 1 V above its well. The junction conducts around M5 and the vertical PNP injects into the substrate, which the MOS model does not show.
+     - high
+     - Every dummy sits on the potential of the well or substrate that holds it, so the pair's dummies are on TAIL in both layout and netlist.
+     - Half written. The LVS of opamp10_pair in the sign-off run matches the pair's dummies on TAIL, where layout and schematic both put them. The operating point of the block at fast_cold_high, showing no dummy current, waits for the block.
+   * - R11
+     - With CC's top plate and MR's body both on node 1, MR sits between CC and OUT. At sf_cold_low with OUT at 0.2 V and node 1 near 1.06 V, MR's body is 0.86 V above its diffusion, so node 1 leaks into OUT and the n+, p-well and deep n-well NPN draws from VDD. LVS passes when netlist and layout share the wrong order, and the slew window misses the settled low level.
+     - high
+     - The branch runs node 1, MR, nz, CC, OUT. CC's top plate is on nz and its bottom plate on OUT, and MR's body stays on node 1.
+     - Not written yet. An operating point of the block at sf_cold_low with OUT held at 0.2 V that shows no body current in MR, and LVS of the block with nz as its own net.
+
+Changed parts
+-------------
+
+R12 and R13 come from section "Review of the changed parts" of the same document. One reviewer read the requirements and the plan after the fixes above and the opamp50 budget were added, and ran one operating point at slow_hot_low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R12
+     - The opamp50 budget point lies outside the method that the sizer applies. At slow_hot_low gm6·Rz is 11.1 against the window of 1.2 to 6, the Rz·C1 pole is at 70 MHz against the rule of 4·GBW (217 MHz), p2 is 1.6 to 1.7 GBW against 2.3, and VGS3 − VGS6 is 0.21 V. With Rz inside the window a three-node model gives 41 to 43 MHz, short of the 50 MHz row. Under the method the current at fs_hot_high is about 2.5 mA with Cc of 6 pF and 3.4 to 3.6 mA with 3 pF. The budget also left AD, AS, PD and PS at zero.
+     - high
+     - The plan keeps the method (p2 at 2.3 GBW, the Rz window, step 8) and treats the free point as a comparison outside it. opamp50's current row is named the likeliest to stay unmet, with Cc of 3, 4.5 and 6 pF as the first attempts. Every finger carries the unit cell's AD, AS, PD and PS.
+     - Not written yet. The sizer's report.md for opamp50 at every corner with each rule's figure, beside the loop bench.
+   * - R13
+     - The top plate of cap_mim_m3_1 is reached only through via3 from met4, but routing stopped at met3. nz would be open and CC floating, and LVS would fail for every block.
+     - medium
+     - Routing stays on met1 to met3 with met4 for nz only. One met4 strap runs over the MIM array down to MR at its edge, and met3 keeps clear of the bottom plate on OUT.
+     - Not written yet. LVS of opamp10 with nz as its own net.
+
+Study of opamp10
+----------------
+
+R14 to R16 come from section "Study of opamp10" of the same document, a free ngspice study of the opamp10 topology over its six corners with 397 design points, ideal IBIAS and no extraction or mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R14
+     - The study point, with 5 um fingers written as nf above 1, gave 84.2 dB and 75.9 degrees at tt with the kit's spinit lines (ngbehavior=hsa) and 82.5 dB and 77.2 degrees without. At fs_hot_high it gave 76.9 against 75.3 dB. A table, check or sign-off run that differs from the others in this one setting disagrees by 1.6 dB and 1.3 degrees on the same circuit.
+     - medium
+     - Every ngspice run of ours has the kit's spinit lines in its run folder, and signoff/NAME.toml sets them under [spice] init.
+     - Half written. Every ngspice run of the tool's runner writes ``set ngbehavior=hsa`` and ``set ng_nomodcheck`` into a .spiceinit in its run folder, and signoff/opamp10.toml sets the same two lines under [spice] init. In tests/characterize.test, test runner-good checks the run folder's .spiceinit and test runner-signoff-init compares the runner's lines with the sign-off's. The benches, check and yield runs do not exist yet.
+   * - R15
+     - At slow_hot_low the rising edge of the slew bench read 13.0 V/us against 15.9 V/us from I7/(CL + Cc). Before the step node 1 sits at VGS6 (0.80 V) and M6 carries all of I7 (177 uA). Node 1 falls slowly, to 0.72 V 40 ns after the step, so M6 still conducts through the window. A sizer that predicts I7/(CL + Cc) is 22 % high and leaves I7 short of the row.
+     - high
+     - Step 12 predicts the rising edge with M6's remaining current over the 10 to 50 % window, taken from the tables. The check keeps its tolerance.
+     - Not written yet. The slew comparison of ``nial-sizer check`` at three corners, and a hand check of the predicted edge against the bench at slow_hot_low.
+   * - R16
+     - With the input at 0.65 V and 2.25 V, M5 sat 0.13 to 0.22 V below its saturation voltage at every 2.25 V corner, and the tail current at sf_cold_low fell from 31 to 21 uA. A headroom check at vcm alone misses this.
+     - medium
+     - Step 13 holds M5 saturated at both ends of the bench range at every corner and reports the margin.
+     - Not written yet. The headroom in report.md at 0.2 and 0.65 V against an operating point of the netlist at sf_cold_low.
+
+The study's changes
+-------------------
+
+R17 to R20 come from section "Review of the study's changes" of the same document. One reviewer read the plan with R14 to R16 in it and ran short ngspice decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R17
+     - With the spinit lines set, an nfet of W 300, nf 60, L 1 carries the same current as 60 single 5 um fingers at tt, but 6.2 % more at fs (VGS 0.95 V, VDS 1 V), 2.3 % more at ss and 3.2 % less at sf. The kit's subcircuit scales its corner Vth shift with the total width. A check at tt, slowest and fastest misses the fs error, which breaks the 5 % lookup budget.
+     - high
+     - Every netlist, bench and yield deck writes each finger as its own instance with nf = 1, as the layout extracts, and the check runs at every corner of the specification.
+     - Not written yet. A test that fails unless every generated MOS instance has the unit finger's W and nf = 1, and check.md at six corners.
+   * - R18
+     - Step 12 as first written began the rising edge with node 1 near VDD, which gives a negative slew rate from the tables, and any DC point has I6 equal to I7. Rebuilt at slow_hot_low, node 1 went from 0.80 V before the step to 0.685 V at 10 % and 0.614 V at 50 %, M6 carried 40 and 15 uA, and the edge read 13.2 V/us. Step 5 still sized I7 from SR·(CL + Cc), 18 % above the bench.
+     - medium
+     - Step 12 integrates node 1 and OUT in small time steps with currents and capacitances from the tables, and step 5 sizes I7 from the same prediction.
+     - Not written yet. The rising edge in check.md against the bench at six corners, and a unit test of the integration against a hand-worked two-node case.
+   * - R19
+     - The check compared the slew figure with Itail/Cc, but sr_vus is the slower edge. Here that is the rising one, set by M7, at 13.2 V/us against an Itail/Cc of 25.6 V/us. A tolerance wide enough to pass this catches neither a factor of 2 nor a swapped edge.
+     - medium
+     - The falling edge is compared with Itail/Cc and the rising edge with a hand integration of step 12, and check.md says which edge sets sr_vus.
+     - Not written yet. The slew comparison of the check, with a test that swaps the two edges and must fail.
+   * - R20
+     - The study points break more of the method than the plan said. The input pair runs at gm/ID 5 to 7, gm6·Rz is near 20, and M5 is in triode at vcm at sf_cold_low (VSD 0.326 V against VDSAT 0.386 V), so the 80 dB and half_cc conclusions say nothing certain about our design. The 0.71 V input limit was also up to 60 mV optimistic, with VSG1 at 1.30 to 1.35 V at gm/ID 12.
+     - low
+     - The plan names every rule that each study point breaks, takes the half_cc margin from the sizer's prediction and the fault run, and gives the input limit as 0.65 to 0.69 V, held by step 13.
+     - Not written yet. The headroom in report.md at 0.65 V at six corners, and the half_cc fault failing spec:phase_margin.
