@@ -2,15 +2,15 @@
 
 nial-sizer sizes two-stage Miller op-amps on SKY130 from gm/ID tables and proves its method on blocks that it sizes, lays out and signs off. The first proof block is opamp10, a PMOS-input op-amp for 2.5 V, 10 pF and 10 MHz. We follow the plan in the nial-sizer architecture, and our review table in doc/ keeps the findings that the plan was fixed for.
 
-So far the project holds the hand-drawn unit fingers, the first two arrays of opamp10 and their sign-off. Everything else of the plan is listed in signoff/pending with its reason.
+So far the project holds the device tables that the sizer will read, the hand-drawn unit fingers, the first two arrays of opamp10 and their sign-off. Everything else of the plan is listed in signoff/pending with its reason.
 
 ## Commands
 
 On a fresh machine these two commands do all the set-up and the work.
 
 ```
-make         # the main job, opamp10 as far as it exists (today the layout of its arrays)
-make test    # the unit tests and the whole sign-off run of opamp10
+make         # the main job, opamp10 as far as it exists (today the device tables and the layout of its arrays)
+make test    # the device tables, the unit tests and the whole sign-off run of opamp10
 ```
 
 Both first run the Makefile's set-up, which installs the Debian packages tcl, tcllib and make when any of them is missing. make itself has to be there to start, so `.ci/run` installs the same packages before it calls make. It then checks the tools below, runs `make test`, prints signoff/pending and ends with a line of passed and failed counts.
@@ -18,6 +18,16 @@ Both first run the Makefile's set-up, which installs the Debian packages tcl, tc
 ## Tools
 
 We use ngspice 45, Magic, netgen and KLayout as they are installed, with the sky130A kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command, which judges what the build leaves. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+## Device tables
+
+`make characterize` sweeps both devices at the seven process and temperature pairs into build/lut/, one ngspice process per pair, and the MIM unit at its three capacitor corners. `bin/nial-sizer lookup` reads the tables.
+
+```
+bin/nial-sizer lookup nfet --corner tt_27 --l 1 --vds 0.6 --gmid 12
+```
+
+Our note "Characterization" in doc/ describes the grid, the runner, the lookup and its accuracy against ngspice. `make bench` runs the two benchmark scripts in bench/, which CI does not run, and the note "Benchmarks" in doc/ keeps their figures.
 
 ## Unit cells
 
