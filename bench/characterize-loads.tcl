@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require nialsizer
+source [file join $root bench figures.tcl]
 
 set out [file join $root build bench loads]
 set process tt
@@ -18,38 +19,30 @@ foreach tool {strace /usr/bin/time} {
 # Library loads are the opens of the combined library under strace. Wall
 # time and peak memory come from GNU time in a second run without strace.
 proc measure {folder} {
-    set library [::nialsizer::kit::library]
     exec env -C $folder OMP_NUM_THREADS=1 strace -f -e trace=openat -o trace.txt \
         ngspice -b deck.sp < /dev/null > [file join $folder ngspice.log] 2>@1
     ::nialsizer::ngspice::check $folder ""
-    set channel [open [file join $folder trace.txt]]
-    set loads [regexp -all -line "openat\\(\[^,\]*, \"[string map {. \\.} $library]\"" [read $channel]]
-    close $channel
+    set loads [::bench::library_loads [read_file [file join $folder trace.txt]] [::nialsizer::kit::library]]
+    if {$loads == 0} {
+        error "no open of the library in [file join $folder trace.txt]"
+    }
 
     exec env -C $folder OMP_NUM_THREADS=1 /usr/bin/time -f "%e %M" -o time.txt \
         ngspice -b deck.sp < /dev/null > [file join $folder ngspice.log] 2>@1
     ::nialsizer::ngspice::check $folder ""
-    set channel [open [file join $folder time.txt]]
-    lassign [read $channel] wall peak
-    close $channel
-    return [list loads $loads wall $wall peak [expr {$peak / 1024.0}]]
+    return [list loads $loads {*}[::bench::time_figures [read_file [file join $folder time.txt]]]]
 }
 
-proc total {runs} {
-    set loads 0
-    set wall 0.0
-    set peak 0.0
-    foreach run $runs {
-        incr loads [dict get $run loads]
-        set wall [expr {$wall + [dict get $run wall]}]
-        set peak [expr {max($peak, [dict get $run peak])}]
-    }
-    return [list processes [llength $runs] loads $loads wall $wall peak $peak]
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 # AS BUILT, EVERY LENGTH IN ONE PROCESS
 set folder [::nialsizer::ngspice::prepare [file join $out one] [::nialsizer::characterize::deck $process $temperature]]
-set built [total [list [measure $folder]]]
+set built [::bench::total [list [measure $folder]]]
 
 # BASELINE, ONE PROCESS PER LENGTH
 set runs {}
@@ -58,7 +51,7 @@ foreach l $::nialsizer::characterize::lengths {
     set folder [::nialsizer::ngspice::prepare [file join $out length_$l] $deck]
     lappend runs [measure $folder]
 }
-set baseline [total $runs]
+set baseline [::bench::total $runs]
 
 # REPORT
 puts "Characterization of [::nialsizer::kit::pair_name $process $temperature], both devices, run one process at a time"

@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require nialsizer
+source [file join $root bench figures.tcl]
 
 set tables [file join $root build lut]
 set out [file join $root build bench accuracy]
@@ -64,12 +65,12 @@ foreach point $points {
     foreach column {id gm gds} {
         set simulated [lindex [dict get $vectors "@m.xfinger$index.m$model\[$column\]"] 0]
         set error [expr {100.0 * ([dict get $looked $column] / $simulated - 1)}]
-        set worst($device,$column) [expr {max($worst($device,$column), abs($error))}]
-        lappend errors [format %+.2f $error]
+        set worst($device,$column) [::bench::worst [list $worst($device,$column) $error]]
+        lappend errors $error
     }
-    if {[lsearch -exact -not [lmap error $errors {expr {abs($error) > 2}}] 0] >= 0} {
+    if {[::bench::beyond $errors 2]} {
         incr over($device)
-        lappend misses [list $device $l $vgs $vds $vsb [format %.1f [dict get $looked gmid]] {*}$errors]
+        lappend misses [list $device $l $vgs $vds $vsb [format %.1f [dict get $looked gmid]] {*}[lmap error $errors {format %+.2f $error}]]
     }
     incr index
 }

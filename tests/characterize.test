@@ -80,6 +80,14 @@ test runner-rows-short {an output file with fewer rows than swept fails} -body {
     refused {::nialsizer::ngspice::read_vectors $folder out.txt v(middle) 4}
 } -result "ngspice run in [file join $runs rows] failed: out.txt holds 3 rows, not 4"
 
+test runner-nan {a value that ngspice wrote as nan fails} -body {
+    set folder [makeDirectory nan_output]
+    set channel [open [file join $folder out.txt] w]
+    puts $channel " v-sweep          v(middle)\n 0.0 0.0\n 0.5 nan\n 1.0 0.5"
+    close $channel
+    refused {::nialsizer::ngspice::read_vectors $folder out.txt v(middle) 3}
+} -match glob -result {ngspice run in */nan_output failed: row 2 of out.txt holds 'nan' for v(middle)}
+
 test runner-parallel {parallel runs finish each folder once and collect every failure} -body {
     set finished {}
     set message [refused {

@@ -79,6 +79,10 @@ test lut-pfet-vsb {a pfet, swept at VSB 0 only, refuses VSB 0.01} -body {
     refused {::nialsizer::lut::point [pfet] 1 1 0.6 0.01}
 } -result {pfet at tt_27: VSB 0.01 V is outside the table, which holds VSB 0 V only}
 
+test lut-vds-nan {a bias that is no finite number fails} -body {
+    refused {::nialsizer::lut::point [nfet] 1 1 nan 0}
+} -result {nfet at tt_27: VDS 'nan' is not a number}
+
 test lut-length-between {a length between drawn lengths fails} -body {
     refused {::nialsizer::lut::point [nfet] 1.01 1 0.6 0}
 } -result {nfet at tt_27: L 1.01 um is not a drawn length of the table (1, 2 um)}
@@ -188,6 +192,14 @@ test lut-not-a-number {a cell that is no number fails with its line} -body {
     }]
     refused {::nialsizer::lut::table $folder nfet tt_27}
 } -match glob -result {*/tt_27/nfet.tsv line 41: gm is '1.2e-5x', not a number}
+
+test lut-nan-cell {a cell that ngspice wrote as nan fails with its line} -body {
+    set folder [garbled nan_cell {
+        lset lines 7 [join [lreplace [split [lindex $lines 7] \t] 6 6 nan] \t]
+        return $lines
+    }]
+    refused {::nialsizer::lut::table $folder nfet tt_27}
+} -match glob -result {*/tt_27/nfet.tsv line 8: gds is 'nan', not a number}
 
 test lut-truncated-row {a row cut short fails with its line} -body {
     set folder [garbled truncated_row {

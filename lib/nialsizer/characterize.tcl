@@ -199,7 +199,7 @@ proc ::nialsizer::characterize::mim_deck {corner} {
 proc ::nialsizer::characterize::read_mim {folder} {
     set vectors [::nialsizer::ngspice::read_vectors $folder mim.txt capacitance 1]
     set value [lindex [dict get $vectors capacitance] 0]
-    if {![string is double -strict $value] || $value <= 0} {
+    if {$value <= 0} {
         error "ngspice run in $folder failed: MIM capacitance '$value' is not a positive number"
     }
     return $value

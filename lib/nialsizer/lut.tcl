@@ -68,7 +68,7 @@ proc ::nialsizer::lut::read_table {handle path context} {
             error "$path line $line_number: [llength $cells] cells, not $width"
         }
         foreach cell $cells column $columns {
-            if {![string is double -strict $cell]} {
+            if {![::nialsizer::finite $cell]} {
                 close $channel
                 error "$path line $line_number: $column is '$cell', not a number"
             }
@@ -144,7 +144,7 @@ proc ::nialsizer::lut::axis {handle name} {
 # A value outside the grid is an error naming the axis, never a clamp.
 proc ::nialsizer::lut::bracket {grid value axis unit context} {
     variable epsilon
-    if {![string is double -strict $value]} {
+    if {![::nialsizer::finite $value]} {
         error "$context: $axis '$value' is not a number"
     }
     set low [lindex $grid 0]
@@ -172,7 +172,7 @@ proc ::nialsizer::lut::bracket {grid value axis unit context} {
 proc ::nialsizer::lut::length_index {handle l} {
     variable epsilon
     set context [context $handle]
-    if {![string is double -strict $l]} {
+    if {![::nialsizer::finite $l]} {
         error "$context: L '$l' is not a number"
     }
     set index 0
@@ -391,7 +391,7 @@ proc ::nialsizer::lut::falling_step {vgs_values gmid_values target context} {
     if {$count < 2 || [llength $gmid_values] != $count} {
         error "$context: a gm/ID curve needs at least two points, each with a VGS"
     }
-    if {![string is double -strict $target] || $target <= 0} {
+    if {![::nialsizer::finite $target] || $target <= 0} {
         error "$context: gm/ID '$target' is not a positive number"
     }
     set points {}
@@ -449,7 +449,7 @@ proc ::nialsizer::lut::mim {root corner} {
         }
         lassign $cells name width length value
         foreach cell [lrange $cells 1 end] {
-            if {![string is double -strict $cell] || $cell <= 0} {
+            if {![::nialsizer::finite $cell] || $cell <= 0} {
                 error "$path line $line_number: '$cell' is not a positive number"
             }
         }

@@ -25,6 +25,13 @@ namespace eval ::nialsizer::ngspice {
     }
 }
 
+# NUMBERS
+
+# Tcl takes nan and inf for doubles, which no figure of ours may be
+proc ::nialsizer::finite {value} {
+    return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e308}]
+}
+
 # RUN FOLDERS
 
 # Writes deck.sp and .spiceinit into a new or emptied folder.
@@ -113,12 +120,17 @@ proc ::nialsizer::ngspice::read_vectors {folder file names rows} {
         set cells [regexp -all -inline {\S+} $line]
         if {[llength $cells] != [llength $columns]} {
             close $channel
-            error "ngspice run in $folder failed: row [expr {$count + 1}] of $file has [llength $cells] cells, not [llength $columns]"
-        }
-        dict for {name index} $indices {
-            dict lappend values $name [lindex $cells $index]
+            error "ngspice run in $folder failed: row [expr {$count + 1}] of $file holds [llength $cells] cells, not [llength $columns]"
         }
         incr count
+        dict for {name index} $indices {
+            set cell [lindex $cells $index]
+            if {![::nialsizer::finite $cell]} {
+                close $channel
+                error "ngspice run in $folder failed: row $count of $file holds '$cell' for $name"
+            }
+            dict lappend values $name $cell
+        }
     }
     close $channel
     if {$count != $rows} {
