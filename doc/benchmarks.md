@@ -10,13 +10,13 @@ The plan asks for one library load per process and temperature pair, and the iss
 - Wall time and peak memory come from GNU time in a second run of each process without strace. The baseline's wall time is the sum over its processes, and its peak is the largest of them.
 - Only ngspice is measured. The tables are written the same way after either run.
 
-The figures below are from that script at commit 9a5a773, on a machine with 8 cores and nothing else running.
+The figures below are from that script at commit 6685102, on a machine with 8 cores, where one other short ngspice run of ours overlapped it for a few seconds.
 
 | run | processes | library loads | wall | peak memory |
 |---|---|---|---|---|
-| as built, one process | 1 | 1 | 3.8 s | 77 MB |
-| one process per L | 8 | 8 | 25.8 s | 77 MB |
+| as built, one process | 1 | 1 | 3.5 s | 77 MB |
+| one process per L | 8 | 8 | 26.7 s | 77 MB |
 
-The baseline loads the library 8 times as often and takes 6.75 times the wall time, at the same peak memory. Loading the library takes most of each process's time, and the 56 sweeps of all 16 fingers add less than a second to one load.
+The baseline loads the library 8 times as often and takes 7.64 times the wall time, at the same peak memory. An earlier run of the same measurement at commit 9a5a773 gave 3.8 s and 25.8 s, so the wall times move by some 10 % from run to run. A process with all 16 fingers takes about as long as one with two, 3.5 s against 3.3 s on average, so loading the library takes most of each process's time.
 
-A whole `make characterize` of the seven pairs and the three MIM corners with `-j 2` took 36.5 s at commit ab29cc9, by the progress lines of the command, which include writing and reading back every table.
+In the CI run of commit d34b551 on a clean clone held to 2 cores, `make characterize` of the seven pairs and the three MIM corners took 34.4 s by the command's last progress line, which includes writing and reading back every table. The whole CI run took 47 s.
