@@ -99,6 +99,16 @@ test runner-parallel {parallel runs finish each folder once and collect every fa
     list [lsort [lmap folder $finished {file tail $folder}]] [string match "ngspice run in *second failed: Error: unknown subckt:*" $message]
 } -result {{first third} 1}
 
+test runner-cannot-start {a run whose folder is missing fails at once and the others still run} -body {
+    set finished {}
+    set message [refused {
+        ::nialsizer::ngspice::run_all 1 [list \
+            [list [file join $runs never_prepared] {lappend ::finished}] \
+            [list [::nialsizer::ngspice::prepare [file join $runs after_missing] [deck good]] {lappend ::finished}]]
+    }]
+    list [lmap folder $finished {file tail $folder}] [string match "ngspice run in *never_prepared failed to start: couldn't open *" $message]
+} -result {after_missing 1}
+
 # CHARACTERIZATION DECKS
 
 test decks-seven {seven process and temperature pairs, one ngspice process each} -body {

@@ -279,7 +279,8 @@ proc ::nialsizer::lut::evaluate {handle l vgs vds vsb columns} {
             set own [in_plane $handle $l_index $vsb_plane $vds_plane vth $vgs_index $vgs_weight]
             set shifted [expr {$vgs + $own - $target}]
             if {$shifted < [lindex $vgs_grid 0] - $epsilon || $shifted > [lindex $vgs_grid end] + $epsilon} {
-                error [format "%s: VGS %s V at VSB %s V needs VGS %.4g V on the VSB %g V plane, outside the table's %g to %g V" \
+                return -code error -errorcode {NIALSIZER SHIFTED} [format \
+                    "%s: VGS %s V at VSB %s V needs VGS %.4g V on the VSB %g V plane, outside the table's %g to %g V" \
                     $context $vgs $vsb $shifted [lindex [axis $handle vsb] $vsb_plane] [lindex $vgs_grid 0] [lindex $vgs_grid end]]
             }
             lappend corners $vds_share $vsb_share $vds_plane $vsb_plane [bracket $vgs_grid $shifted VGS V $context]
@@ -363,9 +364,9 @@ proc ::nialsizer::lut::at_gmid {handle l gmid vds vsb} {
     set vgs_values {}
     set gmid_values {}
     foreach vgs [axis $handle vgs] {
-        if {[catch {gmid_at $handle $l $vgs $vds $vsb} ratio]} {
-            if {[string match "*needs VGS*outside the table*" $ratio]} continue
-            error $ratio
+        if {[catch {gmid_at $handle $l $vgs $vds $vsb} ratio options]} {
+            if {[dict get $options -errorcode] eq {NIALSIZER SHIFTED}} continue
+            return -options $options $ratio
         }
         lappend vgs_values $vgs
         lappend gmid_values $ratio

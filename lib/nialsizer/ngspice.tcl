@@ -170,38 +170,51 @@ proc ::nialsizer::ngspice::run_all {jobs runs} {
     variable running 0
     variable failures {}
     variable all_done 0
+    variable job_limit $jobs
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "job count '$jobs' is not a positive whole number"
     }
-    if {[llength $runs] == 0} {
-        return
+    launch
+    if {!$all_done} {
+        vwait [namespace current]::all_done
     }
-    while {$running < $jobs && [llength $queue] > 0} {
-        start_next
-    }
-    vwait [namespace current]::all_done
     if {[llength $failures] > 0} {
         error [join $failures \n]
     }
 }
 
-proc ::nialsizer::ngspice::start_next {} {
-    variable queue
-    variable running
-    set queue [lassign $queue run]
-    lassign $run folder done_command
-    set log [open [file join $folder ngspice.log] w]
-    set channel [open |[list {*}[command $folder] < /dev/null 2>@1] r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list [namespace current]::collect $channel $log $folder $done_command]
-    incr running
-}
-
-proc ::nialsizer::ngspice::collect {channel log folder done_command} {
+# Starts queued runs up to the job limit. A run that cannot start is a
+# failure of its own, so that the wait always ends.
+proc ::nialsizer::ngspice::launch {} {
     variable queue
     variable running
     variable failures
     variable all_done
+    variable job_limit
+    while {$running < $job_limit && [llength $queue] > 0} {
+        set queue [lassign $queue run]
+        lassign $run folder done_command
+        if {[catch {open [file join $folder ngspice.log] w} log]} {
+            lappend failures "ngspice run in $folder failed to start: $log"
+            continue
+        }
+        if {[catch {open |[list {*}[command $folder] < /dev/null 2>@1] r} channel]} {
+            close $log
+            lappend failures "ngspice run in $folder failed to start: $channel"
+            continue
+        }
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list [namespace current]::collect $channel $log $folder $done_command]
+        incr running
+    }
+    if {$running == 0 && [llength $queue] == 0} {
+        set all_done 1
+    }
+}
+
+proc ::nialsizer::ngspice::collect {channel log folder done_command} {
+    variable running
+    variable failures
     puts -nonewline $log [read $channel]
     if {![eof $channel]} {
         return
@@ -219,9 +232,5 @@ proc ::nialsizer::ngspice::collect {channel log folder done_command} {
         lappend failures $message
     }
     incr running -1
-    if {[llength $queue] > 0} {
-        start_next
-    } elseif {$running == 0} {
-        set all_done 1
-    }
+    launch
 }
