@@ -75,18 +75,18 @@ The unit tests compare the lookup in the trimmed tables of tests/cases/lut with 
 | nfet | 1 um | 0.91 V | 0.52 V | 0.2 V | 2 % |
 | pfet | 2 um | 1.11 V | 0.7 V | 0 V | 2 % |
 
-Both pass. `tclsh bench/lookup-accuracy.tcl` draws 40 nfet and 20 pfet biases at random (seed 7, L from the grid, VGS 0.55 to 1.75 V, VDS 0.12 to 3.62 V, nfet VSB 0 to 1.2 V) and compares them in one ngspice run. The figures below are from that script at commit 9a5a773, on tables that `make characterize` built from the same code.
+Both pass. `tclsh bench/lookup-accuracy.tcl` draws 40 nfet and 20 pfet biases at random (seed 7, L from the grid, VGS 0.55 to 1.75 V, VDS 0.12 to 3.62 V, nfet VSB 0 to 1.2 V) and compares them in one ngspice run. The figures below are from that script at commit a34c5eb, on tables that `make characterize` built at the same commit.
 
 | device | points | worst ID | worst gm | worst gds | points over 2 % |
 |---|---|---|---|---|---|
 | nfet | 40 | 3.67 % | 3.32 % | 3.57 % | 5 |
 | pfet | 20 | 0.20 % | 0.70 % | 1.71 % | 0 |
 
-Four of the five nfet points over 2 % lie in weak inversion (gm/ID 18) between the VSB planes 0 and 0.4 V. There the threshold from three planes is still about 1 mV off, which gm/ID of 18 turns into 2 to 4 % of ID. The fifth lies at VDS 0.25 V in strong inversion, 2.4 % low in gm. Every figure stays inside the plan's lookup budget of 5 % for gm and ID. No device of opamp10 has an nfet with its source off VSS, so the sizer's own lookups sit on the VSB 0 plane.
+Four of the five nfet points over 2 % lie in weak inversion (gm/ID 18) between the VSB planes 0 and 0.4 V. By our estimate from a square-root body effect, the quadratic through three planes misses the threshold there by about 1 mV, which gm/ID of 18 turns into 2 % of ID. The fifth lies at VDS 0.25 V in strong inversion, 2.4 % low in gm. Every figure of the probe stays inside the plan's lookup budget of 5 % for gm and ID. Every nfet of opamp10 has its body on its source, M3, M4 and M6 on VSS and MR on node 1, so the sizer's own nfet lookups sit on the VSB 0 plane.
 
 ## MIM unit
 
-The characterization that the accuracy figures used gave these values for the 10 by 10 um unit.
+The characterization at commit a34c5eb gave these values for the 10 by 10 um unit.
 
 | capacitor corner | capacitance |
 |---|---|
