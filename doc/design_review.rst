@@ -172,3 +172,5 @@ R17 to R20 come from section "Review of the study's changes" of the same documen
      - low
      - The plan names every rule that each study point breaks, takes the half_cc margin from the sizer's prediction and the fault run, and gives the input limit as 0.65 to 0.69 V, held by step 13.
      - Not written yet. The headroom in report.md at 0.65 V at six corners, and the half_cc fault failing spec:phase_margin.
+
+The same round found that cap_mim_m3_1 ignores ``mult=``, so four units written with mult=4 read 206 fF, as one. Step 1 of the sizing method therefore writes one instance per drawn MIM unit. Its test, which fails on any ``mult=`` in the netlist, waits for the sizer's netlist writer and stands in signoff/pending as review:mim_mult.
