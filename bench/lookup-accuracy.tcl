@@ -34,11 +34,7 @@ set index 0
 foreach point $points {
     lassign $point device l vgs vds vsb
     set model [::nialsizer::kit::model $device]
-    set sign [expr {$device eq "nfet" ? 1 : -1}]
-    lappend lines "vgate$index gate$index 0 [expr {$sign * $vgs}]" \
-        "vdrain$index drain$index 0 [expr {$sign * $vds}]" \
-        "vbody$index body$index 0 [expr {-$sign * $vsb}]" \
-        "xfinger$index drain$index gate$index 0 body$index $model [::nialsizer::kit::finger_parameters $l]"
+    lappend lines {*}[::nialsizer::characterize::biased_finger $index $device $l $vgs $vds $vsb]
     foreach column {id gm gds} {
         lappend names "@m.xfinger$index.m$model\[$column\]"
     }

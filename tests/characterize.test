@@ -60,7 +60,7 @@ test runner-missing-vector {a vector that ngspice cannot write fails the run} -b
 
 test runner-no-convergence {a sweep that does not converge fails the run} -body {
     refused {::nialsizer::ngspice::run [file join $runs fight] [deck no-convergence]}
-} -match glob -result "ngspice run in [file join $runs fight] failed: *"
+} -match glob -result "ngspice run in [file join $runs fight] failed: Warning: singular matrix:*"
 
 test runner-early-quit {a control block that stops early fails the run} -body {
     refused {::nialsizer::ngspice::run [file join $runs quit] [deck early-quit]}
@@ -181,15 +181,13 @@ test finger-junctions {the finger's AD, AS, PD and PS match the diffusion of bot
 proc operating_point {name device l vgs vds vsb} {
     global runs
     set model [::nialsizer::kit::model $device]
-    set sign [expr {$device eq "nfet" ? 1 : -1}]
     set names {}
     foreach column {id gm gds} {
         lappend names "@m.xfinger.m$model\[$column\]"
     }
     set text [join [list "one $device finger" \
         ".lib \"[::nialsizer::kit::library]\" tt" ".temp 27" \
-        "vgate gate 0 [expr {$sign * $vgs}]" "vdrain drain 0 [expr {$sign * $vds}]" "vbody body 0 [expr {-$sign * $vsb}]" \
-        "xfinger drain gate 0 body $model [::nialsizer::kit::finger_parameters $l]" \
+        {*}[::nialsizer::characterize::biased_finger "" $device $l $vgs $vds $vsb] \
         .control "save [join $names] i(vdrain)" op "set wr_singlescale" "set wr_vecnames" \
         "wrdata point.txt [join $names] i(vdrain)" .endc .end] \n]
     set folder [::nialsizer::ngspice::run [file join $runs $name] "$text\n"]

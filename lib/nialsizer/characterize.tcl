@@ -109,6 +109,21 @@ proc ::nialsizer::characterize::deck {process temperature {lengths {}}} {
     return "[join $lines \n]\n"
 }
 
+# ONE FINGER AT ONE BIAS
+
+# Sources and instance of a finger named xfingerSUFFIX at a fixed bias,
+# with its source on ground. pfet voltages are given as the magnitudes
+# VSG, VSD and VBS, as in the tables.
+proc ::nialsizer::characterize::biased_finger {suffix device l vgs vds vsb} {
+    set model [::nialsizer::kit::model $device]
+    set sign [expr {$device eq "nfet" ? 1 : -1}]
+    return [list \
+        "vgate$suffix gate$suffix 0 [expr {$sign * $vgs}]" \
+        "vdrain$suffix drain$suffix 0 [expr {$sign * $vds}]" \
+        "vbody$suffix body$suffix 0 [expr {-$sign * $vsb}]" \
+        "xfinger$suffix drain$suffix gate$suffix 0 body$suffix $model [::nialsizer::kit::finger_parameters $l]"]
+}
+
 # TABLES OF ONE PAIR
 
 # Turns the sweep files of a finished run into one table per device and one
