@@ -7,13 +7,9 @@ DEBIAN_PACKAGES := tcl tcllib make
 BENCH_PACKAGES := strace time
 JOBS ?= $(shell nproc)
 
-# FIRST FINGER COUNTS, PER SIDE
-PAIR_FINGERS := 8
-LOAD_FINGERS := 2
-
-ARRAYS := build/layout/opamp10_pair.gds build/layout/opamp10_load.gds
 SIZER := bin/nial-sizer $(wildcard lib/nialsizer/*.tcl)
 OPAMP10 := build/opamp10/opamp10.spice
+OPAMP10_GDS := build/opamp10/opamp10.gds
 
 .DELETE_ON_ERROR:
 
@@ -55,18 +51,17 @@ build/opamp10/check.md: $(OPAMP10) $(wildcard benches/*.sp) signoff/pending $(SI
 	bin/nial-sizer check build/opamp10 -j $(JOBS) --pending signoff/pending
 
 # LAYOUT
-layout: $(ARRAYS)
+layout: $(OPAMP10_GDS)
 
-$(ARRAYS) &: layout/tile.tcl layout/pattern.tcl $(wildcard layout/cells/*.mag) | setup
-	mkdir -p build/layout
-	rm -f $(ARRAYS)
-	PAIR_FINGERS=$(PAIR_FINGERS) LOAD_FINGERS=$(LOAD_FINGERS) LAYOUT_OUT=build/layout \
-	  magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/tile.tcl </dev/null >build/layout/tile.log 2>&1 || \
-	  { cat build/layout/tile.log; exit 1; }
-	for gds in $(ARRAYS); do test -s $$gds || { echo "tile: $$gds was not written"; exit 1; }; done
+$(OPAMP10_GDS): $(OPAMP10) layout/tile.tcl layout/pattern.tcl $(wildcard layout/cells/*.mag) | setup
+	rm -f $@
+	LAYOUT_SIZES=build/opamp10/sizes.tcl LAYOUT_OUT=build/opamp10 \
+	  magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/tile.tcl </dev/null >build/opamp10/tile.log 2>&1 || \
+	  { cat build/opamp10/tile.log; exit 1; }
+	test -s $@ || { echo "tile: $@ was not written"; exit 1; }
 
 # TESTS AND SIGN-OFF
-unit: | setup
+unit: $(OPAMP10) | setup
 	tclsh tests/all.tcl
 
 signoff: layout size

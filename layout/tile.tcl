@@ -1,20 +1,36 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here pattern.tcl]
 
-addpath [file join $here cells]
+set cells [file join $here cells]
+addpath $cells
 units internal
 snap internal
 
 # DRAWING HELPERS
 
-# Magic's internal unit is 5 nm with magscale 1 2.
+# Every shape is drawn relative to origin, the corner of the group being
+# drawn, in um. Magic's internal unit is 5 nm with magscale 1 2.
+set origin {0.0 0.0}
+
 proc internal {microns} {
     return [expr {round($microns * 200)}]
 }
 
+proc box_at {x1 y1 x2 y2} {
+    global origin
+    lassign $origin ox oy
+    box values [internal [expr {$x1 + $ox}]] [internal [expr {$y1 + $oy}]] \
+        [internal [expr {$x2 + $ox}]] [internal [expr {$y2 + $oy}]]
+}
+
 proc rect {layer x1 y1 x2 y2} {
-    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
+    box_at $x1 $y1 $x2 $y2
     paint $layer
+}
+
+proc clear {layer x1 y1 x2 y2} {
+    box_at $x1 $y1 $x2 $y2
+    erase $layer
 }
 
 proc square {layer x y size} {
@@ -30,68 +46,111 @@ proc frame {layer x1 y1 x2 y2 width} {
 }
 
 proc place {cell x y} {
+    global origin
+    lassign $origin ox oy
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [internal $x] [internal $y]
+    getcell $cell child 0 0 parent [internal [expr {$x + $ox}]] [internal [expr {$y + $oy}]]
 }
 
-proc port_label {name layer x1 y1 x2 y2 index} {
-    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
+proc net_label {name layer x1 y1 x2 y2 index} {
+    box_at $x1 $y1 $x2 $y2
     label $name c $layer
-    port make $index
+    if {$index > 0} {
+        port make $index
+    }
 }
 
 # Via regions hold the cut and its metal enclosure, as Magic draws them.
 proc via1 {x y} { square via1 $x $y 0.26 }
-proc via2 {x y} { square via2 $x $y 0.28 }
 
-# DEVICE GEOMETRY
+# SIZES FILE
 
-# Offsets inside a unit cell, in um from its diffusion corner.
-set unit(pfet) {finger pfet_finger_w5_l1 dummy pfet_dummy_w5_l1 pitch 2.0 gate 0.80 source 0.145 drain 1.455}
-set unit(nfet) {finger nfet_finger_w5_l2 dummy nfet_dummy_w5_l2 pitch 3.0 gate 1.30 source 0.145 drain 2.455}
+proc need {values key what} {
+    if {![dict exists $values $key]} {
+        error "$what: no $key"
+    }
+    return [dict get $values $key]
+}
 
-# Buses on metal2, by slot, in um above the row's diffusion edge.
-# Slots 0 to 2 lie over the 5 um diffusion, gate slots above the gate pads.
-set bus_slot {0 {0.30 0.90} 1 {2.20 2.80} 2 {4.10 4.70}}
+proc read_sizes {path} {
+    if {![file readable $path]} {
+        error "sizes file $path can't be read"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[catch {dict size $text}]} {
+        error "sizes file $path is not a list of keys and values"
+    }
+    foreach key {block ports finger devices groups cc} {
+        need $text $key "sizes file $path"
+    }
+    dict for {device values} [dict get $text devices] {
+        foreach key {type l fingers nets} {
+            need $values $key $device
+        }
+        if {[llength [dict get $values nets]] != 4} {
+            error "$device: nets are not drain, gate, source and body"
+        }
+        pattern::whole_count $device [dict get $values fingers] 1
+    }
+    foreach port {VDD VSS} {
+        if {$port ni [dict get $text ports]} {
+            error "sizes file $path: no $port port"
+        }
+    }
+    return $text
+}
+
+# UNIT CELLS
+
+# A finger is 0.3 um of source, the gate and 0.3 um of drain, and fingers
+# stand 0.4 um apart. The cell's name carries its width and length, with
+# p for the decimal point.
+proc unit {device type l width} {
+    global cells
+    set tag "w[format %g $width]_l[string map {. p} [format %g $l]]"
+    set finger ${type}_finger_$tag
+    set dummy ${type}_dummy_$tag
+    foreach cell [list $finger $dummy] {
+        if {![file exists [file join $cells $cell.mag]]} {
+            error "$device: no unit cell $cell for $type at L $l um"
+        }
+    }
+    return [dict create finger $finger dummy $dummy pitch [expr {$l + 1.0}] \
+        source 0.145 gate [expr {0.3 + $l / 2.0}] drain [expr {0.445 + $l}]]
+}
+
+# ROWS OF FINGERS
+
+# Buses on metal2, by slot, in um above the row's diffusion edge. Bus
+# slots lie over the 5 um diffusion, gate slots above the gate pads.
+set bus_slot {0 {0.25 0.85} 1 {1.55 2.15} 2 {2.85 3.45} 3 {4.15 4.75}}
 set gate_slot {0 {5.95 6.45} 1 {6.75 7.25}}
 set gate_pad_bottom 5.25
 set row_pitch 7.6
 set bus_reach -0.1
-set strap_width 0.6
-set strap_space 0.6
-set ring_width 0.41
-set ring_clear 1.0
+set bus_half 0.3
 
 proc slot_centre {slots slot y0} {
     lassign [dict get $slots $slot] low high
     return [expr {$y0 + ($low + $high) / 2.0}]
 }
 
-# Top of a row's highest gate bus, where its gate stubs end too.
-proc row_top {y0} {
-    global gate_slot gate_slot_of
-    set top $y0
-    foreach slot [dict values $gate_slot_of] {
-        set top [expr {max($top, $y0 + [lindex [dict get $gate_slot $slot] 1])}]
-    }
-    return $top
-}
-
-# ROW OF FINGERS
-
-# roles gives A and B their gate and drain nets. Every source and every
-# dummy sits on source_net.
-proc row {type y0 letters roles source_net} {
-    global unit bus_slot gate_slot slot_of gate_slot_of gate_pad_bottom
-    set u $unit($type)
+# roles gives each letter its gate and drain nets. Every source sits on
+# source_net and every dummy on dummy_net.
+proc row {u y0 letters roles source_net dummy_net slot_of gate_slot_of} {
+    global bus_slot gate_slot gate_pad_bottom
     set pitch [dict get $u pitch]
     set x 0.0
     set source_y [slot_centre $bus_slot [dict get $slot_of $source_net] $y0]
+    set dummy_y [slot_centre $bus_slot [dict get $slot_of $dummy_net] $y0]
     foreach letter $letters {
-        via1 [expr {$x + [dict get $u source]}] $source_y
         if {$letter eq "D"} {
+            via1 [expr {$x + [dict get $u source]}] $dummy_y
             place [dict get $u dummy] $x $y0
         } else {
+            via1 [expr {$x + [dict get $u source]}] $source_y
             place [dict get $u finger] $x $y0
             lassign [dict get $roles $letter] gate_net drain_net
             via1 [expr {$x + [dict get $u drain]}] \
@@ -108,44 +167,22 @@ proc row {type y0 letters roles source_net} {
     return [expr {$x - $pitch + [dict get $u drain] + 0.16}]
 }
 
-# BUSES AND STRAPS
-
-# Each net's buses run from the left of the rows to its own metal3 strap
-# on the right, where via2 joins them.
-proc straps {x0 rows nets} {
-    global bus_slot gate_slot slot_of gate_slot_of bus_reach strap_width strap_space
-    set x [expr {$x0 + $strap_space}]
-    foreach net $nets {
-        set ys {}
-        foreach y0 $rows {
-            if {[dict exists $slot_of $net]} {
-                lappend ys [slot_centre $bus_slot [dict get $slot_of $net] $y0]
-            }
-            if {[dict exists $gate_slot_of $net]} {
-                lappend ys [slot_centre $gate_slot [dict get $gate_slot_of $net] $y0]
-            }
-        }
-        set right [expr {$x + $strap_width}]
-        set centre [expr {$x + $strap_width / 2.0}]
-        foreach y $ys {
-            rect metal2 $bus_reach [expr {$y - 0.3}] $right [expr {$y + 0.3}]
-            via2 $centre $y
-        }
-        set ys [lsort -real $ys]
-        set box [list $x [expr {[lindex $ys 0] - 0.3}] $right [expr {[lindex $ys end] + 0.3}]]
-        rect metal3 {*}$box
-        dict set strap_box $net $box
-        set x [expr {$right + $strap_space}]
-    }
-    return [list $x $strap_box]
-}
-
 # GUARD RINGS
 
+set ring_width 0.41
+set ring_clear 1.0
+set well_over_tap 0.33
+set tap_to_well 0.6
+set outer_gap 0.8
+
 # A closed tap ring with a contact frame down its middle, local
-# interconnect and metal1 over its whole width. x1 y1 x2 y2 is the inner edge.
-proc tap_ring {tap contact x1 y1 x2 y2} {
+# interconnect and metal1 over its whole width, drawn ring_width outside
+# the box x1 y1 x2 y2. Its box and the centre of its bottom side are
+# returned.
+proc tap_ring {kind box} {
     global ring_width
+    lassign $box x1 y1 x2 y2
+    lassign [dict get {ntap {mvnsd mvnsc} ptap {mvpsd mvpsc}} $kind] tap contact
     set ox1 [expr {$x1 - $ring_width}]
     set oy1 [expr {$y1 - $ring_width}]
     set ox2 [expr {$x2 + $ring_width}]
@@ -161,16 +198,424 @@ proc tap_ring {tap contact x1 y1 x2 y2} {
     return [list $ox1 $oy1 $ox2 $oy2]
 }
 
-# SOURCE BUS TO RING
-proc tie_to_ring {y0 net ring_outer_x x_end} {
-    global bus_slot slot_of ring_width
-    set y [slot_centre $bus_slot [dict get $slot_of $net] $y0]
-    rect metal2 $ring_outer_x [expr {$y - 0.3}] $x_end [expr {$y + 0.3}]
-    via1 [expr {$ring_outer_x + $ring_width / 2.0}] $y
+proc grow {box by} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 - $by}] [expr {$y1 - $by}] [expr {$x2 + $by}] [expr {$y2 + $by}]]
 }
 
-proc finish {name} {
-    global out
+# Rings from the rows outwards. Each entry is a kind, a net and the
+# distance of its inner edge from the rows, and wells are a layer and the
+# distances of their inner and outer edges.
+proc ring_stack {type body well supply ground} {
+    global ring_width ring_clear well_over_tap tap_to_well outer_gap
+    set inner $ring_clear
+    set outer [expr {$inner + $ring_width}]
+    if {$type eq "pfet"} {
+        set rings [list [list ntap $body $inner]]
+        set wells [list [list nwell 0 [expr {$outer + $well_over_tap}]]]
+        if {$body ne $supply} {
+            set next [expr {$outer + $outer_gap}]
+            lappend rings [list ptap $ground $next]
+            set outer [expr {$next + $ring_width}]
+        } else {
+            set outer [expr {$outer + $well_over_tap}]
+        }
+        return [list $rings $wells $outer]
+    }
+    set rings [list [list ptap $body $inner]]
+    set wells {}
+    if {$well eq "isolated"} {
+        # nwell must reach 0.4 um outside the deep n-well's edge and
+        # 1.03 um inside it
+        set band_in [expr {$outer + $tap_to_well}]
+        set deep_edge [expr {$band_in + 1.2}]
+        set band_out [expr {$deep_edge + 0.5}]
+        lappend rings [list ntap $supply [expr {$band_in + $well_over_tap}]]
+        lappend wells [list nwell $band_in $band_out] [list dnwell 0 $deep_edge]
+        set next [expr {$band_out + $tap_to_well}]
+        lappend rings [list ptap $ground $next]
+        set outer [expr {$next + $ring_width}]
+    } elseif {$body ne $ground} {
+        error "an nfet group with its body on $body needs an isolated well"
+    }
+    return [list $rings $wells $outer]
+}
+
+# GROUPS
+
+# Letters A, B and C are the group's devices in the order of sizes.tcl.
+proc group_rows {name group devices} {
+    set letters {A B C}
+    set counts {}
+    foreach device [dict get $group devices] letter $letters {
+        if {$device eq ""} continue
+        if {$letter eq ""} {
+            error "$name: more than three devices"
+        }
+        lappend counts $letter [dict get $devices $device fingers]
+    }
+    set rows [need $group rows $name]
+    switch $name {
+        pair {
+            lassign [dict get $group devices] first second
+            set count [dict get $devices $first fingers]
+            if {[dict get $devices $second fingers] != $count} {
+                error "$first, $second: the pair's sides have $count and [dict get $devices $second fingers] fingers"
+            }
+            if {[catch {pattern::pair_rows $count} result]} {
+                error "$first, $second: $result"
+            }
+            lassign $result top bottom
+            set result [list $bottom $top]
+        }
+        load {
+            lassign [dict get $group devices] first second
+            set count [dict get $devices $first fingers]
+            if {[dict get $devices $second fingers] != $count} {
+                error "$first, $second: the mirror's sides have $count and [dict get $devices $second fingers] fingers"
+            }
+            if {[catch {pattern::load_row $count} row]} {
+                error "$first, $second: $row"
+            }
+            set result [list $row]
+        }
+        default {
+            if {[catch {pattern::spread $name $counts $rows} result]} {
+                error "[join [dict get $group devices] {, }]: $result"
+            }
+        }
+    }
+    if {[llength $result] != $rows} {
+        error "$name: the sizes give $rows rows, the pattern draws [llength $result]"
+    }
+    set dummies [llength [lsearch -all [concat {*}$result] D]]
+    if {$dummies != [need $group dummies $name]} {
+        error "$name: the sizes give [dict get $group dummies] dummies, the rows hold $dummies"
+    }
+    return $result
+}
+
+# Everything that a group's drawing needs, read from the sizes, with the
+# width of the group out to its outermost ring.
+proc plan_group {name group devices supply ground} {
+    global bus_slot gate_slot
+    set names [dict get $group devices]
+    set first [lindex $names 0]
+    set type [dict get $devices $first type]
+    set l [dict get $devices $first l]
+    lassign [dict get $devices $first nets] drain gate source body
+    foreach key {type l} {
+        if {[dict exists $group $key] && [dict get $group $key] != [dict get $devices $first $key]} {
+            error "$first: $key differs from its group $name"
+        }
+    }
+    set u [unit $first $type $l [dict get $::sizes finger w]]
+
+    set roles {}
+    set gate_slot_of {}
+    set drains {}
+    foreach device $names letter {A B C} {
+        if {$device eq ""} continue
+        set values [dict get $devices $device]
+        lassign [dict get $values nets] d g s b
+        if {[dict get $values type] ne $type || [dict get $values l] != $l} {
+            error "$device: type and length differ from $first in group $name"
+        }
+        if {$s ne $source || $b ne $body} {
+            error "$device: source or body differs from $first in group $name"
+        }
+        dict set roles $letter [list $g $d]
+        dict incr drains $d [dict get $values fingers]
+        if {![dict exists $gate_slot_of $g]} {
+            dict set gate_slot_of $g [dict size $gate_slot_of]
+        }
+    }
+
+    # The drain with most fingers lies next to the source bus, and a drain
+    # on a gate net of the group next to the gate buses, which keeps the
+    # output bus of the sources away from their bias.
+    set dummy_net [need $group dummy_net $name]
+    set slot_of [dict create $source 0]
+    foreach last {0 1} {
+        foreach {net count} [lsort -stride 2 -index 1 -integer -decreasing $drains] {
+            if {[dict exists $gate_slot_of $net] == $last && ![dict exists $slot_of $net]} {
+                dict set slot_of $net [dict size $slot_of]
+            }
+        }
+    }
+    if {![dict exists $slot_of $dummy_net]} {
+        dict set slot_of $dummy_net [dict size $slot_of]
+    }
+    if {[dict size $slot_of] > [dict size $bus_slot]} {
+        error "$name: [dict size $slot_of] bus nets, the rows have [dict size $bus_slot] slots"
+    }
+    if {[dict size $gate_slot_of] > [dict size $gate_slot]} {
+        error "$name: [dict size $gate_slot_of] gate nets, the rows have [dict size $gate_slot] slots"
+    }
+
+    set well ""
+    if {[dict exists $group well]} {
+        set well [dict get $group well]
+    }
+    lassign [ring_stack $type $body $well $supply $ground] rings wells outer
+    set rows [group_rows $name $group $devices]
+    set right 0.0
+    foreach letters $rows {
+        set right [expr {max($right, ([llength $letters] - 1) * [dict get $u pitch] + [dict get $u drain] + 0.16)}]
+    }
+    return [dict create unit $u rows $rows roles $roles source $source dummy_net $dummy_net slot_of $slot_of \
+        gate_slot_of $gate_slot_of rings $rings wells $wells outer $outer right $right \
+        width [expr {$right + 2 * $outer}] isolated [expr {$well eq "isolated"}]]
+}
+
+# Draws a planned group with the lower left corner of its outermost ring
+# at x_left and y_bottom, and returns its outer box and the metal2 wires
+# that the channel must reach, each a net, a y and the x where it starts.
+proc draw_group {plan x_left y_bottom} {
+    global origin row_pitch bus_slot gate_slot bus_reach ring_width
+    dict with plan {}
+    set origin [list [expr {$x_left + $outer}] [expr {$y_bottom + $outer}]]
+    set y0 0.0
+    set wires {}
+    foreach letters $rows {
+        row $unit $y0 $letters $roles $source $dummy_net $slot_of $gate_slot_of
+        dict for {net slot} $slot_of {
+            lappend wires [list $net [slot_centre $bus_slot $slot $y0] $bus_reach]
+        }
+        dict for {net slot} $gate_slot_of {
+            lappend wires [list $net [slot_centre $gate_slot $slot $y0] $bus_reach]
+        }
+        set y0 [expr {$y0 + $row_pitch}]
+    }
+    set top [expr {$y0 - $row_pitch + [lindex [dict get $gate_slot [expr {[dict size $gate_slot_of] - 1}]] 1]}]
+    set box [list 0.0 0.0 $right $top]
+
+    foreach entry $wells {
+        lassign $entry layer inside outside
+        rect $layer {*}[grow $box $outside]
+        if {$inside > 0} {
+            clear $layer {*}[grow $box $inside]
+        }
+    }
+
+    # Each ring reaches the channel along the middle of its bottom side.
+    foreach entry $rings {
+        lassign $entry kind net inner
+        lassign [tap_ring $kind [grow $box $inner]] x1 y1 x2 y2
+        set y [expr {$y1 + $ring_width / 2.0}]
+        set x [expr {$x2 - $ring_width - 0.5}]
+        via1 $x $y
+        lappend wires [list $net $y [expr {$x - 0.13}]]
+    }
+
+    set absolute {}
+    lassign $origin ox oy
+    foreach wire $wires {
+        lassign $wire net y x
+        lappend absolute [list $net [expr {$y + $oy}] [expr {$x + $ox}]]
+    }
+    lassign [grow $box $outer] x1 y1 x2 y2
+    set outer_box [list [expr {$x1 + $ox}] [expr {$y1 + $oy}] [expr {$x2 + $ox}] [expr {$y2 + $oy}]]
+    return [list $outer_box $absolute]
+}
+
+# CHANNEL
+
+# Lanes from the groups outwards. The inputs lie farthest out, node 1
+# between the mirror and the supply trunks, and the supply trunks between
+# the signals and the output beside the Cc array.
+set lanes {INN INP IBIAS TAIL MIRROR NODE1 VDD VSS OUT}
+
+# Each net has a vertical metal3 trunk, and every metal2 wire of its net
+# runs to it and drops through via2. Supply and output trunks are wider.
+set trunk_space 1.0
+set channel_clear 2.0
+
+proc lane_width {net} {
+    if {$net in {VDD VSS OUT}} {
+        return 2.0
+    }
+    return 1.0
+}
+
+# CC ARRAY
+
+set mim_plate 0.75
+set mim_strap 2.0
+
+# BLOCK
+
+set stack {sources pair load cs resistor}
+set group_gap 3.0
+set deep_gap 6.0
+
+proc block {sizes_path} {
+    global sizes origin stack lanes group_gap deep_gap trunk_space channel_clear bus_half mim_plate mim_strap out cells
+    set sizes [read_sizes $sizes_path]
+    set name [dict get $sizes block]
+    set devices [dict get $sizes devices]
+    set groups [dict get $sizes groups]
+    foreach group [dict keys $groups] {
+        if {$group ni $stack} {
+            error "sizes file: group $group has no place in the tiler's stack"
+        }
+        foreach device [need [dict get $groups $group] devices $group] {
+            if {![dict exists $devices $device]} {
+                error "$device: in group $group but not among the devices"
+            }
+        }
+    }
+    foreach group $stack {
+        need $groups $group "sizes file $sizes_path"
+    }
+    dict for {device values} $devices {
+        set found 0
+        dict for {group entry} $groups {
+            if {$device in [dict get $entry devices]} { set found 1 }
+        }
+        if {!$found} {
+            error "$device: in no group"
+        }
+    }
+
+    cellname create $name
+    load $name
+
+    # GROUPS FROM THE BOTTOM UP, RIGHT SIDES ON THE CHANNEL
+    set right 0.0
+    foreach group $stack {
+        dict set plans $group [plan_group $group [dict get $groups $group] $devices VDD VSS]
+        set right [expr {max($right, [dict get $plans $group width])}]
+    }
+    set y 0.0
+    set wires {}
+    set previous_deep 0
+    foreach group $stack {
+        set plan [dict get $plans $group]
+        set deep [dict get $plan isolated]
+        if {$deep || $previous_deep} {
+            set y [expr {$y + $deep_gap - $group_gap}]
+        }
+        lassign [draw_group $plan [expr {$right - [dict get $plan width]}] $y] box group_wires
+        lappend wires {*}$group_wires
+        set y [expr {[lindex $box 3] + $group_gap}]
+        set previous_deep $deep
+    }
+    set top [expr {$y - $group_gap}]
+    set origin {0.0 0.0}
+
+    # LANES OF THE CHANNEL
+    set cc [dict get $sizes cc]
+    set top_net [need $cc top cc]
+    set bottom_net [need $cc bottom cc]
+    set used [lsort -unique [lmap wire $wires {lindex $wire 0}]]
+    foreach net $used {
+        if {$net ni $lanes && $net ne $top_net} {
+            error "net $net has no lane in the channel"
+        }
+    }
+    set nets {}
+    foreach net $lanes {
+        if {$net in $used && $net ne $bottom_net} {
+            lappend nets $net
+        }
+    }
+    lappend nets $top_net $bottom_net
+    set x [expr {$right + $channel_clear}]
+    foreach net $nets {
+        set width [lane_width $net]
+        dict set lane $net [list $x [expr {$x + $width}]]
+        set x [expr {$x + $width + $trunk_space}]
+    }
+
+    # CC ARRAY BESIDE THE CHANNEL
+    set units [need $cc units cc]
+    pattern::whole_count "cc units" $units 1
+    set cell "mim_w[format %g [need $cc w cc]]_l[format %g [need $cc l cc]]"
+    if {![file exists [file join $cells $cell.mag]]} {
+        error "cc: no unit cell $cell"
+    }
+    set side [dict get $cc w]
+    set pitch [expr {$side + 2 * $mim_plate}]
+    set array_rows [expr {$units > 4 ? 2 : 1}]
+    set columns [expr {($units + $array_rows - 1) / $array_rows}]
+    lassign [dict get $lane $bottom_net] bx1 bx2
+    set array_x [expr {$bx2 + $channel_clear + $mim_plate}]
+    set array_y [expr {$top - $array_rows * $pitch + $mim_plate}]
+    for {set index 0} {$index < $units} {incr index} {
+        place $cell [expr {$array_x + ($index % $columns) * $pitch}] \
+            [expr {$array_y + ($index / $columns) * $pitch}]
+    }
+    set plate_low [expr {$array_y - $mim_plate}]
+    rect metal3 $bx1 $plate_low [expr {$array_x - $mim_plate}] [expr {$plate_low + $pitch}]
+
+    # The top plate net leaves the resistor group on metal2, climbs to
+    # metal4 in its lane, and one metal4 strap runs along each row of units.
+    lassign [dict get $lane $top_net] tx1 tx2
+    set strap_x [expr {($tx1 + $tx2) / 2.0}]
+    set drop {}
+    foreach wire $wires {
+        lassign $wire net y
+        if {$net eq $top_net} {
+            lappend drop $y
+        }
+    }
+    if {[llength $drop] == 0} {
+        error "cc: no wire of $top_net leaves the groups"
+    }
+    set drop [lsort -real $drop]
+    set drop_y [lindex $drop end]
+    rect metal3 $tx1 [expr {[lindex $drop 0] - $bus_half}] $tx2 [expr {$drop_y + 1.5}]
+    square via3 $strap_x [expr {$drop_y + 1.0}] 0.6
+    set strap_low [expr {$drop_y + 0.5}]
+    set strap_high [expr {$drop_y + 1.5}]
+    for {set row 0} {$row < $array_rows} {incr row} {
+        set centre [expr {$array_y + $row * $pitch + $side / 2.0}]
+        set low [expr {$centre - $mim_strap / 2.0}]
+        set high [expr {$centre + $mim_strap / 2.0}]
+        rect metal4 [expr {$strap_x - $mim_strap / 2.0}] $low \
+            [expr {$array_x + ($columns - 1) * $pitch + $side - 0.3}] $high
+        set strap_low [expr {min($strap_low, $low)}]
+        set strap_high [expr {max($strap_high, $high)}]
+    }
+    rect metal4 [expr {$strap_x - $mim_strap / 2.0}] $strap_low [expr {$strap_x + $mim_strap / 2.0}] $strap_high
+    net_label $top_net metal4 [expr {$strap_x - 0.5}] [expr {$drop_y + 0.5}] \
+        [expr {$strap_x + 0.5}] [expr {$drop_y + 1.5}] 0
+
+    # WIRES AND TRUNKS
+    dict set span $bottom_net [list $plate_low [expr {$plate_low + $pitch}]]
+    foreach wire $wires {
+        lassign $wire net y x
+        lassign [dict get $lane $net] x1 x2
+        rect metal2 $x [expr {$y - $bus_half}] $x2 [expr {$y + $bus_half}]
+        if {$net eq $top_net} {
+            square via2 [expr {($x1 + $x2) / 2.0}] $y 0.5
+            continue
+        }
+        rect via2 [expr {$x1 + 0.1}] [expr {$y - $bus_half + 0.05}] \
+            [expr {$x2 - 0.1}] [expr {$y + $bus_half - 0.05}]
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] low high
+            dict set span $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+        } else {
+            dict set span $net [list $y $y]
+        }
+    }
+    set ports [dict get $sizes ports]
+    dict for {net extent} $span {
+        lassign $extent low high
+        lassign [dict get $lane $net] x1 x2
+        set trunk [list $x1 [expr {$low - 0.5}] $x2 [expr {$high + 0.5}]]
+        rect metal3 {*}$trunk
+        set position [lsearch -exact $ports $net]
+        net_label $net metal3 {*}$trunk [expr {$position + 1}]
+    }
+    foreach port $ports {
+        if {![dict exists $span $port]} {
+            error "port $port: no wire reaches it"
+        }
+    }
+
     set back [pwd]
     cd $out
     select top cell
@@ -179,89 +624,13 @@ proc finish {name} {
     cd $back
 }
 
-# INPUT PAIR
-
-# A is M1 (gate INN, drain MIRROR), B is M2 (gate INP, drain NODE1). The
-# pair's n-well is its own, tied to TAIL through the n-tap ring, so the
-# dummies sit on TAIL too.
-proc opamp10_pair {fingers} {
-    global row_pitch ring_clear slot_of gate_slot_of ring_width
-    cellname create opamp10_pair
-    load opamp10_pair
-
-    set slot_of {TAIL 0 MIRROR 1 NODE1 2}
-    set gate_slot_of {INN 0 INP 1}
-    set roles {A {INN MIRROR} B {INP NODE1}}
-    lassign [pattern::pair_rows $fingers] top bottom
-
-    set right [row pfet 0.0 $bottom $roles TAIL]
-    row pfet $row_pitch $top $roles TAIL
-    lassign [straps $right [list 0.0 $row_pitch] {TAIL MIRROR NODE1 INN INP}] right strap_box
-
-    set x1 [expr {-$ring_clear}]
-    set y1 [expr {-$ring_clear}]
-    set x2 [expr {$right + $ring_clear - 0.6}]
-    set y2 [expr {[row_top $row_pitch] + $ring_clear}]
-    lassign [tap_ring mvnsd mvnsc $x1 $y1 $x2 $y2] nx1 ny1 nx2 ny2
-    tie_to_ring 0.0 TAIL $nx1 0.0
-    tie_to_ring $row_pitch TAIL $nx1 0.0
-
-    set well 0.33
-    rect nwell [expr {$nx1 - $well}] [expr {$ny1 - $well}] [expr {$nx2 + $well}] [expr {$ny2 + $well}]
-
-    set gap 0.80
-    lassign [tap_ring mvpsd mvpsc [expr {$nx1 - $gap}] [expr {$ny1 - $gap}] \
-        [expr {$nx2 + $gap}] [expr {$ny2 + $gap}]] px1 py1 px2 py2
-
-    set index 1
-    foreach net {INP INN MIRROR NODE1 TAIL} {
-        port_label $net metal3 {*}[dict get $strap_box $net] $index
-        incr index
-    }
-    port_label VSS metal1 $px1 $py1 $px2 [expr {$py1 + $ring_width}] $index
-    finish opamp10_pair
-}
-
-# MIRROR LOAD
-
-# A is M3, the diode, and B is M4, both with their gates on MIRROR.
-proc opamp10_load {fingers} {
-    global ring_clear slot_of gate_slot_of ring_width
-    cellname create opamp10_load
-    load opamp10_load
-
-    set slot_of {VSS 0 MIRROR 1 NODE1 2}
-    set gate_slot_of {MIRROR 0}
-    set roles {A {MIRROR MIRROR} B {MIRROR NODE1}}
-
-    set right [row nfet 0.0 [pattern::load_row $fingers] $roles VSS]
-    set row_end $right
-    lassign [straps $right {0.0} {MIRROR NODE1}] right strap_box
-
-    set x1 [expr {-$ring_clear}]
-    set y1 [expr {-$ring_clear}]
-    set x2 [expr {$right + $ring_clear - 0.6}]
-    set y2 [expr {[row_top 0.0] + $ring_clear}]
-    lassign [tap_ring mvpsd mvpsc $x1 $y1 $x2 $y2] px1 py1 px2 py2
-    tie_to_ring 0.0 VSS $px1 $row_end
-
-    set index 1
-    foreach net {MIRROR NODE1} {
-        port_label $net metal3 {*}[dict get $strap_box $net] $index
-        incr index
-    }
-    port_label VSS metal1 $px1 $py1 $px2 [expr {$py1 + $ring_width}] $index
-    finish opamp10_load
-}
-
 # BUILD
 
 # Magic stays at its prompt after a script error, so every error leaves
 # through exit with a message.
 if {[catch {
     set out [file normalize $env(LAYOUT_OUT)]
-    opamp10_pair $env(PAIR_FINGERS)
-    opamp10_load $env(LOAD_FINGERS)
+    block $env(LAYOUT_SIZES)
 } message]} {
     puts stderr "tile: $message"
     exit 1

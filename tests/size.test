@@ -363,4 +363,36 @@ test size-netlist-ideal {the block holds no ideal element} -body {
     instances {^[^X*.+ ]}
 } -result {}
 
+# LAYOUT ROWS
+
+test size-rows-limit {a group fills three rows of 64 fingers and no more} -body {
+    set devices {M5 {fingers 14} M7 {fingers 172} M8 {fingers 6}}
+    set group {devices {M5 M7 M8}}
+    set three [::nialsizer::netlist::row_count $devices $group]
+    dict set devices M7 fingers 173
+    list $three [catch {::nialsizer::netlist::row_count $devices $group} message] $message
+} -result {3 1 {M5, M7, M8: 193 fingers need 4 rows, more than three}}
+
+test size-rows-split {65 fingers take two rows and 64 one} -body {
+    list [::nialsizer::netlist::row_count {M6 {fingers 64}} {devices M6}] \
+        [::nialsizer::netlist::row_count {M6 {fingers 65}} {devices M6}]
+} -result {1 2}
+
+test size-rows-fixed {the pair keeps its two rows whatever its count} -body {
+    ::nialsizer::netlist::row_count {M1 {fingers 200} M2 {fingers 200}} {devices {M1 M2} rows 2}
+} -result 2
+
+test size-netlist-dummies {every group's dummies sit on its well or substrate, two to a row} -body {
+    set dummies [instances {^XDUMMY_}]
+    set count {}
+    foreach line $dummies {
+        regexp {^XDUMMY_([A-Z]+)_[0-9]+ (\S+) (\S+) (\S+) (\S+) } $line -> group d g s b
+        if {$d ne $b || $g ne $b || $s ne $b} {
+            lappend count "$group not tied"
+        }
+        dict incr count "$group $b"
+    }
+    set count
+} -result {{PAIR TAIL} 4 {LOAD VSS} 2 {SOURCES VDD} 6 {CS VSS} 2 {RESISTOR NODE1} 2}
+
 cleanupTests

@@ -2,71 +2,186 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+set case [file join $root tests cases tile sizes.tcl]
+set scratch [makeDirectory tile]
+set changed [file join $scratch changed.tcl]
 
-# Runs the tiler in a scratch folder and returns its exit code, its
-# last line of output and the folder.
-proc tile {settings} {
-    global root env
-    set out [makeDirectory tile_out]
-    file delete -force {*}[glob -nocomplain -directory $out *]
-    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Magic writes warnings on stderr even when it succeeds, so stderr goes
+# to its own file and only its last line is kept.
+proc tile {sizes_path} {
+    global root scratch
+    set out [file join $scratch out]
+    file delete -force $out
+    file mkdir $out
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set errors [file join $scratch stderr.txt]
     set code [catch {
-        exec env -u PAIR_FINGERS -u LOAD_FINGERS {*}$settings LAYOUT_OUT=$out \
-            magic -dnull -noconsole -rcfile $rc [file join $root layout tile.tcl] < /dev/null 2>@1
-    } output]
-    regsub {\nchild process exited abnormally$} $output {} output
-    return [list $code [lindex [split [string trim $output] \n] end] $out]
+        exec env LAYOUT_SIZES=$sizes_path LAYOUT_OUT=$out \
+            magic -dnull -noconsole -rcfile $rc [file join $root layout tile.tcl] \
+            < /dev/null > [file join $scratch stdout.txt] 2> $errors
+    }]
+    return [list $code [lindex [split [string trim [slurp $errors]] \n] end] $out]
 }
 
-proc uses {mag cell} {
-    set channel [open $mag]
-    set text [read $channel]
-    close $channel
-    return [regexp -all -line "^use $cell " $text]
-}
-
-proc labels {mag} {
-    set channel [open $mag]
-    set text [read $channel]
-    close $channel
-    set names {}
-    foreach {line name} [regexp -all -inline -line {^(?:r|f)label \S+ .* (\S+)$} $text] {
-        lappend names $name
+# One key and its value a line, as the sizer writes them.
+proc write_sizes {sizes} {
+    global scratch
+    set lines {}
+    dict for {key value} $sizes {
+        lappend lines [list $key $value]
     }
-    return [lsort $names]
+    return [makeFile [join $lines \n] changed.tcl $scratch]
 }
 
-# COUNTS THAT BUILD
+proc uses {mag} {
+    set counts {}
+    foreach {line cell} [regexp -all -inline -line {^use (\S+) } [slurp $mag]] {
+        dict incr counts $cell
+    }
+    return [lsort -stride 2 $counts]
+}
 
-test tile-four-and-two {four pair fingers a side give one ABBA row over one BAAB row} -body {
-    lassign [tile {PAIR_FINGERS=4 LOAD_FINGERS=2}] code last out
-    set pair [file join $out opamp10_pair.mag]
-    set load [file join $out opamp10_load.mag]
-    list $code [file size [file join $out opamp10_pair.gds]] [file size [file join $out opamp10_load.gds]] \
-        [uses $pair pfet_finger_w5_l1] [uses $pair pfet_dummy_w5_l1] \
-        [uses $load nfet_finger_w5_l2] [uses $load nfet_dummy_w5_l2]
-} -match regexp -result {^0 [1-9][0-9]* [1-9][0-9]* 8 4 4 2$}
+# Magic follows a label that is a port with a line "port INDEX USE".
+proc ports {mag} {
+    set found {}
+    set name ""
+    foreach line [split [slurp $mag] \n] {
+        if {[regexp {^[rf]label .* (\S+)$} $line -> label]} {
+            set name $label
+        } elseif {[regexp {^port (\d+) } $line -> index]} {
+            lappend found $index $name
+        }
+    }
+    return [dict values [lsort -stride 2 -integer $found]]
+}
 
-test tile-ports {every port of both arrays is labelled in the top cell} -body {
-    lassign [tile {PAIR_FINGERS=8 LOAD_FINGERS=2}] code last out
-    list $code [labels [file join $out opamp10_pair.mag]] [labels [file join $out opamp10_load.mag]]
-} -result {0 {INN INP MIRROR NODE1 TAIL VSS} {MIRROR NODE1 VSS}}
+proc subckt {spice} {
+    regexp -line {^\.subckt \S+ (.*)$} [slurp $spice] -> pins
+    return $pins
+}
+
+# SMALL CASE
+
+# At L 1.5 the pfets M1, M2, M5, M7 and M8 hold 16 fingers and the pair
+# and the sources 8 dummies. At L 0.6 M6 and MR hold 5 fingers.
+test tile-case-builds {the small case gives a GDS and one use of a unit cell per finger and dummy} -body {
+    lassign [tile $case] code last out
+    list $code [expr {[file size [file join $out opamp10.gds]] > 0}] [uses [file join $out opamp10.mag]]
+} -result {0 1 {mim_w10_l10 2 nfet_dummy_w5_l0p6 4 nfet_dummy_w5_l1 2 nfet_finger_w5_l0p6 5 nfet_finger_w5_l1 4 pfet_dummy_w5_l1p5 8 pfet_finger_w5_l1p5 16}}
+
+test tile-case-ports {the ports labelled in index order are the case's ports and the netlist's pins} -body {
+    lassign [tile $case] code last out
+    set labelled [ports [file join $out opamp10.mag]]
+    list $code $labelled [expr {$labelled eq [dict get [slurp $case] ports]}] \
+        [expr {$labelled eq [subckt [file join $root netlist opamp10.spice]]}]
+} -result {0 {VDD VSS INP INN OUT IBIAS} 1 1}
+
+# Magic extracts a flattened copy of the built block, so that no
+# extraction file lands beside the unit cells, and each dummy's four
+# terminals are read back from its netlist.
+proc dummy_nets {out} {
+    global scratch
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set script [makeFile "load opamp10\nflatten flat\nload flat\nextract all\next2spice lvs\next2spice\nquit -noprompt\n" extract.tcl $scratch]
+    exec sh -c "cd $out && magic -dnull -noconsole -rcfile $rc $script < /dev/null > extract.out 2>&1"
+    set found {}
+    foreach {line d g s b model l} [regexp -all -inline -line \
+            {^X\S+ (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet_g5v0d10v5) .*\ml=([0-9.]+)} \
+            [slurp [file join $out flat.spice]]] {
+        if {$d eq $g && $g eq $s} {
+            dict incr found "[string toupper $d] [string toupper $b] $l"
+        }
+    }
+    return [lsort -stride 2 $found]
+}
+
+test tile-case-dummies {every dummy sits on its group's net, MR's on node 1 in their own p-well} -body {
+    lassign [tile $case] code last out
+    list $code [dummy_nets $out]
+} -result {0 {{NODE1 NODE1 0.6} 2 {TAIL TAIL 1.5} 4 {VDD VDD 1.5} 4 {VSS VSS 0.6} 2 {VSS VSS 1} 2}}
+
+# SIZED BLOCK
+
+test tile-block-ports {the sized block labels its ports in the order of its netlist's pins} -body {
+    set sizes [file join $root build opamp10 sizes.tcl]
+    if {![file exists $sizes]} {
+        error "build/opamp10/sizes.tcl is missing, make size writes it"
+    }
+    lassign [tile $sizes] code last out
+    set labelled [ports [file join $out opamp10.mag]]
+    set pins [subckt [file join $root build opamp10 opamp10.spice]]
+    list $code [expr {$labelled eq $pins ? "same" : "labelled $labelled, .subckt $pins"}]
+} -result {0 same}
+
+# MISSING KEYS
+
+test tile-no-length {a device without a length is named} -body {
+    set sizes [slurp $case]
+    dict unset sizes devices M6 l
+    lrange [tile [write_sizes $sizes]] 0 1
+} -result {1 {tile: M6: no l}}
+
+test tile-no-fingers {a device without a finger count is named} -body {
+    set sizes [slurp $case]
+    dict unset sizes devices M7 fingers
+    lrange [tile [write_sizes $sizes]] 0 1
+} -result {1 {tile: M7: no fingers}}
+
+test tile-no-cc {a sizes file without cc is named} -body {
+    set sizes [slurp $case]
+    dict unset sizes cc
+    lrange [tile [write_sizes $sizes]] 0 1
+} -result [list 1 "tile: sizes file $changed: no cc"]
 
 # COUNTS THAT FAIL
 
-test tile-pair-six {a pair count that is no multiple of four stops the tiler} -body {
-    lassign [tile {PAIR_FINGERS=6 LOAD_FINGERS=2}] code last
-    list $code $last
-} -result {1 {tile: input pair: finger count 6 is not a multiple of 4}}
+test tile-pair-five {five fingers a side do not fill the pair's rows} -body {
+    set sizes [slurp $case]
+    dict set sizes devices M1 fingers 5
+    dict set sizes devices M2 fingers 5
+    lrange [tile [write_sizes $sizes]] 0 1
+} -result {1 {tile: M1, M2: input pair: finger count 5 is not a multiple of 4}}
 
-test tile-load-garbled {a garbled load count stops the tiler} -body {
-    lassign [tile {PAIR_FINGERS=8 LOAD_FINGERS=two}] code last
-    list $code $last
-} -result {1 {tile: mirror load: finger count 'two' is not a positive whole number}}
+test tile-pair-unequal {a pair with unequal sides names both} -body {
+    set sizes [slurp $case]
+    dict set sizes devices M2 fingers 8
+    lrange [tile [write_sizes $sizes]] 0 1
+} -result {1 {tile: M1, M2: the pair's sides have 4 and 8 fingers}}
 
-test tile-load-missing {a missing load count stops the tiler} -body {
-    lassign [tile {PAIR_FINGERS=8}] code last
-    list $code $last
-} -result {1 {tile: can't read "env(LOAD_FINGERS)": no such variable}}
+test tile-no-unit-cell {a length with no drawn unit cell names the device and the cell} -body {
+    set sizes [slurp $case]
+    dict set sizes devices M6 l 0.8
+    dict set sizes groups cs l 0.8
+    lrange [tile [write_sizes $sizes]] 0 1
+} -result {1 {tile: M6: no unit cell nfet_finger_w5_l0p8 for nfet at L 0.8 um}}
+
+test tile-group-length {a device whose length differs from its group's names both} -body {
+    set sizes [slurp $case]
+    dict set sizes devices M6 l 1.0
+    lrange [tile [write_sizes $sizes]] 0 1
+} -result {1 {tile: M6: l differs from its group cs}}
+
+test tile-dummies {a dummy count that disagrees with the rows names the group} -body {
+    set sizes [slurp $case]
+    dict set sizes groups load dummies 4
+    lrange [tile [write_sizes $sizes]] 0 1
+} -result {1 {tile: load: the sizes give 4 dummies, the rows hold 2}}
+
+# SIZES FILES THAT FAIL
+
+test tile-no-file {a missing sizes file stops the tiler} -body {
+    lrange [tile [file join $scratch none.tcl]] 0 1
+} -result [list 1 "tile: sizes file [file join $scratch none.tcl] can't be read"]
+
+test tile-garbled {a sizes file cut off inside the port list stops the tiler} -body {
+    lrange [tile [makeFile [string range [slurp $case] 0 29] changed.tcl $scratch]] 0 1
+} -result [list 1 "tile: sizes file $changed is not a list of keys and values"]
 
 cleanupTests

@@ -2,13 +2,18 @@ namespace eval ::nialsizer::netlist {
     variable ports {VDD VSS INP INN OUT IBIAS}
 
     # Groups as the layout draws them, with the net that their dummies sit
-    # on. The pair's dummies share its well on TAIL.
+    # on. The pair's dummies share its well on TAIL, and MR's its isolated
+    # p-well on NODE1. Every row ends on a dummy at both sides.
     variable groups {
-        pair    {devices {M1 M2} role input  type pfet dummies 4 dummy_net TAIL}
-        load    {devices {M3 M4} role load   type nfet dummies 2 dummy_net VSS}
-        sources {devices {M5 M7 M8} role source type pfet dummies 2 dummy_net VDD}
-        cs      {devices {M6}    role cs     type nfet dummies 2 dummy_net VSS}
+        pair    {devices {M1 M2} role input  type pfet rows 2 dummy_net TAIL}
+        load    {devices {M3 M4} role load   type nfet rows 1 dummy_net VSS}
+        sources {devices {M5 M7 M8} role source type pfet dummy_net VDD}
+        cs      {devices {M6}    role cs     type nfet dummy_net VSS}
     }
+
+    # A tap ring must lie within 15 um of every diffusion, so a group has
+    # at most three rows, and a row no more than longest_row fingers.
+    variable longest_row 64
 
     variable mim {w 10 l 10 top NZ bottom OUT}
 }
@@ -36,15 +41,32 @@ proc ::nialsizer::netlist::sizes {design result generator} {
     }
     set layout_groups {}
     dict for {group values} $groups {
+        set rows [row_count $devices $values]
         dict set layout_groups $group [dict create devices [dict get $values devices] type [dict get $values type] \
-            l [dict get $sizes lengths [dict get $values role]] dummies [dict get $values dummies] \
+            l [dict get $sizes lengths [dict get $values role]] rows $rows dummies [expr {2 * $rows}] \
             dummy_net [dict get $values dummy_net]]
     }
-    dict set layout_groups resistor [dict create devices MR type nfet l [dict get $sizes resistor l] dummies 0 \
-        body NODE1 well isolated]
+    dict set layout_groups resistor [dict create devices MR type nfet l [dict get $sizes resistor l] rows 1 \
+        dummies 2 dummy_net NODE1 well isolated]
     return [dict create block [dict get $design block] generator $generator ports $ports \
         finger $::nialsizer::kit::finger devices $devices groups $layout_groups \
         cc [dict merge [dict create units [dict get $sizes cc units]] $mim]]
+}
+
+proc ::nialsizer::netlist::row_count {devices group} {
+    variable longest_row
+    if {[dict exists $group rows]} {
+        return [dict get $group rows]
+    }
+    set fingers 0
+    foreach name [dict get $group devices] {
+        incr fingers [dict get $devices $name fingers]
+    }
+    set rows [expr {($fingers + $longest_row - 1) / $longest_row}]
+    if {$rows > 3} {
+        error "[join [dict get $group devices] {, }]: $fingers fingers need $rows rows, more than three"
+    }
+    return $rows
 }
 
 proc ::nialsizer::netlist::write_sizes {path sizes} {

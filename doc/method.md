@@ -68,6 +68,21 @@ Step 12 integrates node 1, OUT and the bias node on IBIAS with Heun steps, 40 in
 - With the bias node in, a short rising edge is not mended by more output current alone, because node 1 falls and lets M6 go only as fast as the tail current takes up what Cc feeds back. The sizer then raises the tail current with the output current.
 - The pair is not fully steered on the falling edge at fs_hot_high, where the check reads the edge 11.9 % slower than predicted. That miss stands in signoff/pending with what a probe of the deck showed.
 
+## Wiring after layout
+
+The sizer counts node1_wiring on node 1 and no wiring anywhere else. The extraction of the tiled block finds more, which we read by summing the coupling capacitors of each net in the sign-off's extracted netlist at the commit that adds the layout.
+
+| net | extracted wiring | counted by the sizer |
+|---|---|---|
+| node 1 | 125 fF | 50 fF |
+| tail, with the pair's n-well | 368 fF | none |
+| OUT | 532 fF | none |
+| bias node on IBIAS | 339 fF | none |
+| bias node to OUT | 80 fF | none |
+
+- The sign-off's slew bench on the extracted block reads the rising edge at 9.93 V/us at slow_hot_low, against 11.47 V/us on the schematic, so the slew row is missed. A probe of that deck at slow_hot_low on the earlier extraction named below, run with one net's wiring removed at a time, read the edge 0.74 V/us faster without the tail's, 0.69 without OUT's, 0.52 without the bias node's and 0.22 without node 1's.
+- In a scratch copy we gave the method these wirings and sized again, with node1_wiring at 128 fF, which an earlier extraction of the block found before MR's dummies were moved from nz to node 1. The sizer then asked for 222 fingers of M7 and L6 of 0.5 um, met the slew row in its prediction and missed the current row with 1036 uA at fs_hot_high. The committed design keeps node1_wiring at 50 fF, and the slew miss stands in signoff/pending.
+
 ## opamp10 as sized
 
 The sizes and figures below come from `make size` at commit 4f63549.

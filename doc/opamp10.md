@@ -1,20 +1,20 @@
 # opamp10
 
-opamp10 is a PMOS-input two-stage Miller op-amp for 2.5 V, a 10 pF load and 10 MHz, sized by nial-sizer from designs/opamp10.tcl. The table below is spec/table.md of `signoff run signoff/opamp10.toml` at commit 4f63549. The block is not laid out yet, so every row is held on the sizer's netlist, at the six corners of the specification and in 30 mismatch samples at tt_low.
+opamp10 is a PMOS-input two-stage Miller op-amp for 2.5 V, a 10 pF load and 10 MHz, sized by nial-sizer from designs/opamp10.tcl and tiled from its sizes by layout/tile.tcl. The rows below come from `signoff run signoff/opamp10.toml` at commit COMMIT, on the netlist that the sign-off extracts from the layout, at the six corners of the specification and in 30 mismatch samples at tt_low. The schematic column comes from `signoff sim` of the three benches with `--schematic` at the same commit.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| unity-gain frequency of the loop gain, unity-gain buffer | at least 10 | 12.085 | MHz | slow_hot_low | 12.085 | 28.471 | met on the schematic |
-| phase margin from the loop-gain probe | at least 60 | 71.47 | deg | fs_hot_high | 71.47 | 77.322 | met on the schematic |
-| slower of the rising and falling edges | at least 10 | 11.467 | V/us | slow_hot_low | 11.467 | 22.995 | met on the schematic |
-| total supply current, reference branch included | at most 800 | 777.2 | uA | fs_hot_high | 498.62 | 777.2 | met on the schematic |
-| open-loop DC gain | at least 80 | 56.837 | dB | fs_hot_high | 56.837 | 70.786 | missed on the schematic (stretch) |
-| gbw_mismatch | at least 10 | 18.182 | MHz | tt_low sample 15 | 18.182 | 19.805 | met on the schematic |
-| phase_margin_mismatch | at least 60 | 76.572 | deg | tt_low sample 10 | 76.572 | 77.392 | met on the schematic |
-| slew_mismatch | at least 10 | 15.256 | V/us | tt_low sample 15 | 15.256 | 17.624 | met on the schematic |
-| current_mismatch | at most 800 | 649.62 | uA | tt_low sample 2 | 605.23 | 649.62 | met on the schematic |
+| Row | Limit | After extraction | Where | On the schematic | Where | Status |
+|---|---|---|---|---|---|---|
+| unity-gain frequency of the loop gain | at least 10 MHz | 11.325 | slow_hot_low | 12.085 | slow_hot_low | met |
+| phase margin from the loop-gain probe | at least 60 deg | 69.781 | fs_hot_high | 71.48 | fs_hot_high | met |
+| slower of the rising and falling edges | at least 10 V/us | 9.9297 | slow_hot_low | 11.467 | slow_hot_low | missed |
+| total supply current, reference branch included | at most 800 uA | 777.2 | fs_hot_high | 777.2 | fs_hot_high | met |
+| open-loop DC gain | at least 80 dB | 56.837 | fs_hot_high | 56.837 | fs_hot_high | missed (stretch) |
+| gbw_mismatch | at least 10 MHz | 17.123 | tt_low sample 28 | 18.185 | tt_low sample 15 | met |
+| phase_margin_mismatch | at least 60 deg | 74.775 | tt_low sample 10 | 76.561 | tt_low sample 10 | met |
+| slew_mismatch | at least 10 V/us | 12.879 | tt_low sample 28 | 15.257 | tt_low sample 15 | met |
+| current_mismatch | at most 800 uA | 656.92 | tt_low sample 17 | 649.62 | tt_low sample 2 | met |
 
-Every binding row is met on the schematic. The DC gain row is stretch and is missed by 23.2 dB at fs_hot_high, where the sizer had to shorten M6 to hold the current row. The rows are not signed off until the layout is extracted.
+Extraction takes 6 % off GBW and 1.7 degrees off the phase margin at their worst corners, and 13 % off the rising edge at slow_hot_low. That edge now misses the slew row, at slow_hot_low and at sf_cold_low (9.98 V/us). Our note "Sizing method" in doc/ gives the wiring that the extraction finds on each node and what the sizer asks for when it is told of it. The miss stands in signoff/pending, and so does the stretch DC gain row, 23.2 dB short at fs_hot_high where the sizer had to shorten M6 to hold the current row.
 
 ## Ports
 
@@ -28,7 +28,7 @@ Every binding row is met on the schematic. The DC gain row is stretch and is mis
 
 ## Devices
 
-Every transistor is sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 in 5 um fingers, each finger its own instance. Cc is a row of 10 by 10 um cap_mim_m3_1 units with the top plate on nz.
+Every transistor is sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 in 5 um fingers, each finger its own instance. Cc is an array of 10 by 10 um cap_mim_m3_1 units with the top plate on nz.
 
 | device | role | type | L (um) | fingers |
 |---|---|---|---|---|
@@ -41,9 +41,18 @@ Every transistor is sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5
 | MR | nulling resistor, gate on VDD, body on node 1 | nfet | 0.6 | 3 |
 | CC | Miller capacitor | MIM | | 10 units |
 
-The dummies at the ends of each group are in the netlist as the layout will draw them. Our note "Sizing method" in doc/ gives the sizer's predictions for these sizes and how they compare with ngspice.
+Every row of fingers ends on a dummy at both sides, and the netlist holds the same dummies, on the potential of the well or substrate that holds them. Our note "Sizing method" in doc/ gives the sizer's predictions for these sizes and how they compare with ngspice.
+
+## Layout
+
+The block measures 246.6 by 94.8 um, 23385 um² by the sign-off's area figure. DRC in the kit's KLayout deck and in Magic's full rules finds no violation, and LVS matches 287 devices and 6 ports, with the dummies in.
+
+![opamp10 as built, drawn by layout/render.py from build/opamp10/opamp10.gds](opamp10.png)
+
+From the bottom up the column holds the PMOS sources (M5, M7 and M8 in three rows on VDD), the input pair in its own n-well on TAIL, the mirror load, M6, and MR in its isolated p-well over a deep n-well. The routing channel runs up their right sides, and the ten MIM units of CC stand in two rows beside it at the top, next to MR. The README's section "Layout" describes the tiler, the rings and the wire widths.
 
 ## Not yet measured
 
-- The layout, its DRC, LVS and extraction, and so every row after extraction.
 - The half_cc fault and the ring check.
+- The yield beyond the sign-off's 30 samples.
+- The operating points of reviews R10 and R11 on the block, at fast_cold_high and at sf_cold_low with OUT held at 0.2 V.
