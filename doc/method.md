@@ -70,7 +70,7 @@ Step 12 integrates node 1, OUT and the bias node on IBIAS with Heun steps, 40 in
 
 ## Wiring after layout
 
-The sizer counts node1_wiring on node 1 and no wiring anywhere else. The extraction of the tiled block finds more, which we read by summing the coupling capacitors of each net in the sign-off's extracted netlist at the commit that adds the layout.
+The sizer counts node1_wiring on node 1 and no wiring anywhere else. The extraction of the tiled block finds more, which we read by summing the coupling capacitors of each net in the sign-off's extracted netlist at commit 8fdc39b.
 
 | net | extracted wiring | counted by the sizer |
 |---|---|---|

@@ -1,6 +1,6 @@
 # opamp10
 
-opamp10 is a PMOS-input two-stage Miller op-amp for 2.5 V, a 10 pF load and 10 MHz, sized by nial-sizer from designs/opamp10.tcl and tiled from its sizes by layout/tile.tcl. The rows below come from `signoff run signoff/opamp10.toml` at commit COMMIT, on the netlist that the sign-off extracts from the layout, at the six corners of the specification and in 30 mismatch samples at tt_low. The schematic column comes from `signoff sim` of the three benches with `--schematic` at the same commit.
+opamp10 is a PMOS-input two-stage Miller op-amp for 2.5 V, a 10 pF load and 10 MHz, sized by nial-sizer from designs/opamp10.tcl and tiled from its sizes by layout/tile.tcl. The rows below come from `signoff run signoff/opamp10.toml` at commit 8fdc39b, on the netlist that the sign-off extracts from the layout, at the six corners of the specification and in 30 mismatch samples at tt_low. The schematic column comes from `signoff sim` of the three benches with `--schematic` at the same commit.
 
 | Row | Limit | After extraction | Where | On the schematic | Where | Status |
 |---|---|---|---|---|---|---|
