@@ -8,12 +8,14 @@ BENCH_PACKAGES := strace time
 JOBS ?= $(shell nproc)
 
 SIZER := bin/nial-sizer $(wildcard lib/nialsizer/*.tcl)
+# The tables depend only on the parts that sweep, write and read them.
+CHARACTERIZER := bin/nial-sizer $(addprefix lib/nialsizer/,pkgIndex.tcl cli.tcl kit.tcl ngspice.tcl characterize.tcl lut.tcl)
 OPAMP10 := build/opamp10/opamp10.spice
 OPAMP10_GDS := build/opamp10/opamp10.gds
 
 .DELETE_ON_ERROR:
 
-.PHONY: all setup characterize size netlist check layout unit signoff test bench
+.PHONY: all setup characterize size netlist check layout check-rings unit signoff test bench
 
 all: characterize size layout
 
@@ -29,7 +31,7 @@ build/setup.done:
 # CHARACTERIZATION
 characterize: build/lut/mim.tsv
 
-build/lut/mim.tsv: $(SIZER) | setup
+build/lut/mim.tsv: $(CHARACTERIZER) | setup
 	bin/nial-sizer characterize -j $(JOBS) --out build/lut
 
 # SIZING
@@ -60,14 +62,18 @@ $(OPAMP10_GDS): $(OPAMP10) layout/tile.tcl layout/pattern.tcl $(wildcard layout/
 	  { cat build/opamp10/tile.log; exit 1; }
 	test -s $@ || { echo "tile: $@ was not written"; exit 1; }
 
+# GUARD RINGS
+check-rings: $(OPAMP10_GDS)
+	$(PYTHON_EXE) layout/rings.py $(OPAMP10_GDS)
+
 # TESTS AND SIGN-OFF
-unit: $(OPAMP10) | setup
+unit: $(OPAMP10_GDS) | setup
 	tclsh tests/all.tcl
 
 signoff: layout size
 	signoff run signoff/opamp10.toml
 
-test: characterize size check unit signoff
+test: characterize size check unit check-rings signoff
 
 # BENCHMARKS, NOT RUN IN CI
 bench: characterize

@@ -21,7 +21,7 @@ The findings are those of "Design review of the architecture". Its first round, 
      - With the zero placed on p2, halving the built Cc still leaves 58 to 70 degrees, so the half_cc fault is not caught.
      - high
      - The reference method, with p2 at 2.3 GBW or beyond at the fastest corner, Rz only keeping gm6·Rz between 1.2 and 6, and a patch that halves the emitted Cc after sizing.
-     - Half written. report.md predicts the phase margin with Cc halved at every corner, and tests/size.test asks for it at all six. The half_cc fault failing spec:phase_margin is not planted.
+     - Written. report.md predicts the phase margin with Cc halved at every corner, and tests/size.test asks for it at all six. The half_cc fault halves the MIM units in the sizes that the netlist and the layout are written from, and the sign-off's faults check asks that it fails spec:phase_margin on the extracted block.
    * - R3
      - The lookup grid stops short of M7's VSD, of the VSB of MR and M11, and falls between planes for M6, so the sizer stops or snaps to a plane with a 20 to 70 % Rz error.
      - high
@@ -46,7 +46,7 @@ The findings are those of "Design review of the architecture". Its first round, 
      - The ring check asked only for a ring of each device's own type, so a missing p-tap ring outside the input pair's well passes it, LVS and DRC.
      - medium
      - Rings derived from the devices and wells in the GDS, including the outer ring of every well not on VDD and of the deep n-well.
-     - Not written yet. The no_outer_ring and no_pair_ring faults, each failing ``make check-rings``.
+     - Written. layout/rings.py derives the rings from the transistors and wells in the GDS and finds each well's net from the labels. The no_outer_ring and no_pair_ring faults each fail ``make check-rings`` with "guard ring missing" in the sign-off's faults check, and tests/rings.test holds the check to small cases that it draws, an open ring, a side without contacts or metal1, a well not on VDD without its outer ring and a deep n-well without one among them.
    * - R8
      - opamp10 reaches about 60 dB with the first lengths, and opamp50's binding 80 dB conflicts with 2.5 mA at L6 of 1 um, where fT limits p2.
      - high for opamp50
@@ -171,6 +171,6 @@ R17 to R20 come from section "Review of the study's changes" of the same documen
      - The study points break more of the method than the plan said. The input pair runs at gm/ID 5 to 7, gm6·Rz is near 20, and M5 is in triode at vcm at sf_cold_low (VSD 0.326 V against VDSAT 0.386 V), so the 80 dB and half_cc conclusions say nothing certain about our design. The 0.71 V input limit was also up to 60 mV optimistic, with VSG1 at 1.30 to 1.35 V at gm/ID 12.
      - low
      - The plan names every rule that each study point breaks, takes the half_cc margin from the sizer's prediction and the fault run, and gives the input limit as 0.65 to 0.69 V, held by step 13.
-     - Half written. report.md gives the headroom at 0.65 V at all six corners. The half_cc fault failing spec:phase_margin is not planted.
+     - Written. report.md gives the headroom at 0.65 V at all six corners, and the half_cc margin comes from its prediction and the fault run, which the sign-off's faults check asks to fail spec:phase_margin.
 
 The same round found that cap_mim_m3_1 ignores ``mult=``, so four units written with mult=4 read 206 fF, as one. Step 1 of the sizing method therefore writes one instance per drawn MIM unit. tests/size.test fails on any ``m=`` or ``mult=`` in netlist/opamp10.spice and asks for one cap_mim_m3_1 instance per unit (size-netlist-mult, size-netlist-mim).

@@ -10,14 +10,14 @@ On a fresh machine these two commands do all the set-up and the work.
 
 ```
 make         # the main job, opamp10: the device tables, its sizing and netlist, and its layout
-make test    # the device tables, the sizing, the check against ngspice, the unit tests and the whole sign-off run of opamp10
+make test    # the device tables, the sizing, the check against ngspice, the unit tests, the ring check and the whole sign-off run of opamp10
 ```
 
 Both first run the Makefile's set-up, which installs the Debian packages tcl, tcllib and make when any of them is missing. make itself has to be there to start, so `.ci/run` installs the same packages before it calls make. It then checks the tools below, runs `make test`, prints signoff/pending and ends with a line of passed and failed counts.
 
 ## Tools
 
-We use ngspice 45, Magic, netgen and KLayout as they are installed, with the sky130A kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command, which judges what the build leaves. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+We use ngspice 45, Magic, netgen and KLayout as they are installed, with the sky130A kit under `$PDK_ROOT`. `$PYTHON_EXE` names the Python that holds KLayout's module, which the ring check and the layout picture use. The project also needs `signoff`, the sign-off command, which judges what the build leaves. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## Device tables
 
@@ -84,13 +84,33 @@ The groups stand in one column, their right sides on a routing channel.
 
 Every row ends on a dummy at both sides, tied to the potential of its well or substrate (TAIL in the pair, NODE1 in MR's p-well). Source, drain and gate buses run on metal2 along the rows and on across the channel to one metal3 trunk per net, and each ring joins its trunk along the middle of its bottom side. The port labels sit on the trunks. CC's ten units stand in two rows beside the channel. Their bottom plates join the OUT trunk on metal3, and one metal4 strap over each row of units drops to MR's nz bus at the edge of the channel.
 
-We set the widths for the currents with the kit's average limits of 2.8 mA per um on metal2 and 6.8 mA per um on metal3. The buses are 0.6 um wide and the VDD, VSS and OUT trunks 2 um, so the heaviest bus, M6's 0.78 mA at fs_hot_high on one row, runs at 1.3 mA per um. Each bus meets its trunk through a row of via2 cuts across the trunk's width.
+We set the widths for the currents with the kit's average limits of 2.8 mA per um on metal2 and 6.8 mA per um on metal3. The buses are 0.6 um wide and the VDD, VSS and OUT trunks 2 um, so the heaviest buses, M6's drain and source on its one row with 0.69 mA at fs_hot_high in the sizer's prediction, run at 1.2 mA per um. Each bus meets its trunk through a row of via2 cuts across the trunk's width.
 
 `layout/render.py`, run with $PYTHON_EXE, draws a picture of the built GDS with the kit's KLayout layer colours.
 
 ```
 $PYTHON_EXE layout/render.py build/opamp10/opamp10.gds doc/opamp10.png
 ```
+
+## Guard rings
+
+`make check-rings` runs layout/rings.py with $PYTHON_EXE on the built GDS. It finds the transistors, and from each one's type and well the rings that it must have, without reading the tiler.
+
+- Every NMOS gate lies in the hole of a closed p-tap ring, and every PMOS gate in that of a closed n-tap ring. Gates that share their innermost ring form a group.
+- Every n-well not on VDD, and every deep n-well, lies in the hole of a closed p-tap ring. KLayout's netlist extraction finds each well's net from the labels that Magic writes on the metals.
+- Each of these rings has a licon cut within 0.5 um of every point of its tap, and li and metal1 over its whole width.
+
+Each open or missing ring is printed with its place in um and the words "guard ring missing", and the check exits non-zero. On opamp10 it checks 5 device groups, 2 wells and 7 rings. The n-tap ring over the deep n-well's edge is not among the rings it asks for, since it ties MR's n-well rather than guarding a device.
+
+## Planted faults
+
+signoff/opamp10.toml lists three faults, each a patch in tests/faults/ that the sign-off applies to a copy of the project before `make layout`.
+
+| fault | what the patch does | must fail |
+|---|---|---|
+| half_cc | the sizes that the netlist and the layout are written from carry half the MIM units | spec:phase_margin |
+| no_outer_ring | the tiler drops the p-tap ring outside the input pair's well | `make check-rings`, saying "guard ring missing" |
+| no_pair_ring | the tiler drops the input pair's n-tap ring | `make check-rings`, saying "guard ring missing" |
 
 ## Results
 

@@ -51,8 +51,22 @@ The block measures 246.6 by 94.8 um, 23385 um² by the sign-off's area figure. D
 
 From the bottom up the column holds the PMOS sources (M5, M7 and M8 in three rows on VDD), the input pair in its own n-well on TAIL, the mirror load, M6, and MR in its isolated p-well over a deep n-well. The routing channel runs up their right sides, and the ten MIM units of CC stand in two rows beside it at the top, next to MR. The README's section "Layout" describes the tiler, the rings and the wire widths.
 
+## Guard rings and Cc halved
+
+`make check-rings` passes on the block with 5 device groups, 2 wells and 7 rings checked. The sign-off's faults check plants the three faults of the README's section "Planted faults" and finds each one.
+
+With half the MIM units the extracted block misses the phase margin row at four corners. The sizer's prediction, made on the schematic with the wiring allowance of node 1 only, stands 0.8 to 2.0 degrees above the fault run.
+
+| corner | predicted by report.md (deg) | fault run, extracted (deg) |
+|---|---|---|
+| tt | 58.2 | 56.7 |
+| tt_low | 60.5 | 58.6 |
+| slow_hot_low | 62.1 | 60.5 |
+| fast_cold_high | 54.3 | 53.0 |
+| sf_cold_low | 63.7 | 61.7 |
+| fs_hot_high | 52.9 | 52.1 |
+
 ## Not yet measured
 
-- The half_cc fault and the ring check.
 - The yield beyond the sign-off's 30 samples.
 - The operating points of reviews R10 and R11 on the block, at fast_cold_high and at sf_cold_low with OUT held at 0.2 V.
