@@ -55,7 +55,7 @@ From the bottom up the column holds the PMOS sources (M5, M7 and M8 in three row
 
 `make check-rings` passes on the block with 5 device groups, 2 wells and 7 rings checked. The sign-off's faults check plants the three faults of the README's section "Planted faults" and finds each one.
 
-With half the MIM units the extracted block misses the phase margin row at four corners. The sizer's prediction, made on the schematic with the wiring allowance of node 1 only, stands 0.8 to 2.0 degrees above the fault run.
+With half the MIM units the extracted block misses the phase margin row at four corners, in the faults check of `signoff run` at commit 73ff98f. The sizer's prediction, made on the schematic with the wiring allowance of node 1 only, stands 0.8 to 2.0 degrees above the fault run.
 
 | corner | predicted by report.md (deg) | fault run, extracted (deg) |
 |---|---|---|
