@@ -3,9 +3,11 @@ $(error PDK_ROOT is not set. It names the folder that holds sky130A)
 endif
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DEBIAN_PACKAGES := tcl tcllib make
+DEBIAN_PACKAGES := tcl tcllib make parallel
 BENCH_PACKAGES := strace time
 JOBS ?= $(shell nproc)
+RUNS ?= 30
+SEED ?= 1
 
 SIZER := bin/nial-sizer $(wildcard lib/nialsizer/*.tcl)
 # The tables depend only on the parts that sweep, write and read them.
@@ -15,7 +17,7 @@ OPAMP10_GDS := build/opamp10/opamp10.gds
 
 .DELETE_ON_ERROR:
 
-.PHONY: all setup characterize size netlist check layout check-rings unit signoff test bench
+.PHONY: all setup characterize size netlist check layout check-rings yield unit signoff test bench
 
 all: characterize size layout
 
@@ -62,6 +64,14 @@ $(OPAMP10_GDS): $(OPAMP10) layout/tile.tcl layout/pattern.tcl $(wildcard layout/
 	  { cat build/opamp10/tile.log; exit 1; }
 	test -s $@ || { echo "tile: $@ was not written"; exit 1; }
 
+# YIELD AT THE LOW SUPPLY
+# The awk count shares no code with the tool, and the two must agree.
+yield: $(OPAMP10) | setup
+	bin/nial-sizer yield designs/opamp10.tcl --runs $(RUNS) --seed $(SEED) -j $(JOBS)
+	bin/yield-count signoff/opamp10.limits.toml build/opamp10/yield/run_*/ngspice.log >build/opamp10/yield/awk-count.txt
+	@echo "yield: the tool counts $$(cat build/opamp10/yield/count.txt), the awk count $$(cat build/opamp10/yield/awk-count.txt)"
+	cmp -s build/opamp10/yield/count.txt build/opamp10/yield/awk-count.txt
+
 # GUARD RINGS
 check-rings: $(OPAMP10_GDS)
 	$(PYTHON_EXE) layout/rings.py $(OPAMP10_GDS)
@@ -73,11 +83,12 @@ unit: $(OPAMP10_GDS) | setup
 signoff: layout size
 	signoff run signoff/opamp10.toml
 
-test: characterize size check unit check-rings signoff
+test: characterize size check unit check-rings yield signoff
 
 # BENCHMARKS, NOT RUN IN CI
-bench: characterize
+bench: characterize $(OPAMP10)
 	dpkg -s $(BENCH_PACKAGES) >/dev/null 2>&1 || \
 	  { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y $(BENCH_PACKAGES); }
 	tclsh bench/characterize-loads.tcl
 	tclsh bench/lookup-accuracy.tcl
+	tclsh bench/yield-rate.tcl

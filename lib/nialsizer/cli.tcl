@@ -3,6 +3,7 @@ namespace eval ::nialsizer::cli {
   nial-sizer characterize [-j JOBS] [--out DIR]
   nial-sizer size DESIGN [--tables DIR] [--out DIR]
   nial-sizer check FOLDER [-j JOBS] [--tables DIR] [--pending FILE]
+  nial-sizer yield DESIGN --runs N [--seed S] [-j JOBS] [--sshloginfile FILE]
   nial-sizer lookup nfet|pfet --corner PAIR --l L --vds V (--gmid G | --vgs V) [--vsb V] [--tables DIR]}
 }
 
@@ -17,6 +18,7 @@ proc ::nialsizer::main {argv} {
             lookup       { ::nialsizer::cli::lookup $words }
             size         { ::nialsizer::cli::size $words }
             check        { ::nialsizer::cli::check $words }
+            yield        { ::nialsizer::cli::yield $words }
             default      { return -code error -errorcode USAGE "unknown command '$command'" }
         }
     } message options]} {
@@ -164,4 +166,46 @@ proc ::nialsizer::cli::check {words} {
     if {[llength [dict get $verdict errors]] > 0} {
         error [join [dict get $verdict errors] "\n"]
     }
+}
+
+# YIELD
+
+# With an ssh login file, GNU parallel copies each run folder to the
+# machine that takes it and brings it back when the run ends.
+proc ::nialsizer::cli::yield {words} {
+    set words [lassign $words design]
+    if {$design eq "" || [string match -* $design]} {
+        return -code error -errorcode USAGE "yield needs a design file"
+    }
+    set settings [options $words {runs {} seed 1 j 1 sshloginfile {}}]
+    require $settings runs
+    set remote {}
+    if {[dict get $settings sshloginfile] ne ""} {
+        set remote [list --sshloginfile [file normalize [dict get $settings sshloginfile]] \
+            --transferfile {} --return {} --cleanup]
+    }
+    set outcome [::nialsizer::yield::run $design [dict get $settings runs] [dict get $settings seed] \
+        [dict get $settings j] $remote]
+
+    set folder [dict get $outcome folder]
+    set runs [dict size [dict get $outcome results]]
+    set passing [::nialsizer::yield::passing $outcome]
+    write [file join $folder yield.csv] [::nialsizer::yield::csv $outcome]
+    write [file join $folder count.txt] "$passing/$runs\n"
+    dict for {name result} [dict get $outcome results] {
+        if {[dict get $result note] ne ""} {
+            puts "yield: seed [dict get $outcome seeds $name] failed and counts as a failed sample: [dict get $result note]"
+        }
+    }
+    dict for {row figures} [::nialsizer::yield::spread $outcome] {
+        if {$figures eq ""} {
+            puts "yield: $row, no run printed its figure"
+            continue
+        }
+        dict with figures {
+            puts [format "yield: %s, %s mean %.4g, sigma %.3g, worst %.4g %s over %d runs" \
+                $row $figure $mean $sigma $worst $unit $count]
+        }
+    }
+    puts "yield: $passing/$runs samples meet every row at [dict get $outcome corner name], in [file join $folder yield.csv]"
 }

@@ -147,8 +147,17 @@ proc ::nialsizer::design::specification {path} {
         }
         set stretch [expr {[dict exists $row stretch] && [dict get $row stretch]}]
         set samples [expr {[dict exists $row samples] ? [dict get $row samples] : 0}]
+        set row_corners [lmap corner $corners {dict get $corner name}]
+        if {[dict exists $row corners]} {
+            set row_corners [dict get $row corners]
+            foreach corner $row_corners {
+                if {$corner ni [lmap known $corners {dict get $known name}]} {
+                    error "$path: spec row $name names the corner '$corner', which the file does not hold"
+                }
+            }
+        }
         lappend rows [dict create name $name figure [dict get $figures $figure] bench_figure $figure \
-            unit [dict get $row unit] {*}$bounds stretch $stretch samples $samples]
+            unit [dict get $row unit] {*}$bounds stretch $stretch samples $samples corners $row_corners]
     }
     return [dict create path $path corners $corners rows $rows]
 }

@@ -81,9 +81,10 @@ proc ::nialsizer::kit::pair_names {} {
 # MODELS OF ONE CORNER
 
 # The kit's model files for a process with its resistor and capacitor
-# corners, as the sign-off composes them. The library's process sections
-# hold only the nominal resistors and capacitors.
-proc ::nialsizer::kit::model_lines {process res cap} {
+# corners, as the sign-off composes them, with the devices' mismatch on
+# or off. The library's process sections hold only the nominal resistors
+# and capacitors.
+proc ::nialsizer::kit::model_lines {process res cap {mismatch 0}} {
     variable processes
     variable capacitor_corners
     if {$process ni $processes} {
@@ -96,7 +97,10 @@ proc ::nialsizer::kit::model_lines {process res cap} {
     }
     set combined [file dirname [library]]
     set continuous [file join $combined continuous]
-    set lines {".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"}
+    if {$mismatch ni {0 1}} {
+        error "mismatch switch '$mismatch' is not 0 or 1"
+    }
+    set lines [list ".param MC_MM_SWITCH=$mismatch MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
     foreach file [list parameters_fet_$process parameters_res_$res parameters_cap_$cap models_global models_fet \
             models_bjt models_diodes models_resistors models_capacitors] {
         lappend lines ".include \"[file join $continuous $file.spice]\""

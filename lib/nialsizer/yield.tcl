@@ -1,0 +1,269 @@
+namespace eval ::nialsizer::yield {
+    # The three benches in the order that one sample runs them. The supply
+    # and loop benches sit at vcm, and the slew bench steps the input.
+    variable benches {supply loop slew}
+    variable figures {gain_db gbw_mhz pm_deg sr_rise_vus sr_fall_vus sr_vus idd_ua}
+}
+
+# ONE SAMPLE'S DECK
+
+# A bench split into its title, the circuit lines before .control and the
+# lines inside the control block.
+proc ::nialsizer::yield::parts {bench} {
+    set channel [open $bench]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set start [lsearch -exact $lines .control]
+    set end [lsearch -exact $lines .endc]
+    if {$start < 0 || $end < $start} {
+        error "$bench has no .control block ending in .endc"
+    }
+    return [dict create title [lindex $lines 0] circuit [lrange $lines 1 $start-1] \
+        control [lrange $lines $start+1 $end-1]]
+}
+
+# The loop bench's circuit, whose input also carries the slew bench's
+# step. ngspice takes the source's dc value for op and ac and its pulse
+# for tran, so one circuit holds all three benches and the sample's
+# mismatch is drawn once.
+proc ::nialsizer::yield::circuit {loop slew} {
+    set step {}
+    foreach line [dict get $slew circuit] {
+        if {[regexp {^vinp\s+inp\s+0\s+(pulse\(.*\))\s*$} $line -> pulse]} {
+            lappend step $pulse
+        }
+    }
+    if {[llength $step] != 1} {
+        error "the slew bench holds [llength $step] pulse sources on inp, not one"
+    }
+    set lines {}
+    set found 0
+    foreach line [dict get $loop circuit] {
+        if {[regexp {^vinp\s+inp\s+0\s+(\{vcm\})\s*$} $line -> level]} {
+            set line "vinp inp 0 dc $level [lindex $step 0]"
+            incr found
+        }
+        lappend lines $line
+    }
+    if {$found != 1} {
+        error "the loop bench holds $found sources of vcm on inp, not one"
+    }
+    foreach line [dict get $slew circuit] {
+        if {[string match .csparam* $line]} {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+proc ::nialsizer::yield::deck {block corner parameters netlist seed} {
+    variable benches
+    foreach bench $benches {
+        dict set part $bench [parts [file join $::nialsizer::check::benches $bench.sp]]
+    }
+    set deck [list "$block yield sample at [dict get $corner name], seed $seed, [join $benches {, }] in one run"]
+    lappend deck {*}[::nialsizer::kit::model_lines [dict get $corner process] [dict get $corner res] \
+        [dict get $corner cap] 1]
+    lappend deck ".option seed=$seed" ".temp [dict get $corner temp]"
+    lappend deck ".param vdd=[dict get $corner vdd] cload=[dict get $corner cload] ibias_scale=[dict get $corner ibias_scale]"
+    lappend deck ".include \"$parameters\"" ".include \"$netlist\""
+    lappend deck {*}[circuit [dict get $part loop] [dict get $part slew]]
+    lappend deck .control
+    foreach bench $benches {
+        lappend deck "* [string toupper $bench] BENCH" {*}[dict get $part $bench control]
+    }
+    lappend deck .endc .end
+    return "[join $deck \n]\n"
+}
+
+# ROWS
+
+# The mismatch rows of the specification, which must all share one corner
+proc ::nialsizer::yield::rows {spec} {
+    set rows [lmap row [dict get $spec rows] {expr {[dict get $row samples] > 0 ? $row : [continue]}}]
+    if {[llength $rows] == 0} {
+        error "[dict get $spec path]: no row with samples"
+    }
+    set corners [lsort -unique [lmap row $rows {dict get $row corners}]]
+    if {[llength $corners] != 1 || [llength [lindex $corners 0]] != 1} {
+        error "[dict get $spec path]: the rows with samples name the corners [join $corners {, }], not one corner"
+    }
+    set name [lindex $corners 0 0]
+    foreach corner [dict get $spec corners] {
+        if {[dict get $corner name] eq $name} {
+            return [list $corner $rows]
+        }
+    }
+    error "[dict get $spec path]: no corner $name"
+}
+
+# Whether a figure meets a row. A figure that meets a lone max only by
+# being negative fails, as it does in the sign-off.
+proc ::nialsizer::yield::meets {row value} {
+    if {[dict exists $row min] && $value < [dict get $row min]} {
+        return 0
+    }
+    if {[dict exists $row max]} {
+        if {$value > [dict get $row max]} {
+            return 0
+        }
+        if {![dict exists $row min] && $value < 0} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The figures of one finished run and its verdict on each row. A run
+# that failed, or printed a figure wrongly, fails every row with its note.
+proc ::nialsizer::yield::judge {folder rows} {
+    variable figures
+    set values {}
+    set note ""
+    if {[catch {
+        set channel [open [file join $folder status]]
+        set status [string trim [read $channel]]
+        close $channel
+        set exit_note [expr {$status eq "0" ? "" : "ngspice exited with status $status"}]
+        ::nialsizer::ngspice::check $folder $exit_note
+        set values [::nialsizer::check::figures [file join $folder ngspice.log] $figures]
+    } message]} {
+        set note $message
+        set values {}
+    }
+    set verdicts {}
+    foreach row $rows {
+        set name [lindex [split [dict get $row bench_figure] .] 1]
+        set passed [expr {$note eq "" && [meets $row [dict get $values $name]]}]
+        dict set verdicts [dict get $row name] $passed
+    }
+    return [dict create values $values verdicts $verdicts note $note]
+}
+
+# RUNS
+
+# One self-contained folder per seed, run by GNU parallel, which prints
+# each folder's name as its run ends. remote holds parallel's options for
+# other machines, which need the same kit under the same PDK_ROOT.
+proc ::nialsizer::yield::run {design_path runs seed jobs remote} {
+    foreach {name value} [list runs $runs seed $seed jobs $jobs] {
+        if {![string is integer -strict $value] || $value < ($name eq "seed" ? 0 : 1)} {
+            error "yield: $name '$value' is not a whole number[expr {$name eq "seed" ? "" : " above zero"}]"
+        }
+    }
+    set design [::nialsizer::design::read $design_path]
+    set block [dict get $design block]
+    set spec [::nialsizer::design::specification [dict get $design spec]]
+    lassign [rows $spec] corner rows
+    set built [file join build $block]
+    foreach name [list $block.spice design.spice] {
+        if {![file readable [file join $built $name]]} {
+            error "yield: no [file join $built $name], nial-sizer size writes it"
+        }
+    }
+
+    set folder [file join $built yield]
+    file delete -force $folder
+    file mkdir $folder
+    set names {}
+    for {set sample $seed} {$sample < $seed + $runs} {incr sample} {
+        set name [format run_%04d $sample]
+        set run [file join $folder $name]
+        ::nialsizer::ngspice::prepare $run [deck $block $corner design.spice $block.spice $sample]
+        file copy [file join $built $block.spice] [file join $built design.spice] $run
+        lappend names $name
+        dict set seeds $name $sample
+    }
+
+    set job {cd {} && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1 < /dev/null; echo $? > status; echo {}}
+    set command [list env -C $folder parallel --will-cite --jobs $jobs --halt never {*}$remote $job ::: {*}$names]
+    set channel [open |[list {*}$command 2>@1] r]
+    set done 0
+    set results {}
+    while {[gets $channel line] >= 0} {
+        if {![dict exists $seeds $line]} {
+            puts "yield: parallel: $line"
+            continue
+        }
+        set result [judge [file join $folder $line] $rows]
+        dict set results $line $result
+        incr done
+        set verdict [expr {[dict get $result note] ne "" ? "failed, [dict get $result note]" :
+            [expr {0 in [dict values [dict get $result verdicts]] ? "misses a row" : "passes"}]}]
+        puts "yield: $done of $runs, seed [dict get $seeds $line] $verdict"
+    }
+    if {[catch {close $channel} message]} {
+        error "yield: parallel failed: $message"
+    }
+    foreach name $names {
+        if {![dict exists $results $name]} {
+            dict set results $name [dict create values {} verdicts {} note "parallel reported no end of this run"]
+            foreach row $rows {
+                dict set results $name verdicts [dict get $row name] 0
+            }
+        }
+    }
+    return [dict create folder $folder corner $corner rows $rows seeds $seeds results $results]
+}
+
+# REPORT
+
+proc ::nialsizer::yield::passing {outcome} {
+    set count 0
+    dict for {name result} [dict get $outcome results] {
+        if {[dict get $result note] eq "" && 0 ni [dict values [dict get $result verdicts]]} {
+            incr count
+        }
+    }
+    return $count
+}
+
+proc ::nialsizer::yield::csv {outcome} {
+    variable figures
+    set rows [lmap row [dict get $outcome rows] {dict get $row name}]
+    set lines [list [join [list seed {*}$figures {*}$rows sample note] ,]]
+    foreach name [lsort [dict keys [dict get $outcome results]]] {
+        set result [dict get $outcome results $name]
+        set line [list [dict get $outcome seeds $name]]
+        foreach figure $figures {
+            lappend line [expr {[dict exists $result values $figure] ? [dict get $result values $figure] : ""}]
+        }
+        set all 1
+        foreach row $rows {
+            set passed [dict get $result verdicts $row]
+            lappend line [expr {$passed ? "pass" : "fail"}]
+            set all [expr {$all && $passed}]
+        }
+        lappend line [expr {$all ? "pass" : "fail"}] "\"[string map {\" '} [dict get $result note]]\""
+        lappend lines [join $line ,]
+    }
+    return "[join $lines \n]\n"
+}
+
+# Mean, sigma and worst of each row's figure over the runs that ended
+proc ::nialsizer::yield::spread {outcome} {
+    set table {}
+    foreach row [dict get $outcome rows] {
+        set name [lindex [split [dict get $row bench_figure] .] 1]
+        set values {}
+        dict for {run result} [dict get $outcome results] {
+            if {[dict exists $result values $name]} {
+                lappend values [dict get $result values $name]
+            }
+        }
+        if {[llength $values] == 0} {
+            dict set table [dict get $row name] {}
+            continue
+        }
+        set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+        set square 0.0
+        foreach value $values {
+            set square [expr {$square + ($value - $mean) ** 2}]
+        }
+        set sigma [expr {[llength $values] > 1 ? sqrt($square / ([llength $values] - 1)) : 0.0}]
+        set worst [expr {[dict exists $row min] ? [tcl::mathfunc::min {*}$values] : [tcl::mathfunc::max {*}$values]}]
+        dict set table [dict get $row name] [dict create figure $name unit [dict get $row unit] \
+            mean $mean sigma $sigma worst $worst count [llength $values]]
+    }
+    return $table
+}

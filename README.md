@@ -55,6 +55,19 @@ The sign-off holds the rows on the netlist that it extracts from the layout. `ma
 bin/nial-sizer check build/opamp10 -j 2 --pending signoff/pending
 ```
 
+## Yield
+
+`make yield` runs `nial-sizer yield` with 30 samples from seed 1, the count that CI runs, and `make yield RUNS=1000` runs more, with SEED to start elsewhere. Each sample is one ngspice process that holds the loop, slew and supply benches at tt_low with the kit's mismatch on, in its own folder build/opamp10/yield/run_SEED with its deck, netlist, log and exit status. One circuit carries the three benches, its input at vcm for the operating point and the AC runs and stepped for the transient, so the sample's mismatch is drawn once.
+
+GNU parallel runs the folders, locally with -j.
+
+```
+bin/nial-sizer yield designs/opamp10.tcl --runs 1000 --seed 1 -j 8
+bin/nial-sizer yield designs/opamp10.tcl --runs 1000 --seed 1 -j 8 --sshloginfile machines.txt
+```
+
+With an ssh login file, parallel copies each folder to the machine that takes it and brings it back, and each machine needs ngspice 45 and the kit under the same PDK_ROOT. We have not run this form. The tool prints a line as each run ends, and writes yield.csv with the seed, every figure and a pass or fail for each mismatch row, and count.txt with the passing samples. A run that fails, or prints a figure wrongly, counts as a failed sample and is named. bin/yield-count, an awk script that shares no code with the tool, counts the passing samples again from the raw logs and the limits file, and `make yield` fails unless the two counts agree.
+
 ## Unit cells
 
 The cells in layout/cells/ are hand-written Magic files. A finger cell holds one gate finger 5 um wide with 0.3 um of source and drain, their contacts on metal1 and a gate contact pad above the diffusion. Its dummy joins gate, source and drain on metal1. Magic draws the thick-oxide marker from the medium-voltage device types when it writes GDS.
