@@ -56,7 +56,7 @@ The findings are those of "Design review of the architecture". Its first round, 
      - CI time closes only just once opamp50 lands, and the yield pass loaded the library three times per sample.
      - medium
      - The yield runner measures loop, slew and supply in one process per sample, and characterization sweeps only the seven process and temperature pairs in use.
-     - Partly. ``.ci/run`` prints the CI time, and tests/characterize.test asserts seven characterization decks with one library load each. The yield runner's one process per sample waits for ``nial-sizer yield``.
+     - Written. ``.ci/run`` prints the CI time, and tests/characterize.test asserts seven characterization decks with one library load each. ``nial-sizer yield`` runs loop, slew and supply in one ngspice process per sample, one deck in one folder each, which tests/yield.test asserts (yield-deck, yield-seeds). CI runs its 30 samples, and ``make yield RUNS=1000`` at commit 67c9dbd ran 1000 in 17 min on 8 jobs.
 
 Second review
 -------------
@@ -126,7 +126,7 @@ R14 to R16 come from section "Study of opamp10" of the same document, a free ngs
      - The study point, with 5 um fingers written as nf above 1, gave 84.2 dB and 75.9 degrees at tt with the kit's spinit lines (ngbehavior=hsa) and 82.5 dB and 77.2 degrees without. At fs_hot_high it gave 76.9 against 75.3 dB. A table, check or sign-off run that differs from the others in this one setting disagrees by 1.6 dB and 1.3 degrees on the same circuit.
      - medium
      - Every ngspice run of ours has the kit's spinit lines in its run folder, and signoff/NAME.toml sets them under [spice] init.
-     - Half written. Every ngspice run of the tool's runner writes ``set ngbehavior=hsa`` and ``set ng_nomodcheck`` into a .spiceinit in its run folder, and signoff/opamp10.toml sets the same two lines under [spice] init. In tests/characterize.test, test runner-good checks the run folder's .spiceinit and test runner-signoff-init compares the runner's lines with the sign-off's. The check runs the benches through the same runner. The yield runs do not exist yet.
+     - Written. Every ngspice run of the tool's runner writes ``set ngbehavior=hsa`` and ``set ng_nomodcheck`` into a .spiceinit in its run folder, and signoff/opamp10.toml sets the same two lines under [spice] init. In tests/characterize.test, test runner-good checks the run folder's .spiceinit and test runner-signoff-init compares the runner's lines with the sign-off's. The check runs the benches through the same runner, and the yield runs take the runner's run folders, whose .spiceinit tests/yield.test compares with the runner's lines (yield-seeds).
    * - R15
      - At slow_hot_low the rising edge of the slew bench read 13.0 V/us against 15.9 V/us from I7/(CL + Cc). Before the step node 1 sits at VGS6 (0.80 V) and M6 carries all of I7 (177 uA). Node 1 falls slowly, to 0.72 V 40 ns after the step, so M6 still conducts through the window. A sizer that predicts I7/(CL + Cc) is 22 % high and leaves I7 short of the row.
      - high
@@ -156,7 +156,7 @@ R17 to R20 come from section "Review of the study's changes" of the same documen
      - With the spinit lines set, an nfet of W 300, nf 60, L 1 carries the same current as 60 single 5 um fingers at tt, but 6.2 % more at fs (VGS 0.95 V, VDS 1 V), 2.3 % more at ss and 3.2 % less at sf. The kit's subcircuit scales its corner Vth shift with the total width. A check at tt, slowest and fastest misses the fs error, which breaks the 5 % lookup budget.
      - high
      - Every netlist, bench and yield deck writes each finger as its own instance with nf = 1, as the layout extracts, and the check runs at every corner of the specification.
-     - Half written. tests/size.test fails unless every MOS instance of netlist/opamp10.spice has W 5, nf 1 and the unit cell's junctions (size-netlist-fingers). The benches instantiate that netlist, and check.md covers all six corners. The yield decks are not built.
+     - Written. tests/size.test fails unless every MOS instance of netlist/opamp10.spice has W 5, nf 1 and the unit cell's junctions (size-netlist-fingers). The benches and the yield decks instantiate that netlist, and check.md covers all six corners.
    * - R18
      - Step 12 as first written began the rising edge with node 1 near VDD, which gives a negative slew rate from the tables, and any DC point has I6 equal to I7. Rebuilt at slow_hot_low, node 1 went from 0.80 V before the step to 0.685 V at 10 % and 0.614 V at 50 %, M6 carried 40 and 15 uA, and the edge read 13.2 V/us. Step 5 still sized I7 from SR·(CL + Cc), 18 % above the bench.
      - medium

@@ -66,7 +66,19 @@ With half the MIM units the extracted block misses the phase margin row at four 
 | sf_cold_low | 63.7 | 61.7 |
 | fs_hot_high | 52.9 | 52.1 |
 
+## Yield at 2.25 V
+
+`make yield RUNS=1000` at commit 67c9dbd ran seeds 1 to 1000 on the sized netlist at tt_low, 2.25 V and 27 C, with the kit's mismatch on. All 1000 samples meet every mismatch row, and the awk count agrees at 1000/1000. The run took 17 min on 8 jobs while other work shared the machine.
+
+| row | figure | mean | sigma | worst |
+|---|---|---|---|---|
+| gbw_mismatch | GBW | 18.91 MHz | 0.289 MHz | 18.04 MHz |
+| phase_margin_mismatch | phase margin | 77.03 deg | 0.194 deg | 76.43 deg |
+| slew_mismatch | slower edge | 16.30 V/us | 0.476 V/us | 14.96 V/us |
+| current_mismatch | supply current | 628.0 uA | 9.57 uA | 660.2 uA |
+
+These are schematic figures. The sign-off's 30 samples at tt_low run on the extracted netlist and stand in the table at the top. Seed 1 gave the same four figures as the sign-off's first schematic sample at tt_low, to the printed digits, although our run holds the three benches in one circuit.
+
 ## Not yet measured
 
-- The yield beyond the sign-off's 30 samples.
 - The operating points of reviews R10 and R11 on the block, at fast_cold_high and at sf_cold_low with OUT held at 0.2 V.
