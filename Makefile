@@ -17,7 +17,7 @@ OPAMP10_GDS := build/opamp10/opamp10.gds
 
 .DELETE_ON_ERROR:
 
-.PHONY: all setup characterize size netlist check layout check-rings yield unit signoff test bench
+.PHONY: all setup characterize size netlist check worked layout check-rings yield unit signoff test bench
 
 all: characterize size layout
 
@@ -54,6 +54,12 @@ check: build/opamp10/check.md
 build/opamp10/check.md: $(OPAMP10) $(wildcard benches/*.sp) signoff/pending $(SIZER)
 	bin/nial-sizer check build/opamp10 -j $(JOBS) --pending signoff/pending
 
+# WORKED FIGURES OF THE WRITE-UPS
+worked: build/worked.md
+
+build/worked.md: build/opamp10/check.md designs/references.tcl $(SIZER)
+	bin/nial-sizer worked >$@
+
 # LAYOUT
 layout: $(OPAMP10_GDS)
 
@@ -83,7 +89,7 @@ unit: $(OPAMP10_GDS) | setup
 signoff: layout size
 	signoff run signoff/opamp10.toml
 
-test: characterize size check unit check-rings yield signoff
+test: characterize size check worked unit check-rings yield signoff
 
 # BENCHMARKS, NOT RUN IN CI
 bench: characterize $(OPAMP10)

@@ -260,9 +260,9 @@ test size-design-unknown-key {a design file with a key that the sizer does not k
     refused {::nialsizer::design::read [changed_design unknown_key {^set cc_ratio 0.2$} "set cc_ratio 0.2\nset cc_ration 0.3"]}
 } -match glob -result {design file */unknown_key.tcl: unknown key 'cc_ration', expected *}
 
-test size-design-nmos {an nmos-input design file is refused until it is built} -body {
-    refused {::nialsizer::design::read [changed_design nmos_input {^set input pmos$} {set input nmos}]}
-} -match glob -result {design file */nmos_input.tcl: the sizer draws the pmos-input block only, input nmos is not built yet}
+test size-design-polarity {an input that is neither pmos nor nmos fails} -body {
+    refused {::nialsizer::design::read [changed_design polarity {^set input pmos$} {set input cmos}]}
+} -match glob -result {design file */polarity.tcl: input 'cmos' is neither pmos nor nmos}
 
 test size-design-tail {a tail gm/ID apart from the source's fails} -body {
     refused {::nialsizer::design::read [changed_design tail {tail 8} {tail 9}]}
@@ -394,5 +394,44 @@ test size-netlist-dummies {every group's dummies sit on its well or substrate, t
     }
     set count
 } -result {{PAIR TAIL} 4 {LOAD VSS} 2 {SOURCES VDD} 6 {CS VSS} 2 {RESISTOR NODE1} 2}
+
+# NMOS-INPUT VARIANT
+
+test size-mirror-levels {the mirror image takes input levels down from VDD, lower level first} -body {
+    set corner {name tt_low vdd 2.25}
+    set design {input_range {1.4 1.75}}
+    set ::nialsizer::method::mirrored 1
+    set mirrored [list [::nialsizer::method::level $corner 1.6] [::nialsizer::method::input_range $design $corner]]
+    set ::nialsizer::method::mirrored 0
+    list {*}[lmap value [concat {*}$mirrored] {format %.3f $value}] \
+        [::nialsizer::method::level $corner 1.6] [::nialsizer::method::input_range $design $corner]
+} -result {0.650 0.500 0.850 1.6 {1.4 1.75}}
+
+# The variant is sized last, since sizing sets the method's polarity.
+test size-nmos-variant {the nmos-input variant sizes, predicts every corner and writes a netlist of swapped devices} -body {
+    set design [::nialsizer::design::read [file join $root designs opamp10_nmos.tcl]]
+    set spec [::nialsizer::design::specification [file join $root [dict get $design spec]]]
+    try {
+        set result [::nialsizer::method::size $design $spec [file join $root build lut]]
+    } finally {
+        set ::nialsizer::method::mirrored 0
+    }
+    set count 0
+    dict for {corner figures} [dict get $result predictions] {
+        foreach name {gbw phase_margin dc_gain slew current half_cc_margin} {
+            if {[::nialsizer::finite [dict get $figures $name]]} {
+                incr count
+            }
+        }
+    }
+    set sizes [::nialsizer::netlist::sizes $design $result test]
+    set spice [::nialsizer::netlist::spice $sizes]
+    set first {}
+    foreach name {M1 M3 M5 M6 M7 M8 MR} {
+        regexp -line "^X${name}_1 (.*) sky130_fd_pr__(\[np\]fet)_g5v0d10v5 " $spice -> nets type
+        lappend first $name $type $nets
+    }
+    list $count $first
+} -result {36 {M1 nfet {MIRROR INN TAIL TAIL} M3 pfet {MIRROR MIRROR VDD VDD} M5 nfet {TAIL IBIAS VSS VSS} M6 pfet {OUT NODE1 VDD VDD} M7 nfet {OUT IBIAS VSS VSS} M8 nfet {IBIAS IBIAS VSS VSS} MR nfet {NODE1 VDD NZ NODE1}}}
 
 cleanupTests

@@ -4,6 +4,7 @@ namespace eval ::nialsizer::cli {
   nial-sizer size DESIGN [--tables DIR] [--out DIR]
   nial-sizer check FOLDER [-j JOBS] [--tables DIR] [--pending FILE]
   nial-sizer yield DESIGN --runs N [--seed S] [-j JOBS] [--sshloginfile FILE]
+  nial-sizer worked [--references FILE] [--block FOLDER] [--tables DIR]
   nial-sizer lookup nfet|pfet --corner PAIR --l L --vds V (--gmid G | --vgs V) [--vsb V] [--tables DIR]}
 }
 
@@ -19,6 +20,7 @@ proc ::nialsizer::main {argv} {
             size         { ::nialsizer::cli::size $words }
             check        { ::nialsizer::cli::check $words }
             yield        { ::nialsizer::cli::yield $words }
+            worked       { ::nialsizer::cli::worked $words }
             default      { return -code error -errorcode USAGE "unknown command '$command'" }
         }
     } message options]} {
@@ -208,4 +210,18 @@ proc ::nialsizer::cli::yield {words} {
         }
     }
     puts "yield: $passing/$runs samples meet every row at [dict get $outcome corner name], in [file join $folder yield.csv]"
+}
+
+# WORKED FIGURES
+
+proc ::nialsizer::cli::worked {words} {
+    set settings [options $words {references designs/references.tcl block build/opamp10 tables build/lut}]
+    set writeups [::nialsizer::worked::read [dict get $settings references]]
+    puts "## Worked figures of the write-ups\n"
+    puts [::nialsizer::worked::table {write-up figure section unit printed recomputed verdict} \
+        [lmap row [::nialsizer::worked::recompute $writeups] {lrange $row 0 end-1}]]
+    set unit [dict get [::nialsizer::lut::mim [dict get $settings tables] nom] c]
+    lassign [::nialsizer::worked::counterparts $writeups [dict get $settings block] $unit] corner rows
+    puts "\n## opamp10 beside the 10 MHz write-up, at $corner\n"
+    puts [::nialsizer::worked::table {figure {in opamp10} {write-up} sizer ngspice unit} $rows]
 }

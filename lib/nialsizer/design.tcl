@@ -60,9 +60,6 @@ proc ::nialsizer::design::check {design} {
     if {[dict get $design input] ni {pmos nmos}} {
         error "design file $path: input '[dict get $design input]' is neither pmos nor nmos"
     }
-    if {[dict get $design input] ne "pmos"} {
-        error "design file $path: the sizer draws the pmos-input block only, input nmos is not built yet"
-    }
     foreach name {vcm ibias finger_um cc_ratio spec_margin} {
         positive $path $name [dict get $design $name]
     }

@@ -21,6 +21,11 @@ namespace eval ::nialsizer::method {
 
     # Tables of the sizing under way
     variable root
+
+    # An nmos-input block is sized as the mirror image of the pmos-input
+    # one. Every lookup swaps nfet and pfet, and every input level is taken
+    # down from VDD, so the method's node voltages are measured from VDD.
+    variable mirrored 0
 }
 
 # DEVICES OF THE PMOS-INPUT BLOCK
@@ -88,7 +93,23 @@ proc ::nialsizer::method::worst {values sense} {
 
 proc ::nialsizer::method::handle {corner device {region saturation}} {
     variable root
+    variable mirrored
+    if {$mirrored} {
+        set device [dict get {nfet pfet pfet nfet} $device]
+    }
     return [::nialsizer::lut::table $root $device [dict get $corner pair] $region]
+}
+
+# An input level of the design in the method's frame
+proc ::nialsizer::method::level {corner vin} {
+    variable mirrored
+    return [expr {$mirrored ? [dict get $corner vdd] - $vin : $vin}]
+}
+
+# The design's input range in the method's frame, lower level first
+proc ::nialsizer::method::input_range {design corner} {
+    lassign [dict get $design input_range] low high
+    return [lsort -real [list [level $corner $low] [level $corner $high]]]
 }
 
 # One finger's columns at a bias
@@ -348,7 +369,7 @@ proc ::nialsizer::method::tail_excess {corner n l vdd vin vsg8 vtail least_vds} 
 # MR of the sizes at the operating point's node 1
 proc ::nialsizer::method::with_resistor {sizes corner op} {
     set count [dict get $sizes resistor fingers]
-    set resistor [resistor_finger $corner [dict get $sizes resistor l] [expr {[dict get $corner vdd] - [dict get $op node1]}]]
+    set resistor [resistor_finger $corner [dict get $sizes resistor l] [dict get $op node1]]
     dict set resistor fingers $count
     dict set resistor rz [expr {[dict get $resistor rz] / $count}]
     foreach name {node1_c nz_c} {
@@ -358,11 +379,17 @@ proc ::nialsizer::method::with_resistor {sizes corner op} {
     return $op
 }
 
-# MR in triode with VSB zero, its body on node 1. Resistance of one finger
-# from the 10 mV table, its overdrive, and the gate charge that its
-# channel shares between node 1 and nz with their overlaps.
-proc ::nialsizer::method::resistor_finger {corner l vgs} {
-    set table [handle $corner nfet triode]
+# MR in triode with VSB zero, its body on node 1 and its gate on VDD.
+# Resistance of one finger from the 10 mV table, its overdrive, and the
+# gate charge that its channel shares between node 1 and nz with their
+# overlaps. MR is an nfet in the mirror image too, since a pfet with its
+# gate on VSS would be off at sf_cold_low, so its VGS is then node 1's
+# distance from VDD, the method's own node 1.
+proc ::nialsizer::method::resistor_finger {corner l node1} {
+    variable root
+    variable mirrored
+    set vgs [expr {$mirrored ? $node1 : [dict get $corner vdd] - $node1}]
+    set table [::nialsizer::lut::table $root nfet [dict get $corner pair] triode]
     set vds [lindex [::nialsizer::lut::axis $table vds] 0]
     set columns [::nialsizer::lut::evaluate $table $l $vgs $vds 0 {gds vth cgd cgs cgdo cgso}]
     dict with columns {}
@@ -579,7 +606,7 @@ proc ::nialsizer::method::second_pole {gm6 c1 cl cc} {
 # with 1 uF made the rising edge 9 % faster.
 proc ::nialsizer::method::edge {design sizes corner op caps direction} {
     variable window_steps
-    lassign [dict get $design input_range] low high
+    lassign [input_range $design $corner] low high
     set vdd [dict get $corner vdd]
     set n [dict get $sizes fingers]
     set l [dict get $sizes lengths]
@@ -718,8 +745,9 @@ proc ::nialsizer::method::figures {design sizes corner op} {
     set c1 [dict get $caps c1]
     set cout [dict get $caps cout]
     set p2 [second_pole $gm6 $c1 $cout $cc]
-    set rise [edge $design $sizes $corner $op $caps rise]
-    set fall [edge $design $sizes $corner $op $caps fall]
+    variable mirrored
+    set rise [edge $design $sizes $corner $op $caps [expr {$mirrored ? "fall" : "rise"}]]
+    set fall [edge $design $sizes $corner $op $caps [expr {$mirrored ? "rise" : "fall"}]]
     set rise_rate [dict get $rise rate]
     set fall_rate [dict get $fall rate]
     set result [dict create \
@@ -755,18 +783,19 @@ proc ::nialsizer::method::figures {design sizes corner op} {
 # Rz·C1 pole beyond 4 GBW everywhere. The best centring alone picked 21
 # fingers at L 4 um, whose gate charge on node 1 doubled C1.
 proc ::nialsizer::method::choose_resistor {design sizes corners points} {
+    variable root
     variable rz_window
     variable rz_pole_ratio
     variable longest_fingers
     lassign $rz_window low high
     set pi [expr {acos(-1)}]
-    set lengths [::nialsizer::lut::axis [handle [lindex $corners 0] nfet triode] l]
+    set lengths [::nialsizer::lut::axis [::nialsizer::lut::table $root nfet [dict get [lindex $corners 0] pair] triode] l]
     set candidates {}
     foreach l $lengths {
         set per_corner {}
         foreach corner $corners {
             set op [dict get $points [dict get $corner name]]
-            set finger [resistor_finger $corner $l [expr {[dict get $corner vdd] - [dict get $op node1]}]]
+            set finger [resistor_finger $corner $l [dict get $op node1]]
             set cc [cc_at $sizes $corner]
             set caps [capacitances $design $corner $cc [dict remove $op resistor]]
             lappend per_corner [list [dict get $finger rz] [dict get $finger node1_c] [dict get $op devices M6 gm] \
@@ -941,7 +970,7 @@ proc ::nialsizer::method::role_vds {points} {
 proc ::nialsizer::method::estimated_vds {design corners} {
     set result {}
     foreach corner $corners {
-        set vcm [dict get $design vcm]
+        set vcm [level $corner [dict get $design vcm]]
         dict set result [dict get $corner name] [dict create input 0.6 load 0.9 cs $vcm \
             source [expr {[dict get $corner vdd] - $vcm}]]
     }
@@ -967,7 +996,7 @@ proc ::nialsizer::method::size_at {design spec corners lengths} {
     set slew_target [expr {[dict get [required_row $spec slew min] min] * 1e6 * $margin}]
     set ibias [dict get $design ibias]
     set gmid [dict get $design gmid]
-    set vcm [dict get $design vcm]
+    set vcm [level $first [dict get $design vcm]]
     set finger_w [expr {[dict get $::nialsizer::kit::finger w] * 1e-6}]
 
     # STEP 1, CC IN WHOLE UNITS
@@ -1008,7 +1037,7 @@ proc ::nialsizer::method::size_at {design spec corners lengths} {
         dict set sizes fingers [dict create M1 $n1 M2 $n1 M3 $n3 M4 $n3 M5 $n5 M6 $n6 M7 $n7 M8 $n8]
         set points {}
         foreach corner $corners {
-            dict set points [dict get $corner name] [at_corner $corner {operating_point $design $sizes $corner $vcm}]
+            dict set points [dict get $corner name] [at_corner $corner {operating_point $design $sizes $corner [level $corner [dict get $design vcm]]}]
         }
 
         # STEP 9, MR
@@ -1074,7 +1103,9 @@ proc ::nialsizer::method::misses {spec predictions {stretch 0}} {
 proc ::nialsizer::method::size {design spec tables} {
     variable root
     variable length_passes
+    variable mirrored
     set root $tables
+    set mirrored [expr {[dict get $design input] eq "nmos"}]
     set corners [dict get $spec corners]
     set vds [estimated_vds $design $corners]
     set lengths {}
@@ -1144,7 +1175,7 @@ proc ::nialsizer::method::check {design corners result_name} {
         set name [dict get $corner name]
         set ends [dict create vcm [dict get $result points $name]]
         foreach {end vin} [list low $low high $high] {
-            set op [at_corner $corner {loop_point $design $sizes $corner $vin}]
+            set op [at_corner $corner {loop_point $design $sizes $corner [level $corner $vin]}]
             dict set ends $end [at_corner $corner {with_resistor $sizes $corner $op}]
         }
         dict set result ends $name $ends

@@ -26,6 +26,7 @@ proc ::nialsizer::netlist::sizes {design result generator} {
     variable groups
     variable mim
     set sizes [dict get $result sizes]
+    set mirror [expr {[dict get $design input] eq "nmos" ? {nfet pfet pfet nfet VDD VSS VSS VDD} : {}}]
     set devices {}
     dict for {name place} [::nialsizer::method::topology] {
         set role [dict get $place role]
@@ -36,15 +37,17 @@ proc ::nialsizer::netlist::sizes {design result generator} {
             set l [dict get $sizes lengths [::nialsizer::method::length_role $role]]
             set fingers [dict get $sizes fingers $name]
         }
-        dict set devices $name [dict create type [dict get $place type] role $role l $l fingers $fingers \
-            nets [dict get $place nets]]
+        # MR stays an nfet on VDD in either polarity.
+        set map [expr {$name eq "MR" ? {} : $mirror}]
+        dict set devices $name [dict create type [string map $map [dict get $place type]] role $role \
+            l $l fingers $fingers nets [string map $map [dict get $place nets]]]
     }
     set layout_groups {}
     dict for {group values} $groups {
         set rows [row_count $devices $values]
-        dict set layout_groups $group [dict create devices [dict get $values devices] type [dict get $values type] \
-            l [dict get $sizes lengths [dict get $values role]] rows $rows dummies [expr {2 * $rows}] \
-            dummy_net [dict get $values dummy_net]]
+        dict set layout_groups $group [dict create devices [dict get $values devices] \
+            type [string map $mirror [dict get $values type]] l [dict get $sizes lengths [dict get $values role]] \
+            rows $rows dummies [expr {2 * $rows}] dummy_net [string map $mirror [dict get $values dummy_net]]]
     }
     dict set layout_groups resistor [dict create devices MR type nfet l [dict get $sizes resistor l] rows 1 \
         dummies 2 dummy_net NODE1 well isolated]

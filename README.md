@@ -10,10 +10,10 @@ On a fresh machine these two commands do all the set-up and the work.
 
 ```
 make         # the main job, opamp10: the device tables, its sizing and netlist, and its layout
-make test    # the device tables, the sizing, the check against ngspice, the unit tests, the ring check and the whole sign-off run of opamp10
+make test    # the device tables, the sizing, the check against ngspice, the worked figures, the unit tests, the ring check, 30 yield samples and the whole sign-off run of opamp10
 ```
 
-Both first run the Makefile's set-up, which installs the Debian packages tcl, tcllib and make when any of them is missing. make itself has to be there to start, so `.ci/run` installs the same packages before it calls make. It then checks the tools below, runs `make test`, prints signoff/pending and ends with a line of passed and failed counts.
+Both first run the Makefile's set-up, which installs the Debian packages tcl, tcllib, make and parallel when any of them is missing. make itself has to be there to start, so `.ci/run` installs the same packages before it calls make. It then checks the tools below, runs `make test`, prints signoff/pending and ends with a line of passed and failed counts.
 
 ## Tools
 
@@ -38,6 +38,18 @@ bin/nial-sizer size designs/opamp10.tcl
 ```
 
 It writes sizes.tcl, report.md and opamp10.spice into build/opamp10/. report.md holds every predicted figure at every corner and the rows that the prediction meets or misses. netlist/opamp10.spice is the committed netlist, which `make netlist` copies from the build after a change, and the sign-off fails when the two differ. Our note "Sizing method" in doc/ describes the steps, the models behind the predictions and how they compare with ngspice.
+
+## Worked figures
+
+`make worked` runs `bin/nial-sizer worked`, which recomputes every worked figure of the two reference write-ups from designs/references.tcl and sets opamp10's counterparts beside them, from the sizer's predictions and the check's ngspice readings. It writes build/worked.md, and our note "Sizing method" in doc/ carries its tables.
+
+## NMOS-input variant
+
+designs/opamp10_nmos.tcl sizes the same topology with an NMOS input pair, for its netlist only. It is not laid out, checked or signed off.
+
+```
+bin/nial-sizer size designs/opamp10_nmos.tcl
+```
 
 ## Benches and check
 
