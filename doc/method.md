@@ -110,6 +110,83 @@ The sizes and figures below come from `make size` at commit 4f63549.
 - With Cc halved the predicted phase margin is 52.9 to 63.7 degrees, under the row at tt, fast_cold_high and fs_hot_high, which the half_cc fault needs.
 - With the input at 0.2 V at fs_hot_high, M1 and M2 are predicted 0.07 and 0.12 V out of saturation, and the buffer's output 26 mV above its input. The method holds only M5 at the ends, so this stands in signoff/pending as a weakness of the design.
 
+## Worked figures of the write-ups
+
+`bin/nial-sizer worked` recomputes every worked figure of both reference write-ups from their own inputs, typed into designs/references.tcl with the section that each comes from. Each figure is recomputed from the printed values that its section uses, so a step that does not follow is found where it is taken. It agrees within 0.5 %, or is flagged with its reason.
+
+- gmid_10mhz is "Cadence 617 in practice: designing a 10 MHz two-stage op-amp with the gm/ID method", sections 1 to 3.
+- miller_50mhz is "Two-stage op-amp design from scratch, from the five-transistor OTA to Miller compensation", sections 2.2 to 4.
+- The 10 MHz write-up's slew figure is a target, so its slew (the tail's 120 uA over the 12 pF it designs for) and its total current are held against the limits of section 1.
+
+The tables below are build/worked.md of `make worked` at commit 4069263.
+
+| write-up | figure | section | unit | printed | recomputed | verdict |
+| --- | --- | --- | --- | --- | --- | --- |
+| gmid_10mhz | cl_design | 2.1 | pF | 12 | 12 | agrees |
+| gmid_10mhz | cc | 2.1 | pF | 3.6 | 3.6 | agrees |
+| gmid_10mhz | gm1 | 2.2 | uS | 226.2 | 226.2 | agrees |
+| gmid_10mhz | id1 | 2.2 | uA | 60 | 18.85 | flagged, follows from the table's gm1 of 720 uS in section 3, not from the 226.2 uS of section 2.2 |
+| gmid_10mhz | w1 | 2.2 | um | 10.9 | 10.91 | agrees |
+| gmid_10mhz | gm8 | 2.3 | mS | 7.2 | 2.262 | flagged, is ten times the table's gm1 of 720 uS, not ten times the 226.2 uS of section 2.2 |
+| gmid_10mhz | id8 | 2.3 | uA | 600 | 600 | agrees |
+| gmid_10mhz | w8 | 2.3 | um | 155.8 | 155.8 | agrees |
+| gmid_10mhz | table_gm1 | 3 | uS | 720 | 720 | agrees |
+| gmid_10mhz | gm3 | 3 | uS | 600 | 600 | agrees |
+| gmid_10mhz | w3 | 3 | um | 65.64 | 65.79 | agrees |
+| gmid_10mhz | gm5 | 3 | uS | 1200 | 1200 | agrees |
+| gmid_10mhz | w5 | 3 | um | 32.43 | 32.43 | agrees |
+| gmid_10mhz | gm7 | 3 | uS | 6000 | 6000 | agrees |
+| gmid_10mhz | w7 | 3 | um | 162.1 | 162.2 | agrees |
+| gmid_10mhz | slew | 2.1 | V/us | min 10 | 10 | meets its min |
+| gmid_10mhz | total | 3 | uA | max 800 | 720 | meets its max |
+| miller_50mhz | gain | 2.2 |  | 1e+04 | 1e+04 | agrees |
+| miller_50mhz | gm1 | 3.1 | mS | 1.885 | 1.885 | agrees |
+| miller_50mhz | id1 | 3.1 | mA | 0.157 | 0.1571 | agrees |
+| miller_50mhz | w1 | 3.1 | um | 26.14 | 26.17 | agrees |
+| miller_50mhz | w3 | 3.2 | um | 9.74 | 9.812 | flagged, carries 155.8 uA at 16 uA/um, not the 0.157 mA of section 3.1 |
+| miller_50mhz | gm6 | 4.1 | mS | 18.85 | 18.85 | agrees |
+| miller_50mhz | id6 | 4.1 | mA | 2.356 | 2.356 | agrees |
+| miller_50mhz | w6 | 4.1 | um | 36.31 | 36.3 | agrees |
+| miller_50mhz | cc | 4.2 | pF | 3.3 | 3.333 | flagged, is CL/3 rounded down to two figures |
+
+Four figures do not follow from their inputs. The 10 MHz write-up computes gm1 of 226.2 uS in section 2.2 but carries on with the 720 uS of its table, so its ID1 of 60 uA and gm8 of 7.2 mS are three times what its own gm1 gives. The 50 MHz write-up's W3 of 9.74 um carries 155.8 uA at its 16 uA/um, not its 0.157 mA, and its Cc of 3.3 pF is CL/3 rounded down.
+
+## opamp10 beside the 10 MHz write-up
+
+The same command sets each worked figure with a counterpart in opamp10 beside the sizer's value from report.md and the ngspice value from check.md, at tt. The write-up's M8 and M7 are our M6 and M7, and its M5 is our M5. Widths are sizes, so each comes with its current density, which the check measures. Cc's ngspice value is ten MIM units of the characterization's 206.05 fF. p2 is not simulated alone, and the check holds it through the phase margin.
+
+| figure | in opamp10 | write-up | sizer | ngspice | unit |
+| --- | --- | --- | --- | --- | --- |
+| gm1 | gm of M1 | 226.2 | 289.3 | 289.7 | uS |
+| id1 | id of M1 | 60 | 22.97 | 22.97 | uA |
+| gm8 | gm of M6 | 7.2 | 5.697 | 5.706 | mS |
+| id8 | id of M6 | 600 | 568.3 | 569.1 | uA |
+| w1 | W of M1, 20 fingers | 10.9 | 100 |  | um |
+|  | ID/W of M1 |  | 0.2297 | 0.2297 | uA/um |
+| w3 | W of M3, 2 fingers | 65.64 | 10 |  | um |
+|  | ID/W of M3 |  | 2.297 | 2.297 | uA/um |
+| w5 | W of M5, 14 fingers | 32.43 | 70 |  | um |
+|  | ID/W of M5 |  | 0.6562 | 0.6561 | uA/um |
+| w8 | W of M6, 30 fingers | 155.8 | 150 |  | um |
+|  | ID/W of M6 |  | 3.789 | 3.794 | uA/um |
+| w7 | W of M7, 164 fingers | 162.1 | 820 |  | um |
+|  | ID/W of M7 |  | 0.693 | 0.693 | uA/um |
+| cc | Cc, 10 MIM units | 3.6 | 2.06 | 2.06 | pF |
+|  | p2 over gm1/Cc | 2.3 | 3.19 |  |  |
+|  | phase margin that p2 gives | 60 | 74.73 | 74.52 | deg |
+| slew | slew rate, the rising edge | min 10 | 15.63 | 16.59 | V/us |
+| total | supply current | max 800 | 634.2 | 635.1 | uA |
+
+opamp10's pair is wider and its currents lower than the write-up's, since its gm1 follows from its own 2.06 pF of Cc and GBW, and its second stage runs at gm/ID 10 with p2 at 3.2 GBW at tt. Here gm, ID, their densities and the supply current stand within 0.2 % of ngspice, the phase margin within 0.3 degrees, and the slew rate 5.8 % under it.
+
+## NMOS-input variant
+
+designs/opamp10_nmos.tcl sizes the same topology with an NMOS input pair, for its netlist only. The sizer works on the mirror image of the pmos-input block. Every lookup swaps nfet and pfet, and every input level is taken down from VDD, so the equations of the steps hold unchanged. MR is the exception. A pfet with its gate on VSS would be off at sf_cold_low, where node 1 sits only 0.90 V above VSS with M6 at gm/ID 10, below such a pfet's threshold, so MR stays an nfet with its gate on VDD and its body on node 1, and its VGS is M6's VSG.
+
+- That VGS is small and spreads widely over the corners with M6 at gm/ID 10, and no MR held gm6·Rz inside its window at every corner. The design file takes M6 at gm/ID 6 with L at most 0.5 um.
+- The input sits between 1.4 and 1.75 V, where M1 and M2 keep their VDS above node 1 and the tail sink stays saturated at 2.25 V. Scratch sizings with the common mode at 1.8 to 1.95 V ran off the tables' VDS grid at sf_cold_low or tt_low, and with M6 at gm/ID 4 or 5 the tail or mirror node found no balance at sf_cold_low.
+- `bin/nial-sizer size designs/opamp10_nmos.tcl` at commit 4069263 predicts every corner and writes the netlist. It misses the current row with 2189 uA at fast_cold_high, and the stretch DC gain with 51.3 dB at sf_cold_low, and meets GBW, phase margin and slew in its prediction.
+
 ## Against ngspice
 
 `make check` runs the three benches on the sized netlist at every corner of the specification and writes build/opamp10/check.md. It compares gm, ID, gds, VDS and VDSAT of every device, node 1, the mirror node, the tail, Rz, node 1 at the rising edge's 50 % point, GBW, phase margin, DC gain, both edges and the supply current with the sizer's prediction, and VDS and VDSAT of every device with the input at both ends of its range. At tt it also reads the phase margin again from an open-loop AC run and with half the MIM units, and sets the falling edge, the supply current and GBW against hand figures from ngspice's own operating point.
