@@ -255,35 +255,25 @@ proc group_rows {name group devices} {
         lappend counts $letter [dict get $devices $device fingers]
     }
     set rows [need $group rows $name]
+    set names [join [dict get $group devices] {, }]
+
+    # The pair and the mirror draw two sides of equal count, and the pair's
+    # pattern gives its top row first.
     switch $name {
-        pair {
-            lassign [dict get $group devices] first second
-            set count [dict get $devices $first fingers]
-            if {[dict get $devices $second fingers] != $count} {
-                error "$first, $second: the pair's sides have $count and [dict get $devices $second fingers] fingers"
+        pair - load {
+            set count [lindex $counts 1]
+            set other [lindex $counts 3]
+            if {$other != $count} {
+                error "$names: the [dict get {pair pair load mirror} $name]'s sides have $count and $other fingers"
             }
-            if {[catch {pattern::pair_rows $count} result]} {
-                error "$first, $second: $result"
-            }
-            lassign $result top bottom
-            set result [list $bottom $top]
-        }
-        load {
-            lassign [dict get $group devices] first second
-            set count [dict get $devices $first fingers]
-            if {[dict get $devices $second fingers] != $count} {
-                error "$first, $second: the mirror's sides have $count and [dict get $devices $second fingers] fingers"
-            }
-            if {[catch {pattern::load_row $count} row]} {
-                error "$first, $second: $row"
-            }
-            set result [list $row]
+            set script [dict get {pair {lreverse [pattern::pair_rows $count]} load {list [pattern::load_row $count]}} $name]
         }
         default {
-            if {[catch {pattern::spread $name $counts $rows} result]} {
-                error "[join [dict get $group devices] {, }]: $result"
-            }
+            set script {pattern::spread $name $counts $rows}
         }
+    }
+    if {[catch $script result]} {
+        error "$names: $result"
     }
     if {[llength $result] != $rows} {
         error "$name: the sizes give $rows rows, the pattern draws [llength $result]"
