@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 RUNS ?= 30
 SEED ?= 1
 
-SIZER := bin/nial-sizer $(wildcard lib/nialsizer/*.tcl)
+SIZER := bin/nial-sizer $(wildcard lib/nialsizer/*.tcl lib/nialsizer/method/*.tcl)
 # The tables depend only on the parts that sweep, write and read them.
 CHARACTERIZER := bin/nial-sizer $(addprefix lib/nialsizer/,pkgIndex.tcl cli.tcl kit.tcl ngspice.tcl characterize.tcl lut.tcl)
 OPAMP10 := build/opamp10/opamp10.spice
@@ -39,7 +39,7 @@ build/lut/mim.tsv: $(CHARACTERIZER) | setup
 # SIZING
 size: $(OPAMP10)
 
-$(OPAMP10): designs/opamp10.tcl signoff/opamp10.limits.toml build/lut/mim.tsv $(SIZER)
+$(OPAMP10): designs/opamp10.tcl signoff/opamp10.limits.toml $(wildcard benches/*.sp) build/lut/mim.tsv $(SIZER)
 	bin/nial-sizer size designs/opamp10.tcl
 
 # The committed netlist is refreshed by hand after a change to the sizer
@@ -98,3 +98,4 @@ bench: characterize $(OPAMP10)
 	tclsh bench/characterize-loads.tcl
 	tclsh bench/lookup-accuracy.tcl
 	tclsh bench/yield-rate.tcl
+	tclsh bench/size-speed.tcl

@@ -5,7 +5,7 @@ package require nialsizer
 set runs 8
 set block opamp10
 set built [file join $root build $block]
-foreach name [list $block.spice design.spice] {
+foreach name [list $block.spice design.spice benches] {
     if {![file exists [file join $built $name]]} {
         puts stderr "yield-rate: no [file join $built $name], make size writes it"
         exit 1
@@ -20,7 +20,7 @@ proc project {folder} {
     global root built block
     file delete -force $folder
     file mkdir [file join $folder build $block]
-    foreach name [list $block.spice design.spice] {
+    foreach name [list $block.spice design.spice benches] {
         file copy [file join $built $name] [file join $folder build $block]
     }
     foreach name {designs signoff} {

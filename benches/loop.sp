@@ -1,4 +1,4 @@
-opamp10 loop gain, unity-gain buffer at vcm
+loop gain, unity-gain buffer at vcm
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -7,7 +7,7 @@ vinp inp 0 {vcm}
 
 * BUFFER WITH THE PROBE AT INN
 * vprobe sets INN at OUT plus its value, and iinject drives current into INN.
-xdut vdd 0 inp inn out ibias opamp10
+xdut vdd 0 inp inn out ibias BLOCK
 vprobe inn out dc 0 ac 1
 iinject 0 inn dc 0 ac 0
 cload out 0 {cload}

@@ -1,4 +1,4 @@
-opamp10 slew, unity-gain buffer stepped between vlow and vhigh
+slew, unity-gain buffer stepped between vlow and vhigh
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -7,7 +7,7 @@ ibias ibias 0 {ibias * ibias_scale}
 * BUFFER
 * Up at 0.5 us, down at 2 us, each edge in 1 ns.
 vinp inp 0 pulse({vlow} {vhigh} 0.5u 1n 1n 1.5u 4u)
-xdut vdd 0 inp out out ibias opamp10
+xdut vdd 0 inp out out ibias BLOCK
 cload out 0 {cload}
 
 * The step's levels, as vectors for the control block

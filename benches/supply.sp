@@ -1,4 +1,4 @@
-opamp10 supply current, unity-gain buffer at vcm
+supply current, unity-gain buffer at vcm
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -6,7 +6,7 @@ ibias ibias 0 {ibias * ibias_scale}
 vinp inp 0 {vcm}
 
 * BUFFER
-xdut vdd 0 inp out out ibias opamp10
+xdut vdd 0 inp out out ibias BLOCK
 cload out 0 {cload}
 
 .control

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The findings are those of "Design review of the architecture". Its first round, made on the first plan before any design work, gave R1 to R9 in the table just below, and the later rounds gave R10 to R20 in the sections that follow. The plan in "nial-sizer architecture" carries every fix. For each finding we keep the failing case, its severity, the fix and the test or run that covers it. A finding stands in signoff/pending under review:R1 to review:R20 until all of its tests run in CI.
+The findings are those of "Design review of the architecture". Its first round, made on the first plan before any design work, gave R1 to R9 in the table just below, and the later rounds gave R10 to R25 in the sections that follow. The plan in "nial-sizer architecture" carries every fix. For each finding we keep the failing case, its severity, the fix and the test or run that covers it. A finding stands in signoff/pending under review:R1 to review:R25 until all of its tests run in CI.
 
 .. list-table::
    :header-rows: 1
@@ -174,3 +174,43 @@ R17 to R20 come from section "Review of the study's changes" of the same documen
      - Written. report.md gives the headroom at 0.65 V at all six corners, and the half_cc margin comes from its prediction and the fault run, which the sign-off's faults check asks to fail spec:phase_margin.
 
 The same round found that cap_mim_m3_1 ignores ``mult=``, so four units written with mult=4 read 206 fF, as one. Step 1 of the sizing method therefore writes one instance per drawn MIM unit. tests/size.test fails on any ``m=`` or ``mult=`` in netlist/opamp10.spice and asks for one cap_mim_m3_1 instance per unit (size-netlist-mult, size-netlist-mim).
+
+Search and wiring
+-----------------
+
+R21 to R25 come from section "Third review: the search and the wiring loop" of the same document. Before it the sizer of 3cefe74 was measured in scratch clones, and one reviewer read the changed plan, ran one sizer script on the landed tables and one ngspice deck at slow_hot_low. R22 to R24 belong to the search and the wiring loop, which are not built, and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R21
+     - The method gave the rising edge to I7, and the passes raised both currents when the edge was short. In ngspice at slow_hot_low the 3cefe74 block read 11.47 V/us, 11.17 V/us with M7 at 222 fingers and 14.25 V/us with M5 at 18, so the edge follows the tail. The 1036 uA sizing with the extracted wiring was spent on M7.
+     - high
+     - Step 3 sizes the tail as the largest of the GBW need and both edges, step 5 sizes I7 from p2 alone, and each current is solved down as well as up to the least count that meets its own rule.
+     - Written. tests/size.test solves stand-in rules from above and from below with the binding corner in both orders (size-count-overshoot, size-count-short), asks that M5 and M7 of opamp10 each end one step above a count that misses its rule (size-opamp10-least-counts), and sizes opamp10 with the wiring of the 3cefe74 extraction, where M5 grows and M7 stays the least count that holds p2 (size-wiring-tail). tests/edge.test sets the change of the rising edge per finger of M5 and of M7 in ngspice at slow_hot_low beside the sizer's.
+   * - R22
+     - A search key in the design file puts the search inside ``nial-sizer size``, which ``make``, every fault build and CI run, and a grid of a few thousand points takes hours.
+     - high
+     - ``nial-sizer search`` writes a committed point file, and ``size`` sizes that one point.
+     - Not built. The search is the next issue, and the row stands in signoff/pending.
+   * - R23
+     - A wiring loop that searches again in each round can jump to other discrete choices, take its wiring from another layout, and cycle.
+     - medium
+     - The discrete choices stay fixed after the search, each round re-solves the currents only, and the loop converges within 10 % of the committed wiring or fails after three rounds.
+     - Not built. The sizer counts a wiring capacitance on node 1, the tail, OUT, the bias node and from the bias node to OUT, but the design file gives node 1's only, and the wiring file and its loop stand in signoff/pending.
+   * - R24
+     - The search ranges over every drawn length, but layout/cells holds cells for a few lengths only, so a kept point could stop the tiler.
+     - medium
+     - The grid takes only lengths with both a finger and a dummy cell.
+     - Not built. It stands in signoff/pending with the cells that are missing.
+   * - R25
+     - With an odd Cc count the half_cc patch halves by integer division (5 units to 2), while step 11 predicts at exactly Cc/2.
+     - low
+     - Step 1 rounds Cc to an even number of units.
+     - Written. tests/size.test rounds 7.28 and 6.79 units to 8 and 6 (size-cc-even), refuses an odd count given by hand in the design file (size-cc-odd-by-hand) and asks for an even count in opamp10 (size-opamp10-cc-units). report.md states the unit count of the half_cc run.

@@ -209,13 +209,18 @@ def largest(pieces):
     return max(pieces.each(), key=lambda piece: piece.area()).bbox()
 
 
-# A stretch of tap is bare when a piece without the layer reaches from
-# the ring's outer edge to its inner edge. A layer narrower than the tap
-# leaves slivers along one edge only and passes.
+# A stretch of tap is bare when a piece without the layer reaches across
+# it, from the ring's outer edge to a hole, or over a strip between two
+# holes from one to the other. A layer narrower than the tap leaves
+# slivers along one edge only and passes.
 def bare(ring, layer):
-    outer = db.Region(ring.hull).edges()
-    inner = ring.holes.edges()
-    return (ring.shape - layer).interacting(outer).interacting(inner)
+    edges = [db.Region(ring.hull).edges()] + [db.Region(hole).edges() for hole in ring.holes.each()]
+    gaps = db.Region()
+    for piece in (ring.shape - layer).each():
+        reached = sum(1 for border in edges if not db.Region(piece).interacting(border).is_empty())
+        if reached > 1:
+            gaps.insert(piece)
+    return gaps
 
 
 # CHECK

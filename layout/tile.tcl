@@ -174,28 +174,49 @@ set ring_clear 1.0
 set well_over_tap 0.33
 set tap_to_well 0.6
 set outer_gap 0.8
+set tap_layers {ntap {mvnsd mvnsc} ptap {mvpsd mvpsc}}
+set contact_inset 0.12
+set contact_width 0.17
+set rows_between_taps 3
 
 # A closed tap ring with a contact frame down its middle, local
 # interconnect and metal1 over its whole width, drawn ring_width outside
 # the box x1 y1 x2 y2. Its box and the centre of its bottom side are
 # returned.
 proc tap_ring {kind box} {
-    global ring_width
+    global ring_width tap_layers contact_inset contact_width
     lassign $box x1 y1 x2 y2
-    lassign [dict get {ntap {mvnsd mvnsc} ptap {mvpsd mvpsc}} $kind] tap contact
+    lassign [dict get $tap_layers $kind] tap contact
     set ox1 [expr {$x1 - $ring_width}]
     set oy1 [expr {$y1 - $ring_width}]
     set ox2 [expr {$x2 + $ring_width}]
     set oy2 [expr {$y2 + $ring_width}]
-    set inset 0.12
+    set inset $contact_inset
     frame $tap $ox1 $oy1 $ox2 $oy2 $ring_width
     frame $contact [expr {$ox1 + $inset}] [expr {$oy1 + $inset}] \
-        [expr {$ox2 - $inset}] [expr {$oy2 - $inset}] 0.17
+        [expr {$ox2 - $inset}] [expr {$oy2 - $inset}] $contact_width
     frame locali $ox1 $oy1 $ox2 $oy2 $ring_width
     frame viali [expr {$ox1 + $inset}] [expr {$oy1 + $inset}] \
-        [expr {$ox2 - $inset}] [expr {$oy2 - $inset}] 0.17
+        [expr {$ox2 - $inset}] [expr {$oy2 - $inset}] $contact_width
     frame metal1 $ox1 $oy1 $ox2 $oy2 $ring_width
     return [list $ox1 $oy1 $ox2 $oy2]
+}
+
+# A strip of a ring's tap layers from x1 to x2, its lower edge at y. The
+# ring's sides lie within x1 and x2, so the two join into one tap.
+proc tap_strip {kind x1 x2 y} {
+    global ring_width tap_layers contact_inset contact_width
+    lassign [dict get $tap_layers $kind] tap contact
+    set y2 [expr {$y + $ring_width}]
+    set cx1 [expr {$x1 + $contact_inset}]
+    set cx2 [expr {$x2 - $contact_inset}]
+    set cy1 [expr {$y + $contact_inset}]
+    set cy2 [expr {$cy1 + $contact_width}]
+    rect $tap $x1 $y $x2 $y2
+    rect $contact $cx1 $cy1 $cx2 $cy2
+    rect locali $x1 $y $x2 $y2
+    rect viali $cx1 $cy1 $cx2 $cy2
+    rect metal1 $x1 $y $x2 $y2
 }
 
 proc grow {box by} {
@@ -362,12 +383,22 @@ proc plan_group {name group devices supply ground} {
 # at x_left and y_bottom, and returns its outer box and the metal2 wires
 # that the channel must reach, each a net, a y and the x where it starts.
 proc draw_group {plan x_left y_bottom} {
-    global origin row_pitch bus_slot gate_slot bus_reach ring_width
+    global origin row_pitch bus_slot gate_slot bus_reach ring_width ring_clear rows_between_taps
     dict with plan {}
     set origin [list [expr {$x_left + $outer}] [expr {$y_bottom + $outer}]]
+    set row_top [lindex [dict get $gate_slot [expr {[dict size $gate_slot_of] - 1}]] 1]
     set y0 0.0
     set wires {}
+
+    # Rows, with room for a strip after every third
+    set strips {}
+    set drawn 0
     foreach letters $rows {
+        if {$drawn > 0 && $drawn % $rows_between_taps == 0} {
+            set strip [expr {$top + $ring_clear}]
+            lappend strips $strip
+            set y0 [expr {$strip + $ring_width + $ring_clear}]
+        }
         row $unit $y0 $letters $roles $source $dummy_net $slot_of $gate_slot_of
         dict for {net slot} $slot_of {
             lappend wires [list $net [slot_centre $bus_slot $slot $y0] $bus_reach]
@@ -375,9 +406,10 @@ proc draw_group {plan x_left y_bottom} {
         dict for {net slot} $gate_slot_of {
             lappend wires [list $net [slot_centre $gate_slot $slot $y0] $bus_reach]
         }
+        set top [expr {$y0 + $row_top}]
         set y0 [expr {$y0 + $row_pitch}]
+        incr drawn
     }
-    set top [expr {$y0 - $row_pitch + [lindex [dict get $gate_slot [expr {[dict size $gate_slot_of] - 1}]] 1]}]
     set box [list 0.0 0.0 $right $top]
 
     foreach entry $wells {
@@ -396,6 +428,16 @@ proc draw_group {plan x_left y_bottom} {
         set x [expr {$x2 - $ring_width - 0.5}]
         via1 $x $y
         lappend wires [list $net $y [expr {$x - 0.13}]]
+    }
+
+    # A tap must lie within 15 um of every diffusion against latch-up, and
+    # a ring around more than three rows leaves the middle rows farther
+    # away. So a strip of the innermost ring's tap crosses the group after
+    # every third row, as clear of the rows as the ring is.
+    lassign [lindex $rings 0] kind net inner
+    lassign [grow $box [expr {$inner + $ring_width}]] x1 y1 x2 y2
+    foreach strip $strips {
+        tap_strip $kind $x1 $x2 $strip
     }
 
     set absolute {}

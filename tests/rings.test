@@ -38,6 +38,10 @@ test rings-pmos {a PMOS finger with its n-tap ring in an n-well on VDD passes} -
     rings [draw pmos]
 } -result {0 {guard rings pass: 1 device group, 0 wells and 1 ring checked}}
 
+test rings-strip {a ring with a strip across it holds a finger in each of its two holes and passes} -body {
+    rings [draw strip]
+} -result {0 {guard rings pass: 1 device group, 0 wells and 1 ring checked}}
+
 # RING FAULTS
 
 test rings-unringed {two fingers close together with no ring are reported once} -body {
@@ -55,6 +59,10 @@ test rings-uncontacted {a side without licon fails} -body {
 test rings-uncovered {a side without metal1 fails} -body {
     rings [draw uncovered]
 } -result {1 {guard ring not covered by metal1: p-tap ring around 1 NMOS at -3.2, 0.0 um}}
+
+test rings-strip-uncovered {a strip without metal1 between the ring's sides fails} -body {
+    rings [draw strip-uncovered]
+} -result {1 {guard ring not covered by metal1: p-tap ring around 2 NMOS at 0.0, 0.0 um}}
 
 # OUTER RINGS
 

@@ -224,10 +224,12 @@ test size-gain-step-shares {the shares of an 80 dB row are 200 for the pair and 
     ::nialsizer::method::gain_shares {gmid {input 12 load 9 cs 10 source 8}} {rows {{name dc_gain figure dc_gain min 80 samples 0}}}
 } -result {input 200.0 load 150.0 cs 200.0 source 160.0}
 
-test size-gain-step-longest {a role whose share no length meets takes its longest, and says so} -body {
+# The trimmed tables hold L 1 and 2 um, and layout/cells a pfet at 1 um
+# but not at 2 um.
+test size-gain-step-longest {a role whose share no length meets takes its longest length with cells, and says so} -body {
     set step [trimmed_step {input 0.6 load 0.6 cs 0.45 source 0.8}]
     list [dict get $step cs l] [dict get $step cs met] [dict get $step input l]
-} -result {1.0 0 2.0}
+} -result {1.0 0 1.0}
 
 test size-gain-step-off-grid {a VDS off the grid fails the gain step, it is not passed over} -body {
     refused {trimmed_step {input 0.3 load 0.6 cs 0.45 source 0.8}}
@@ -294,14 +296,14 @@ test size-spec-opamp10 {the limits of opamp10 give six corners with their pairs 
 # Sizes opamp10 once from the characterized tables that make test builds
 # first. The result serves the tests below.
 proc opamp10 {} {
-    global root sized
-    if {![info exists sized]} {
+    global root size_test_sizing
+    if {![info exists size_test_sizing]} {
         set design [::nialsizer::design::read [file join $root designs opamp10.tcl]]
         set spec [::nialsizer::design::specification [file join $root [dict get $design spec]]]
         set result [::nialsizer::method::size $design $spec [file join $root build lut]]
-        set sized [list $design $spec $result]
+        set size_test_sizing [list $design $spec $result]
     }
-    return $sized
+    return $size_test_sizing
 }
 
 test size-opamp10-corners {sizing opamp10 predicts every figure at every corner with no lookup off the grid} -body {
@@ -328,6 +330,203 @@ test size-opamp10-rz {gm6·Rz stays in the window of 1.2 to 6 at every corner} -
     }
     set outside
 } -result {}
+
+# CURRENTS SOLVED BOTH WAYS
+
+# A stand-in rule that needs 30 fingers at corner a and 24 at corner b,
+# as a ratio of need to reach that falls as the inverse of the count
+proc need {needs count} {
+    set worst {}
+    foreach {corner fingers} $needs {
+        set ratio [expr {double($fingers) / $count}]
+        if {$worst eq "" || $ratio > [dict get $worst ratio]} {
+            set worst [dict create ratio $ratio corner $corner rule stand-in value $ratio target 1.0]
+        }
+    }
+    return $worst
+}
+
+test size-count-overshoot {a first count above the need is solved down to it, the binding corner in either order} -body {
+    set result {}
+    foreach needs {{a 30 b 24} {b 24 a 30}} {
+        lassign [::nialsizer::method::least_count [list need $needs] 100 2 "the stand-in"] count met missed short
+        lappend result $count [dict get $met corner] $missed [dict get $short corner]
+    }
+    set result
+} -result {30 a 28 a 30 a 28 a}
+
+test size-count-short {a first count below the need is solved up to it, the binding corner in either order} -body {
+    set result {}
+    foreach needs {{a 30 b 24} {b 24 a 30}} {
+        lassign [::nialsizer::method::least_count [list need $needs] 6 2 "the stand-in"] count met
+        lappend result $count [dict get $met corner]
+    }
+    set result
+} -result {30 a 30 a}
+
+test size-count-least {a rule met at the least count returns it with nothing below} -body {
+    lassign [::nialsizer::method::least_count [list need {a 1}] 8 2 "the stand-in"] count met missed short
+    list $count $missed $short
+} -result {2 0 {}}
+
+test size-count-garbled {a ratio that is no number fails} -body {
+    refused {::nialsizer::method::least_count {apply {{count} {dict create ratio nan corner a rule stand-in}}} 8 2 "the stand-in"}
+} -result {the stand-in: the ratio of need to reach at 8 fingers is 'nan'}
+
+# A probe that raises the count by 10 % or more and brings the ratio 1 %
+# closer sits on the ceiling's limit, 1.485 from 1.5.
+test size-ceiling-gain {a ratio brought just under 1 % closer by a long step marks a ceiling, just over 1 % does not} -body {
+    list [::nialsizer::method::at_ceiling {100 1.5} 120 1.486] [::nialsizer::method::at_ceiling {100 1.5} 120 1.484]
+} -result {1 0}
+
+test size-ceiling-step {a step just under 10 % never marks a ceiling, one just over may} -body {
+    list [::nialsizer::method::at_ceiling {100 1.5} 109 1.5] [::nialsizer::method::at_ceiling {100 1.5} 111 1.5]
+} -result {0 1}
+
+# p2 against gm1/Cc that saturates at 1.9 as M6 grows, as C1 grows with it
+proc saturating {count} {
+    set value [expr {1.9 - 50.0 / $count}]
+    return [dict create ratio [expr {2.3 / $value}] corner fs_hot_high rule p2 value $value target 2.3 \
+        fingers [expr {$count / 5}]]
+}
+
+test size-ceiling-p2 {p2 that saturates below its need fails naming p2, the corner and the last ratio} -body {
+    refused {::nialsizer::method::least_count saturating 58 2 "the output current"}
+} -match glob -result {p2 cannot be held at 2.3 times gm1/Cc at corner fs_hot_high: the ratio stops near 1.8* with * M6 fingers, as C1 grows with M6}
+
+proc slow_edge {count} {
+    set value [expr {9.0 - 20.0 / $count}]
+    return [dict create ratio [expr {11.0 / $value}] corner slow_hot_low rule {rising edge} value $value target 11.0]
+}
+
+test size-ceiling-tail {a rising edge that the tail alone cannot raise to its need fails naming the rule and corner} -body {
+    refused {::nialsizer::method::least_count slow_edge 8 2 "the tail current"}
+} -match glob -result {the tail current cannot meet the rising edge at corner slow_hot_low: 8.* against 11 with * fingers of M5}
+
+# One finger of MR, 1 mS of gm6: gm6·Rz is 1.19 with Rz of 1190 Ohm and
+# falls with every finger added, so no count reaches the window of 1.2.
+test size-mr-window {no MR inside the window fails with its own message, one just inside is picked} -body {
+    list [refused {::nialsizer::method::resistor_of {0.5 {{1190 0 1e-3 1e-13 10e6}}}}] \
+        [::nialsizer::method::resistor_of {0.5 {{1210 0 1e-3 1e-13 10e6}}}]
+} -result {{no MR of 1 to 400 fingers at any drawn length holds gm6·Rz between 1.2 and 6 with the Rz·C1 pole beyond 4 GBW at every corner} {fingers 1 l 0.5}}
+
+test size-mr-provisional {while a current is solved, a block that no MR fits gets the nearest MR, marked provisional} -body {
+    list [::nialsizer::method::resistor_of {0.5 {{1190 0 1e-3 1e-13 10e6}}} 0] \
+        [::nialsizer::method::resistor_of {0.5 {{1210 0 1e-3 1e-13 10e6}}} 0]
+} -result {{fingers 1 l 0.5 provisional 1} {fingers 1 l 0.5}}
+
+test size-mr-miss {MR's miss is zero just inside the window and grows just outside it} -body {
+    list [expr {[::nialsizer::method::resistor_miss {{1190 0 1e-3 1e-13 10e6}} 1] > 0}] \
+        [::nialsizer::method::resistor_miss {{1210 0 1e-3 1e-13 10e6}} 1]
+} -result {1 0.0}
+
+# The trimmed tables reach VGS 2 V, where one finger at L 1 um and VDS
+# 0.6 V carries what the table gives there.
+test size-grid-reach {a current just past the table's reach fails naming the device and length, one just inside is solved} -setup {
+    set ::nialsizer::method::root [file join $root tests cases lut]
+    set corner {name tt pair tt_27}
+    set table [::nialsizer::lut::table $::nialsizer::method::root nfet tt_27]
+    set reach [::nialsizer::lut::current $table 1 2.0 0.6 0]
+} -body {
+    list [refused {::nialsizer::method::solve_vgs $corner nfet 1 [expr {$reach * 1.001}] 0.6}] \
+        [format %.2f [::nialsizer::method::solve_vgs $corner nfet 1 [expr {$reach * 0.999}] 0.6]]
+} -match glob -result {{nfet at L 1 um needs more than the table's VGS of 2 V to carry * uA a finger} 2.00}
+
+test size-crossing {the crossing of a steep curve is found within its tolerance} -body {
+    set x [::nialsizer::method::crossing {apply {{x} {expr {exp(20 * ($x - 0.7)) - 1}}}} 0.0 3.7 1e-9]
+    expr {abs($x - 0.7) < 1e-8}
+} -result 1
+
+# STEP 1, CC IN WHOLE UNITS
+
+# 10 pF at 0.15 is 7.28 units of 206.05 fF and at 0.14 is 6.79, which
+# round to 7 either way, and step 1 takes them to 8 and 6.
+test size-cc-even {Cc rounds to the nearest even count of MIM units} -setup {
+    set ::nialsizer::method::root [file join $root build lut]
+    set corners {{name tt cload 10e-12}}
+} -body {
+    list [::nialsizer::method::cc_units {cc_ratio 0.15} $corners] [::nialsizer::method::cc_units {cc_ratio 0.14} $corners] \
+        [::nialsizer::method::cc_units {cc_ratio 0.14 cc_units 10} $corners]
+} -result {8 6 10}
+
+test size-cc-odd-by-hand {an odd count of MIM units given by hand fails, an even one is kept} -body {
+    list [refused {::nialsizer::design::read [changed_design odd_units {^set cc_ratio 0.2$} "set cc_ratio 0.2\nset cc_units 7"]}] \
+        [dict get [::nialsizer::design::read [changed_design even_units {^set cc_ratio 0.2$} "set cc_ratio 0.2\nset cc_units 8"]] cc_units]
+} -match glob -result {{design file */odd_units.tcl: cc_units 7 is odd, and the half_cc fault must halve Cc exactly} 8}
+
+test size-opamp10-cc-units {opamp10's Cc is an even count of MIM units} -body {
+    lassign [opamp10] design spec result
+    expr {[dict get $result sizes cc units] % 2}
+} -result 0
+
+test size-opamp10-least-counts {M5 and M7 each end one step above a count that misses its rule} -body {
+    lassign [opamp10] design spec result
+    set found {}
+    foreach current {tail output} device {M5 M7} {
+        lassign [dict get $result binding $current] count met missed short
+        lappend found [expr {$count == [dict get $result sizes fingers $device]}] [expr {$missed == $count - 2}] \
+            [expr {[dict get $met ratio] <= 1.0}] [expr {[dict get $short ratio] > 1.0}]
+    }
+    set found
+} -result {1 1 1 1 1 1 1 1}
+
+# UNIT CELLS
+
+test size-cells {a length has cells only where layout/cells holds both its finger and its dummy} -body {
+    lmap {device l} {nfet 0.6 nfet 0.8 pfet 1.5 pfet 2} {::nialsizer::kit::has_cells $device $l}
+} -result {1 0 1 0}
+
+test size-drawable {the gain step takes only the lengths with cells, or every drawn length where none has them} -body {
+    list [::nialsizer::method::drawable {0.5 0.6 0.8 1 1.5 2} nfet 1] [::nialsizer::method::drawable {0.5 0.6 0.8 1} pfet 0.5]
+} -result {{0.6 1} {0.5 0.6 0.8 1}}
+
+test size-opamp10-drawable {every device of opamp10, MR with them, has a length that layout/cells can draw} -body {
+    lassign [opamp10] design spec result
+    set missing {}
+    dict for {role l} [dict get $result sizes lengths] {
+        set type [dict get {input pfet load nfet cs nfet source pfet} $role]
+        if {![::nialsizer::kit::has_cells $type $l]} {
+            lappend missing $role
+        }
+    }
+    if {![::nialsizer::kit::has_cells nfet [dict get $result sizes resistor l]]} {
+        lappend missing MR
+    }
+    set missing
+} -result {}
+
+# L6 AND ITS REFUSALS
+
+test size-l6-steps-down {where p2 cannot be held at a long L6, L6 steps down until it can} -body {
+    lassign [opamp10] design spec result
+    dict set design longest cs 2
+    set lines {}
+    set ::nialsizer::method::reporter [list apply {{text} {lappend ::lines $text}}]
+    set ::lines {}
+    set stepped [::nialsizer::method::size $design $spec [file join $root build lut]]
+    set ::nialsizer::method::reporter {}
+    list [lsearch -all -inline -glob $::lines "L6 steps down to * um, since with L6 * um p2 cannot be held*"] \
+        [expr {[dict get $stepped sizes lengths cs] < 2}]
+} -match glob -result {{{L6 steps down to 1 um, since with L6 2 um p2 cannot be held at 2.3 times gm1/Cc at corner * with * M6 fingers, as C1 grows with M6}} 1}
+
+test size-l6-none {a design whose p2 no L6 can hold fails naming p2, the corner, each L6 and its last ratio} -body {
+    lassign [opamp10] design spec result
+    dict set design spec_margin 2.0
+    refused {::nialsizer::method::size $design $spec [file join $root build lut]}
+} -match glob -result {no L6 down to the shortest drawn length can be sized: *with L6 0.5 um p2 cannot be held at 2.3 times gm1/Cc at corner fs_hot_high: the ratio stops near * with * M6 fingers, as C1 grows with M6}
+
+# The wiring that the extraction of the block of 3cefe74 found, which cut
+# its rising edge. The edge follows the tail, so the sizer adds M5
+# fingers, and M7 stays the least count that holds p2.
+test size-wiring-tail {with the extracted wiring the tail grows and M7 stays at its p2 bound} -body {
+    lassign [opamp10] design spec result
+    dict set design wiring {node1 125e-15 tail 368e-15 out 532e-15 bias 339e-15 bias_out 80e-15}
+    set wired [::nialsizer::method::size $design $spec [file join $root build lut]]
+    lassign [dict get $wired binding output] count met missed short
+    list [expr {[dict get $wired sizes fingers M5] > [dict get $result sizes fingers M5]}] \
+        [dict get $met rule] [expr {$missed == $count - 2}] [dict get $short rule] \
+        [expr {$count == [dict get $wired sizes fingers M7]}]
+} -result {1 p2 1 p2 1}
 
 # COMMITTED NETLIST
 
@@ -365,22 +564,29 @@ test size-netlist-ideal {the block holds no ideal element} -body {
 
 # LAYOUT ROWS
 
-test size-rows-limit {a group fills three rows of 64 fingers and no more} -body {
-    set devices {M5 {fingers 14} M7 {fingers 172} M8 {fingers 6}}
+test size-rows-limit {a group takes as many rows of 64 fingers as it needs, with no upper bound} -body {
     set group {devices {M5 M7 M8}}
-    set three [::nialsizer::netlist::row_count $devices $group]
-    dict set devices M7 fingers 173
-    list $three [catch {::nialsizer::netlist::row_count $devices $group} message] $message
-} -result {3 1 {M5, M7, M8: 193 fingers need 4 rows, more than three}}
+    set result {}
+    foreach m7 {172 173 178 380} {
+        lappend result [::nialsizer::netlist::row_count [list M5 {fingers 14} M7 [list fingers $m7] M8 {fingers 6}] $group]
+    }
+    set result
+} -result {3 4 4 7}
 
 test size-rows-split {65 fingers take two rows and 64 one} -body {
     list [::nialsizer::netlist::row_count {M6 {fingers 64}} {devices M6}] \
         [::nialsizer::netlist::row_count {M6 {fingers 65}} {devices M6}]
 } -result {1 2}
 
-test size-rows-fixed {the pair keeps its two rows whatever its count} -body {
-    ::nialsizer::netlist::row_count {M1 {fingers 200} M2 {fingers 200}} {devices {M1 M2} rows 2}
-} -result 2
+test size-rows-fixed {the pair keeps its two rows and the load its one whatever their counts} -body {
+    list [::nialsizer::netlist::row_count {M1 {fingers 200} M2 {fingers 200}} {devices {M1 M2} rows 2}] \
+        [::nialsizer::netlist::row_count {M3 {fingers 70} M4 {fingers 70}} {devices {M3 M4} rows 1}]
+} -result {2 1}
+
+test size-rows-garbled {a finger count that is no whole number above zero fails, naming the device} -body {
+    list [refused {::nialsizer::netlist::row_count {M6 {fingers 0}} {devices M6}}] \
+        [refused {::nialsizer::netlist::row_count {M6 {fingers 6x}} {devices M6}}]
+} -result {{M6: fingers '0' is not a whole number above zero} {M6: fingers '6x' is not a whole number above zero}}
 
 test size-netlist-dummies {every group's dummies sit on its well or substrate, two to a row} -body {
     set dummies [instances {^XDUMMY_}]

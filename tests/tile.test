@@ -3,8 +3,11 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set case [file join $root tests cases tile sizes.tcl]
+set reach_check [file join $root tests cases tile reach.py]
 set scratch [makeDirectory tile]
 set changed [file join $scratch changed.tcl]
+set magic_rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+set tap_reach 15.0
 
 proc slurp {path} {
     set channel [open $path]
@@ -119,6 +122,168 @@ test tile-block-ports {the sized block labels its ports in the order of its netl
     set pins [subckt [file join $root build opamp10 opamp10.spice]]
     list $code [expr {$labelled eq $pins ? "same" : "labelled $labelled, .subckt $pins"}]
 } -result {0 same}
+
+# ROWS PAST THREE
+
+# Magic's default style leaves out the latch-up rules LU.2 and LU.3, so
+# the block is checked in its full style, flattened as for the dummies.
+set drc_script {load @cell
+flatten flat
+load flat
+drc euclidean on
+drc style drc(full)
+puts "STYLE [drc list style]"
+select top cell
+box grow center 10um
+drc check
+drc catchup
+foreach {why boxes} [drc listall why] {
+    puts "WHY [llength $boxes] $why"
+}
+quit -noprompt
+}
+
+# Magic loads a missing cell as a new empty one, which would pass.
+proc drc {out cell} {
+    global scratch magic_rc drc_script
+    if {![file exists [file join $out $cell.mag]]} {
+        error "no $cell.mag in $out"
+    }
+    set script [makeFile [string map [list @cell $cell] $drc_script] drc.tcl $scratch]
+    exec sh -c "cd $out && magic -dnull -noconsole -rcfile $magic_rc $script < /dev/null > drc.out 2>&1"
+    set style ""
+    set found {}
+    foreach line [split [slurp [file join $out drc.out]] \n] {
+        if {[regexp {^STYLE (.*)$} $line -> style]} continue
+        if {[regexp {^WHY (\d+) (.*)$} $line -> count why]} {
+            lappend found [list $count $why]
+        }
+    }
+    return [list $style $found]
+}
+
+# The check's refusals go to stderr, so both streams are read together.
+# Tcl adds a line of its own when the child exits non-zero.
+proc reach {gds} {
+    global reach_check
+    set code 0
+    if {[catch {exec $::env(PYTHON_EXE) $reach_check $gds 2>@1} output options]} {
+        lassign [dict get $options -errorcode] kind pid code
+        if {$kind ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    return [list $code [string trim $output]]
+}
+
+# Each kind of diffusion with "within" when no point of it lies farther
+# than tap_reach from a tap of its kind, else its distance
+proc within {gds} {
+    global tap_reach
+    lassign [reach $gds] code output
+    set found [list $code]
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+) to \S+: ([0-9.]+) um$} $line -> kind distance]} {
+            lappend found $kind [expr {$distance <= $tap_reach ? "within" : "$distance um"}]
+        } else {
+            lappend found "unparsed: $line"
+        }
+    }
+    return $found
+}
+
+proc rings {gds} {
+    global root
+    set code [catch {exec $::env(PYTHON_EXE) [file join $root layout rings.py] $gds 2>@1} output]
+    return [list $code [string trim $output]]
+}
+
+# 112 fingers of M5, M7 and M8 with two dummies a row, beside the pair's
+# 8 fingers and 4 dummies. The rows are wider than twice the reach, so
+# the ring's sides do not reach the middle rows.
+foreach {rows words dummies} {4 four 12 7 seven 18} {
+    set sources [file join $root tests cases tile sources$rows.tcl]
+
+    test tile-rows-$rows-builds "the sources in $words rows give a GDS and every finger and dummy" -body {
+        lassign [tile $sources] code last out
+        set counts [uses [file join $out opamp10.mag]]
+        list $code [expr {[file size [file join $out opamp10.gds]] > 0}] \
+            [dict get $counts pfet_finger_w5_l1p5] [dict get $counts pfet_dummy_w5_l1p5]
+    } -result [list 0 1 120 $dummies]
+
+    test tile-rows-$rows-drc "the sources in $words rows pass Magic's full rules" -body {
+        lassign [tile $sources] code last out
+        list $code {*}[drc $out opamp10]
+    } -result {0 drc(full) {}}
+
+    test tile-rows-$rows-reach "with the sources in $words rows every diffusion lies within reach of a tap" -body {
+        lassign [tile $sources] code last out
+        list $code {*}[within [file join $out opamp10.gds]]
+    } -result {0 0 p-diff within n-diff within}
+
+    test tile-rows-$rows-rings "with the sources in $words rows every group lies in its closed rings" -body {
+        lassign [tile $sources] code last out
+        list $code {*}[rings [file join $out opamp10.gds]]
+    } -result {0 0 {guard rings pass: 5 device groups, 2 wells and 7 rings checked}}
+}
+
+# TAP REACH CHECK
+
+# An n-tap 0.41 um wide with a p-diff 1 um wide on each side, the far
+# edge of each left or right um from the tap, in one n-well. Without the
+# tap the p-diffs stand alone.
+proc reach_case {left right {tap 1}} {
+    global scratch magic_rc
+    set out [file join $scratch reach]
+    file delete -force $out
+    file mkdir $out
+    set lines [list "cellname create reach" "load reach"]
+    foreach {layer x1 y1 x2 y2} [list \
+            nwell [expr {-$left - 2}] -1 [expr {$right + 2.41}] 5 \
+            mvpdiff [expr {-$left}] 0 [expr {1 - $left}] 4 \
+            mvpdiff [expr {$right - 0.59}] 0 [expr {$right + 0.41}] 4] {
+        lappend lines "box values ${x1}um ${y1}um ${x2}um ${y2}um" "paint $layer"
+    }
+    if {$tap} {
+        lappend lines "box values 0um 0um 0.41um 4um" "paint mvnsd"
+    }
+    lappend lines "save reach" "gds write reach" "quit -noprompt"
+    set script [makeFile [join $lines \n] reach.tcl $scratch]
+    exec sh -c "cd $out && magic -dnull -noconsole -rcfile $magic_rc $script < /dev/null > magic.out 2>&1"
+    return $out
+}
+
+test tile-reach-inside {a p-diff whose far edge lies 14.9 um from the tap is within reach} -body {
+    reach [file join [reach_case 14.9 10] reach.gds]
+} -result {0 {p-diff to n-tap: 14.90 um}}
+
+test tile-reach-past-left {a p-diff 15.1 um to the left of the tap is named, the nearer one on the right not} -body {
+    within [file join [reach_case 15.1 10] reach.gds]
+} -result {0 p-diff {15.10 um}}
+
+test tile-reach-past-right {a p-diff 15.1 um to the right of the tap is named, the nearer one on the left not} -body {
+    within [file join [reach_case 10 15.1] reach.gds]
+} -result {0 p-diff {15.10 um}}
+
+test tile-reach-no-tap {p-diffs in an n-well without an n-tap fail} -body {
+    reach [file join [reach_case 10 10 0] reach.gds]
+} -result {1 {p-diff at 0.2, 2.0 um has no n-tap in its well}}
+
+test tile-reach-drc {Magic's full rules name LU.3 where the n-tap has no contact} -body {
+    lassign [drc [reach_case 10 10] reach] style found
+    list $style [expr {[lsearch -glob -index 1 $found "*(LU.3)"] >= 0}]
+} -result {drc(full) 1}
+
+test tile-reach-no-file {a missing GDS stops the reach check} -body {
+    lassign [reach [file join $scratch absent.gds]] code output
+    list $code [string match "reach: no GDS at *absent.gds" $output]
+} -result {2 1}
+
+test tile-reach-not-gds {a file that is not GDS stops the reach check} -body {
+    lassign [reach [makeFile "not a layout" text.gds $scratch]] code output
+    list $code [string match "reach: *text.gds is not a GDS file" $output]
+} -result {2 1}
 
 # MISSING KEYS
 

@@ -155,12 +155,21 @@ test yield-awk-no-rows {the awk count fails on limits with no row of samples} -b
 
 # DECK
 
-test yield-deck {one circuit, the input at vcm for op and ac and stepped for tran, mismatch on, the seed set} -body {
-    set deck [::nialsizer::yield::deck opamp10 $corner design.spice opamp10.spice 7]
+# Benches written for a block of another name than opamp10
+set benches [file join $scratch benches]
+::nialsizer::netlist::write_benches $benches buffer "the yield tests"
+
+test yield-deck {one circuit on the block, the input at vcm for op and ac and stepped for tran, mismatch on, the seed set} -body {
+    set deck [::nialsizer::yield::deck buffer $corner $benches design.spice buffer.spice 7]
     list [regexp -all -line {^vinp inp 0 dc \{vcm\} pulse\(\{vlow\} \{vhigh\} } $deck] \
-        [regexp -all -line {^xdut } $deck] [regexp -all -line {^\.option seed=7$} $deck] \
+        [regexp -all -line {^xdut } $deck] [regexp -all -line {^xdut vdd 0 inp inn out ibias buffer$} $deck] \
+        [regexp -all -line {^\.option seed=7$} $deck] \
         [regexp -all {MC_MM_SWITCH=1} $deck] [regexp -all -line {^(op|tran .*|ac .*)$} $deck]
-} -result {1 1 1 1 4}
+} -result {1 1 1 1 1 4}
+
+test yield-deck-no-bench {a folder without the benches fails the deck} -body {
+    list [catch {::nialsizer::yield::deck buffer $corner [file join $scratch no_benches] design.spice buffer.spice 7} message] $message
+} -match glob -result {1 {couldn't open "*/no_benches/supply.sp": no such file or directory}}
 
 test yield-args {a run count of zero is refused} -body {
     list [catch {::nialsizer::yield::run [file join $root designs opamp10.tcl] 0 1 1 {}} message] $message
@@ -168,22 +177,41 @@ test yield-args {a run count of zero is refused} -body {
 
 # SEEDS
 
-# Two samples twice over, from the sized netlist that make size writes.
-# Each run folder holds one deck and the kit's spinit lines.
-test yield-seeds {a seed gives the same figures again and the next seed others} -body {
+# A copy of the project with the given files of build/opamp10, which make
+# size writes, for runs that write into build/opamp10/yield
+proc project {names} {
+    global root scratch
     set built [file join $root build opamp10]
-    if {![file exists [file join $built opamp10.spice]]} {
-        error "build/opamp10/opamp10.spice is missing, make size writes it"
-    }
     set copy [file join $scratch project]
     file delete -force $copy
     file mkdir [file join $copy build opamp10]
-    foreach name {opamp10.spice design.spice} {
+    foreach name $names {
+        if {![file exists [file join $built $name]]} {
+            error "build/opamp10/$name is missing, make size writes it"
+        }
         file copy [file join $built $name] [file join $copy build opamp10]
     }
     foreach name {designs signoff} {
         file copy [file join $root $name] [file join $copy $name]
     }
+    return $copy
+}
+
+test yield-run-no-benches {a sized folder without its benches fails the yield before any run} -body {
+    set copy [project {opamp10.spice design.spice}]
+    set back [pwd]
+    cd $copy
+    try {
+        list [catch {::nialsizer::yield::run designs/opamp10.tcl 1 1 1 {}} message] $message
+    } finally {
+        cd $back
+    }
+} -result {1 {yield: no build/opamp10/benches/supply.sp, nial-sizer size writes it}}
+
+# Two samples twice over, from the sized netlist and benches that make
+# size writes. Each run folder holds one deck and the kit's spinit lines.
+test yield-seeds {a seed gives the same figures again and the next seed others} -body {
+    set copy [project {opamp10.spice design.spice benches}]
     set back [pwd]
     cd $copy
     try {

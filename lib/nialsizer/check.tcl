@@ -1,6 +1,4 @@
 namespace eval ::nialsizer::check {
-    variable benches [file normalize [file join [file dirname [info script]] .. .. benches]]
-
     # Tolerances of the check, relative or in the figure's own unit
     variable tolerances {
         id      {relative 0.03}
@@ -166,14 +164,14 @@ proc ::nialsizer::check::slew_prints {} {
 # The same buffer with the loop opened for AC by a large inductor from OUT
 # to INN and a large capacitor to ground, for the second reading of the
 # phase margin
-proc ::nialsizer::check::open_loop {corner parameters netlist} {
-    set lines [list "opamp10 open loop, at [dict get $corner name]"]
+proc ::nialsizer::check::open_loop {block corner parameters netlist} {
+    set lines [list "$block open loop, at [dict get $corner name]"]
     lappend lines {*}[::nialsizer::kit::model_lines [dict get $corner process] [dict get $corner res] [dict get $corner cap]]
     lappend lines ".temp [dict get $corner temp]"
     lappend lines ".param vdd=[dict get $corner vdd] cload=[dict get $corner cload] ibias_scale=[dict get $corner ibias_scale]"
     lappend lines ".include \"[file normalize $parameters]\"" ".include \"[file normalize $netlist]\""
     lappend lines "vdd vdd 0 {vdd}" "ibias ibias 0 {ibias * ibias_scale}" "vinp inp 0 dc {vcm} ac 1"
-    lappend lines "xdut vdd 0 inp inn out ibias opamp10" "lopen out inn 1e6" "copen inn 0 1" "cload out 0 {cload}"
+    lappend lines "xdut vdd 0 inp inn out ibias $block" "lopen out inn 1e6" "copen inn 0 1" "cload out 0 {cload}"
     lappend lines ".control" "ac dec 40 10 1g" "let gain = db(v(out))" "let phase = 180 / pi * cph(v(out))"
     lappend lines "meas ac unity when gain=0" "meas ac phase_at_unity find phase when gain=0"
     lappend lines "let open_pm_deg = 180 + phase_at_unity" "print open_pm_deg" ".endc" ".end"
@@ -184,14 +182,18 @@ proc ::nialsizer::check::open_loop {corner parameters netlist} {
 
 proc ::nialsizer::check::run {folder tables jobs} {
     variable printed
-    variable benches
     set ::nialsizer::method::root $tables
     set predictions [read_dict [file join $folder predictions.tcl]]
     set sizes [read_dict [file join $folder sizes.tcl]]
     set block [dict get $sizes block]
     set netlist [file join $folder $block.spice]
     set parameters [file join $folder design.spice]
-    foreach path [list $netlist $parameters] {
+    set benches [file join $folder benches]
+    set paths [list $netlist $parameters]
+    foreach bench [dict keys $printed] {
+        lappend paths [file join $benches $bench.sp]
+    }
+    foreach path $paths {
         if {![file readable $path]} {
             error "no $path, run nial-sizer size first"
         }
@@ -230,7 +232,7 @@ proc ::nialsizer::check::run {folder tables jobs} {
         }
         if {$name eq $first} {
             set run [file join $runs_folder ${name}_open_loop]
-            ::nialsizer::ngspice::prepare $run [open_loop $corner $parameters $netlist]
+            ::nialsizer::ngspice::prepare $run [open_loop $block $corner $parameters $netlist]
             lappend runs [list $run [list [namespace current]::done $name open_loop]]
             set half [file join $runs_folder half_cc.spice]
             file mkdir $runs_folder

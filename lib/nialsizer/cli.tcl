@@ -111,6 +111,10 @@ proc ::nialsizer::cli::size {words} {
         set out [file join build [dict get $design block]]
     }
     set spec [::nialsizer::design::specification [dict get $design spec]]
+    set ::nialsizer::method::reporter [list apply {{text} {
+        puts "size: $text"
+        flush stdout
+    }}]
     set result [::nialsizer::method::size $design $spec [dict get $settings tables]]
 
     set generator "bin/nial-sizer size $path"
@@ -120,6 +124,7 @@ proc ::nialsizer::cli::size {words} {
     write [file join $out [dict get $design block].spice] [::nialsizer::netlist::spice $sizes]
     write [file join $out report.md] [::nialsizer::report::markdown $design $spec $result $sizes $generator]
     write [file join $out design.spice] [::nialsizer::netlist::parameters $design $generator]
+    ::nialsizer::netlist::write_benches [file join $out benches] [dict get $design block] $generator
     ::nialsizer::netlist::write_sizes [file join $out predictions.tcl] [::nialsizer::report::predictions $design $result]
 
     set missed {}

@@ -1,5 +1,9 @@
 namespace eval ::nialsizer::design {
     variable keys {block spec input vcm input_range ibias finger_um gmid longest cc_ratio node1_wiring spec_margin}
+
+    # Cc in whole MIM units, given by hand in place of the count that
+    # cc_ratio gives
+    variable optional {cc_units}
     variable roles {input load cs source tail}
     variable length_roles {input load cs source}
 
@@ -21,6 +25,7 @@ namespace eval ::nialsizer::design {
 # interpreter so that it can set values and nothing else.
 proc ::nialsizer::design::read {path} {
     variable keys
+    variable optional
     if {![file readable $path]} {
         error "design file $path does not exist or cannot be read"
     }
@@ -36,8 +41,8 @@ proc ::nialsizer::design::read {path} {
         set design [dict create path $path]
         foreach name [$reader eval {info vars}] {
             if {$name in $own} continue
-            if {$name ni $keys} {
-                error "design file $path: unknown key '$name', expected [join $keys {, }]"
+            if {$name ni $keys && $name ni $optional} {
+                error "design file $path: unknown key '$name', expected [join [concat $keys $optional] {, }]"
             }
             dict set design $name [$reader eval [list set $name]]
         }
@@ -50,7 +55,15 @@ proc ::nialsizer::design::read {path} {
         }
     }
     check $design
-    return $design
+    return [with_wiring $design]
+}
+
+# The wiring capacitance of each net that the method counts. The design
+# file gives node 1's, and the other nets carry none until an extraction
+# gives them theirs.
+proc ::nialsizer::design::with_wiring {design} {
+    return [dict replace $design wiring [dict create node1 [dict get $design node1_wiring] \
+        tail 0.0 out 0.0 bias 0.0 bias_out 0.0]]
 }
 
 proc ::nialsizer::design::check {design} {
@@ -87,6 +100,15 @@ proc ::nialsizer::design::check {design} {
         }
         dict for {role value} $values {
             positive $path "$name $role" $value
+        }
+    }
+    if {[dict exists $design cc_units]} {
+        set units [dict get $design cc_units]
+        if {![string is integer -strict $units] || $units <= 0} {
+            error "design file $path: cc_units '$units' is not a whole number of MIM units"
+        }
+        if {$units % 2} {
+            error "design file $path: cc_units $units is odd, and the half_cc fault must halve Cc exactly"
         }
     }
     if {[dict get $design gmid tail] != [dict get $design gmid source]} {

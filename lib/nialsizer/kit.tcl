@@ -12,7 +12,26 @@ namespace eval ::nialsizer::kit {
     variable pairs {{tt 27} {ss 125} {ff -40} {sf -40} {fs 125} {ss -40} {ff 125}}
 
     variable processes {tt ss ff sf fs}
+
+    # The hand-drawn unit cells that the tiler places
+    variable cells [file normalize [file join [file dirname [info script]] .. .. layout cells]]
     variable capacitor_corners {low nom high}
+}
+
+# UNIT CELLS
+
+# Whether layout/cells holds both the finger and the dummy of a device at
+# a length, named as the tiler names them
+proc ::nialsizer::kit::has_cells {device l} {
+    variable finger
+    variable cells
+    set tag "w[format %g [dict get $finger w]]_l[string map {. p} [format %g $l]]"
+    foreach kind {finger dummy} {
+        if {![file exists [file join $cells ${device}_${kind}_$tag.mag]]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # KIT FILES

@@ -7,13 +7,19 @@ namespace eval ::nialsizer::lut {
 
     variable log_columns {id gm gds gmbs}
 
+    # Index of each drawn length by handle and length as asked, and the
+    # gm/ID curves and inverse lookups found so far
+    variable length_indices
+    variable curves
+    variable gmid_points
+
     # Halvings of the VGS step in an inverse lookup, 20 mV down to 20 nV
     variable halvings 20
 
-    # Loaded tables by handle, the planes of each as binary doubles, and the
-    # planes that a lookup has read as lists
+    # Loaded tables by handle, the rows of each with the first row of each
+    # plane, and the planes that a lookup has read, by column
     variable tables
-    variable planes
+    variable rows
     variable scanned
 }
 
@@ -44,93 +50,168 @@ proc ::nialsizer::lut::table {root device corner {region saturation}} {
     return $handle
 }
 
+# The text is checked whole at loading, cheaply, and a plane's numbers
+# are parsed when a lookup first reads it. Parsing a whole table of 89
+# thousand rows took about 1.2 s, and a sizing reads under a third of the
+# planes. A table must hold its planes one after the other, as the
+# characterization writes them.
 proc ::nialsizer::lut::read_table {handle path context} {
     variable columns
     variable tables
-    variable planes
-    variable epsilon
+    variable rows
     set channel [open $path]
-    set header [gets $channel]
+    set text [read $channel]
+    close $channel
+    set break [string first \n $text]
+    set header [expr {$break < 0 ? $text : [string range $text 0 $break-1]}]
     if {[split $header \t] ne $columns} {
-        close $channel
         error "$path: header '$header' is not the columns [join $columns {, }]"
     }
-
-    # ROWS BY PLANE
-    set width [llength $columns]
-    set line_number 1
-    set rows [dict create]
-    while {[gets $channel line] >= 0} {
-        incr line_number
-        set cells [split $line \t]
-        if {[llength $cells] != $width} {
-            close $channel
-            error "$path line $line_number: [llength $cells] cells, not $width"
-        }
-        foreach cell $cells column $columns {
-            if {![::nialsizer::finite $cell]} {
-                close $channel
-                error "$path line $line_number: $column is '$cell', not a number"
-            }
-        }
-        set key [list [expr {double([lindex $cells 0])}] [expr {double([lindex $cells 1])}] [expr {double([lindex $cells 2])}]]
-        dict lappend rows $key [lrange $cells 3 end]
-    }
-    close $channel
-    if {[dict size $rows] == 0} {
+    set body [expr {$break < 0 ? "" : [string trimright [string range $text $break+1 end] \n]}]
+    if {$body eq ""} {
         error "$path holds no rows"
+    }
+    set lines [split $body \n]
+    if {![well_formed $body]} {
+        check_lines $path $lines
+    }
+
+    # PLANES ONE AFTER THE OTHER
+    set line_count [llength $lines]
+    set first_key [row_key [lindex $lines 0]]
+    set count 1
+    while {$count < $line_count && [row_key [lindex $lines $count]] eq $first_key} {
+        incr count
+    }
+    if {$count < 2} {
+        error "$path: a plane holds $count VGS points, at least 2 are needed"
+    }
+    set starts {}
+    set keys {}
+    for {set start 0} {$start < $line_count} {incr start $count} {
+        set last [expr {$start + $count < $line_count ? $start + $count - 1 : $line_count - 1}]
+        whole_row $path $lines $start
+        whole_row $path $lines $last
+        set key [row_key [lindex $lines $start]]
+        if {[row_key [lindex $lines $last]] ne $key || $last - $start + 1 < $count} {
+            set held [expr {$start + 1}]
+            while {$held < $line_count && [row_key [lindex $lines $held]] eq $key} {
+                incr held
+            }
+            error [format "%s: plane at L %g, VSB %g, VDS %g holds %d VGS points, not %d" \
+                $path {*}$key [expr {$held - $start}] $count]
+        }
+        if {[dict exists $starts $key]} {
+            error [format "%s: plane at L %g, VSB %g, VDS %g appears twice" $path {*}$key]
+        }
+        dict set starts $key $start
     }
 
     # AXES
     foreach axis {l vsb vds} index {0 1 2} {
         set values {}
-        foreach key [dict keys $rows] {
+        foreach key [dict keys $starts] {
             lappend values [lindex $key $index]
         }
         set axes($axis) [lsort -real -unique $values]
     }
     set expected [expr {[llength $axes(l)] * [llength $axes(vsb)] * [llength $axes(vds)]}]
-    if {[dict size $rows] != $expected} {
-        error "$path: [dict size $rows] planes of L, VSB and VDS, not the $expected of a whole grid"
+    if {[dict size $starts] != $expected} {
+        error "$path: [dict size $starts] planes of L, VSB and VDS, not the $expected of a whole grid"
     }
-    set reference {}
-    foreach point [lindex [dict values $rows] 0] {
-        lappend reference [lindex $point 0]
+    set axes(vgs) {}
+    foreach line [lrange $lines 0 $count-1] {
+        lappend axes(vgs) [expr {double([lindex [split $line \t] 3])}]
     }
-    set axes(vgs) [lsort -real $reference]
-    set count [llength $axes(vgs)]
-    if {$count < 2} {
-        error "$path: a plane holds $count VGS points, at least 2 are needed"
-    }
-
-    # PLANES
-    dict for {key points} $rows {
+    dict for {key start} $starts {
         lassign $key l vsb vds
-        set where [format "%s: plane at L %g, VSB %g, VDS %g" $path $l $vsb $vds]
-        if {[llength $points] != $count} {
-            error "$where holds [llength $points] VGS points, not $count"
+        set place [lsearch -exact -real $axes(l) $l],[lsearch -exact -real $axes(vsb) $vsb],[lsearch -exact -real $axes(vds) $vds]
+        set rows($handle,$place) [list $start $key]
+    }
+    set rows($handle) $lines
+    set tables($handle) [dict create path $path context $context count $count \
+        l $axes(l) vsb $axes(vsb) vds $axes(vds) vgs $axes(vgs)]
+}
+
+# L, VSB and VDS of a row, as numbers
+proc ::nialsizer::lut::row_key {line} {
+    lassign [split $line \t] l vsb vds
+    return [list [expr {double($l)}] [expr {double($vsb)}] [expr {double($vds)}]]
+}
+
+# The first and last row of every plane are split whole at loading.
+proc ::nialsizer::lut::whole_row {path lines index} {
+    variable columns
+    set cells [llength [split [lindex $lines $index] \t]]
+    if {$cells != [llength $columns]} {
+        error "$path line [expr {$index + 2}]: $cells cells, not [llength $columns]"
+    }
+}
+
+# Cells that hold only the characters of numbers, none of them empty.
+# Anything else is sent to the line by line check, which names the line.
+# A row short of cells inside a plane is found when the plane is parsed.
+proc ::nialsizer::lut::well_formed {body} {
+    return [expr {![regexp {[^-0-9eE.+\t\n]|\t\t|\t\n|\n\t|^\t|\t$} $body]}]
+}
+
+proc ::nialsizer::lut::check_lines {path lines} {
+    variable columns
+    set width [llength $columns]
+    set line_number 1
+    foreach line $lines {
+        incr line_number
+        set cells [split $line \t]
+        if {[llength $cells] != $width} {
+            error "$path line $line_number: [llength $cells] cells, not $width"
         }
-        set l_index [lsearch -exact -real $axes(l) $l]
-        set vsb_index [lsearch -exact -real $axes(vsb) $vsb]
-        set vds_index [lsearch -exact -real $axes(vds) $vds]
-        foreach point $points vgs $axes(vgs) {
-            if {abs([lindex $point 0] - $vgs) > $epsilon} {
-                error "$where does not step VGS as the first plane does, [lindex $point 0] where $vgs was due"
+        foreach cell $cells column $columns {
+            if {![::nialsizer::finite $cell]} {
+                error "$path line $line_number: $column is '$cell', not a number"
             }
-        }
-        set offset 1
-        foreach column [lrange $columns 4 end] {
-            set values {}
-            foreach point $points {
-                lappend values [lindex $point $offset]
-            }
-            set planes($handle,$l_index,$vsb_index,$vds_index,$column) [binary format d* $values]
-            incr offset
         }
     }
+}
 
-    set tables($handle) [dict create path $path context $context \
-        l $axes(l) vsb $axes(vsb) vds $axes(vds) vgs $axes(vgs)]
+# Every column of one plane from its rows, on its first reading
+proc ::nialsizer::lut::parse_plane {handle place} {
+    variable columns
+    variable tables
+    variable rows
+    variable scanned
+    variable epsilon
+    lassign $rows($handle,$place) start key
+    set count [dict get $tables($handle) count]
+    set path [dict get $tables($handle) path]
+    set where [format "%s: plane at L %g, VSB %g, VDS %g" $path {*}$key]
+    set names [lrange $columns 3 end]
+    foreach name $names {
+        set values($name) {}
+    }
+    set line_number [expr {$start + 1}]
+    foreach line [lrange $rows($handle) $start [expr {$start + $count - 1}]] {
+        incr line_number
+        set cells [split $line \t]
+        if {[llength $cells] != [llength $columns]} {
+            error "$path line $line_number: [llength $cells] cells, not [llength $columns]"
+        }
+        foreach name $columns cell $cells {
+            if {![string is double -strict $cell]} {
+                error "$path line $line_number: $name is '$cell', not a number"
+            }
+            if {[info exists values($name)]} {
+                lappend values($name) $cell
+            }
+        }
+    }
+    foreach vgs $values(vgs) due [dict get $tables($handle) vgs] {
+        if {abs($vgs - $due) > $epsilon} {
+            error "$where does not step VGS as the first plane does, $vgs where $due was due"
+        }
+    }
+    foreach name [lrange $names 1 end] {
+        set scanned($handle,$place,$name) $values($name)
+    }
 }
 
 proc ::nialsizer::lut::axis {handle name} {
@@ -159,18 +240,21 @@ proc ::nialsizer::lut::bracket {grid value axis unit context} {
     if {$last == 0} {
         return {0 0.0}
     }
-    set index 0
-    while {$index < $last - 1 && $value >= [lindex $grid $index+1]} {
-        incr index
-    }
+    # Tcl's min and max are procs, too slow for the sizer's inner loops.
+    set index [lsearch -sorted -real -bisect $grid $value]
+    set index [expr {$index < 0 ? 0 : $index >= $last ? $last - 1 : $index}]
     set below [lindex $grid $index]
-    set above [lindex $grid $index+1]
+    set above [lindex $grid [expr {$index + 1}]]
     set weight [expr {($value - $below) / ($above - $below)}]
-    return [list $index [expr {min(1.0, max(0.0, $weight))}]]
+    return [list $index [expr {$weight < 0.0 ? 0.0 : $weight > 1.0 ? 1.0 : $weight}]]
 }
 
 proc ::nialsizer::lut::length_index {handle l} {
     variable epsilon
+    variable length_indices
+    if {[info exists length_indices($handle,$l)]} {
+        return $length_indices($handle,$l)
+    }
     set context [context $handle]
     if {![::nialsizer::finite $l]} {
         error "$context: L '$l' is not a number"
@@ -178,6 +262,7 @@ proc ::nialsizer::lut::length_index {handle l} {
     set index 0
     foreach drawn [axis $handle l] {
         if {abs($drawn - $l) <= $epsilon} {
+            set length_indices($handle,$l) $index
             return $index
         }
         incr index
@@ -194,13 +279,12 @@ proc ::nialsizer::lut::context {handle} {
     return [dict get $tables($handle) context]
 }
 
-# One column of one plane over VGS, scanned once and kept
+# One column of one plane over VGS
 proc ::nialsizer::lut::plane {handle l_index vsb_index vds_index column} {
-    variable planes
     variable scanned
     set key $handle,$l_index,$vsb_index,$vds_index,$column
     if {![info exists scanned($key)]} {
-        binary scan $planes($key) d* scanned($key)
+        parse_plane $handle $l_index,$vsb_index,$vds_index
     }
     return $scanned($key)
 }
@@ -222,7 +306,7 @@ proc ::nialsizer::lut::blend {column below above weight} {
 # One column of one plane at a VGS between its points
 proc ::nialsizer::lut::in_plane {handle l_index vsb_index vds_index column index weight} {
     set values [plane $handle $l_index $vsb_index $vds_index $column]
-    set next [expr {min($index + 1, [llength $values] - 1)}]
+    set next [expr {$index + 1 < [llength $values] ? $index + 1 : $index}]
     return [blend $column [lindex $values $index] [lindex $values $next] $weight]
 }
 
@@ -262,6 +346,11 @@ proc ::nialsizer::lut::threshold {handle l_index vgs_index vgs_weight vds_index 
 # magnitudes VSG, VSD and VBS.
 proc ::nialsizer::lut::evaluate {handle l vgs vds vsb columns} {
     variable epsilon
+    variable scanned
+    variable log_columns
+    foreach column $log_columns {
+        set logarithmic($column) 1
+    }
     set context [context $handle]
     set l_index [length_index $handle $l]
     set vgs_grid [axis $handle vgs]
@@ -270,9 +359,15 @@ proc ::nialsizer::lut::evaluate {handle l vgs vds vsb columns} {
     lassign [bracket [axis $handle vsb] $vsb VSB V $context] vsb_index vsb_weight
 
     # PLANES AND THEIR VGS
+    # A bias on a VSB plane reads that plane at its own VGS, so the
+    # threshold's shift is left out.
     set corners {}
     foreach vds_plane [list $vds_index [expr {$vds_index + 1}]] vds_share [list 0 1] {
         if {$vds_share == 1 && $vds_weight == 0.0} continue
+        if {$vsb_weight == 0.0} {
+            lappend corners $vds_share 0 $vds_plane $vsb_index [list $vgs_index $vgs_weight]
+            continue
+        }
         set target [threshold $handle $l_index $vgs_index $vgs_weight $vds_plane $vsb]
         foreach vsb_plane [list $vsb_index [expr {$vsb_index + 1}]] vsb_share [list 0 1] {
             if {$vsb_share == 1 && $vsb_weight == 0.0} continue
@@ -292,9 +387,24 @@ proc ::nialsizer::lut::evaluate {handle l vgs vds vsb columns} {
     if {"id" in $columns || "gds" in $columns} {
         lappend read id gds
     }
-    foreach column [lsort -unique $read] {
-        foreach {vds_share vsb_share vds_plane vsb_plane place} $corners {
-            set values($column,$vds_share,$vsb_share) [in_plane $handle $l_index $vsb_plane $vds_plane $column {*}$place]
+    set read [lsort -unique $read]
+    foreach {vds_share vsb_share vds_plane vsb_plane place} $corners {
+        set key $handle,$l_index,$vsb_plane,$vds_plane
+        if {![info exists scanned($key,id)]} {
+            parse_plane $handle $l_index,$vsb_plane,$vds_plane
+        }
+        lassign $place index weight
+        set next [expr {$index + 1 < [llength $scanned($key,id)] ? $index + 1 : $index}]
+        foreach column $read {
+            set below [lindex $scanned($key,$column) $index]
+            set above [lindex $scanned($key,$column) $next]
+            if {$weight == 0.0} {
+                set values($column,$vds_share,$vsb_share) $below
+            } elseif {[info exists logarithmic($column)] && $below > 0 && $above > 0} {
+                set values($column,$vds_share,$vsb_share) [expr {exp(log($below) + (log($above) - log($below)) * $weight)}]
+            } else {
+                set values($column,$vds_share,$vsb_share) [expr {$below + ($above - $below) * $weight}]
+            }
         }
     }
     set vds_grid [axis $handle vds]
@@ -321,18 +431,87 @@ proc ::nialsizer::lut::evaluate {handle l vgs vds vsb columns} {
     return $result
 }
 
+# ID alone, the sizer's most frequent lookup. A bias on a VSB plane and
+# inside the grid is read here with the same arithmetic as in evaluate,
+# written out in place since this runs some 10^5 times a sizing. Any
+# other bias goes to evaluate, which also names what is wrong with it.
+proc ::nialsizer::lut::current {handle l vgs vds vsb} {
+    variable tables
+    variable scanned
+    variable epsilon
+    variable length_indices
+    set table $tables($handle)
+    set vgs_grid [dict get $table vgs]
+    set vds_grid [dict get $table vds]
+    set vsb_grid [dict get $table vsb]
+    set vsb_index [lsearch -exact -real $vsb_grid $vsb]
+    if {[catch {expr {$vsb_index >= 0
+                && $vgs >= [lindex $vgs_grid 0] - $epsilon && $vgs <= [lindex $vgs_grid end] + $epsilon
+                && $vds >= [lindex $vds_grid 0] - $epsilon && $vds <= [lindex $vds_grid end] + $epsilon}} inside]
+            || !$inside || ![info exists length_indices($handle,$l)]} {
+        return [dict get [evaluate $handle $l $vgs $vds $vsb id] id]
+    }
+    set l_index $length_indices($handle,$l)
+
+    # VGS AND VDS STEPS
+    set last [expr {[llength $vgs_grid] - 1}]
+    set index [lsearch -sorted -real -bisect $vgs_grid $vgs]
+    set index [expr {$index < 0 ? 0 : $index >= $last ? $last - 1 : $index}]
+    set below [lindex $vgs_grid $index]
+    set weight [expr {($vgs - $below) / ([lindex $vgs_grid $index+1] - $below)}]
+    set weight [expr {$weight < 0.0 ? 0.0 : $weight > 1.0 ? 1.0 : $weight}]
+    set next [expr {$index + 1}]
+    set last [expr {[llength $vds_grid] - 1}]
+    set plane [lsearch -sorted -real -bisect $vds_grid $vds]
+    set plane [expr {$plane < 0 ? 0 : $plane >= $last ? $last - 1 : $plane}]
+    set low_vds [lindex $vds_grid $plane]
+    set step [expr {[lindex $vds_grid $plane+1] - $low_vds}]
+    set vds_weight [expr {($vds - $low_vds) / $step}]
+    set vds_weight [expr {$vds_weight < 0.0 ? 0.0 : $vds_weight > 1.0 ? 1.0 : $vds_weight}]
+
+    # ID AND GDS ON BOTH PLANES, ON A LOG SCALE ALONG VGS
+    foreach side {0 1} {
+        set place $l_index,$vsb_index,[expr {$plane + $side}]
+        set columns $handle,$place
+        if {![info exists scanned($columns,id)]} {
+            parse_plane $handle $place
+        }
+        foreach column {id gds} {
+            set a [lindex $scanned($columns,$column) $index]
+            set b [lindex $scanned($columns,$column) $next]
+            if {$weight == 0.0} {
+                set value($column,$side) $a
+            } elseif {$a > 0 && $b > 0} {
+                set value($column,$side) [expr {exp(log($a) + (log($b) - log($a)) * $weight)}]
+            } else {
+                set value($column,$side) [expr {$a + ($b - $a) * $weight}]
+            }
+        }
+        if {$vds_weight == 0.0} {
+            return $value(id,0)
+        }
+    }
+    set t $vds_weight
+    set t2 [expr {$t * $t}]
+    set t3 [expr {$t2 * $t}]
+    return [expr {(2*$t3 - 3*$t2 + 1) * $value(id,0) + ($t3 - 2*$t2 + $t) * $step * $value(gds,0)
+        + (3*$t2 - 2*$t3) * $value(id,1) + ($t3 - $t2) * $step * $value(gds,1)}]
+}
+
 # Between two VDS planes ID is the cubic that meets ID and its slope gds on
 # both, and gds is the slope of that cubic. gds falls by a factor of ten
 # from 0.1 to 0.45 V, which a straight line or a log scale between planes
 # overstates by several per cent.
 proc ::nialsizer::lut::hermite {column id_below gds_below id_above gds_above step weight} {
     set t $weight
+    set t2 [expr {$t * $t}]
+    set t3 [expr {$t2 * $t}]
     if {$column eq "id"} {
-        return [expr {(2*$t**3 - 3*$t**2 + 1) * $id_below + ($t**3 - 2*$t**2 + $t) * $step * $gds_below
-            + (3*$t**2 - 2*$t**3) * $id_above + ($t**3 - $t**2) * $step * $gds_above}]
+        return [expr {(2*$t3 - 3*$t2 + 1) * $id_below + ($t3 - 2*$t2 + $t) * $step * $gds_below
+            + (3*$t2 - 2*$t3) * $id_above + ($t3 - $t2) * $step * $gds_above}]
     }
-    return [expr {((6*$t**2 - 6*$t) * ($id_below - $id_above)) / $step
-        + (3*$t**2 - 4*$t + 1) * $gds_below + (3*$t**2 - 2*$t) * $gds_above}]
+    return [expr {((6*$t2 - 6*$t) * ($id_below - $id_above)) / $step
+        + (3*$t2 - 4*$t + 1) * $gds_below + (3*$t2 - 2*$t) * $gds_above}]
 }
 
 # Every saved column at one bias, with gm/ID, ID/W (A/m), gm·ro and fT
@@ -358,19 +537,31 @@ proc ::nialsizer::lut::gmid_at {handle l vgs vds vsb} {
 # The point whose gm/ID is the target, on the falling side of the gm/ID
 # curve only. The curve is sampled at the table's VGS points that the
 # lookup reaches, then the crossing is halved down inside its step.
+# A table's curves and points are kept as they are found, since the
+# sizer asks for the same ones again and again.
 proc ::nialsizer::lut::at_gmid {handle l gmid vds vsb} {
     variable halvings
-    set where "[context $handle], L $l um, VDS $vds V, VSB $vsb V"
-    set vgs_values {}
-    set gmid_values {}
-    foreach vgs [axis $handle vgs] {
-        if {[catch {gmid_at $handle $l $vgs $vds $vsb} ratio options]} {
-            if {[dict get $options -errorcode] eq {NIALSIZER SHIFTED}} continue
-            return -options $options $ratio
-        }
-        lappend vgs_values $vgs
-        lappend gmid_values $ratio
+    variable curves
+    variable gmid_points
+    set key [list $handle $l $vds $vsb]
+    if {[info exists gmid_points([list {*}$key $gmid])]} {
+        return $gmid_points([list {*}$key $gmid])
     }
+    set where "[context $handle], L $l um, VDS $vds V, VSB $vsb V"
+    if {![info exists curves($key)]} {
+        set vgs_values {}
+        set gmid_values {}
+        foreach vgs [axis $handle vgs] {
+            if {[catch {gmid_at $handle $l $vgs $vds $vsb} ratio options]} {
+                if {[dict get $options -errorcode] eq {NIALSIZER SHIFTED}} continue
+                return -options $options $ratio
+            }
+            lappend vgs_values $vgs
+            lappend gmid_values $ratio
+        }
+        set curves($key) [list $vgs_values $gmid_values]
+    }
+    lassign $curves($key) vgs_values gmid_values
     lassign [falling_step $vgs_values $gmid_values $gmid $where] low high
     for {set step 0} {$step < $halvings} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
@@ -380,7 +571,8 @@ proc ::nialsizer::lut::at_gmid {handle l gmid vds vsb} {
             set high $middle
         }
     }
-    return [point $handle $l [expr {($low + $high) / 2.0}] $vds $vsb]
+    set gmid_points([list {*}$key $gmid]) [point $handle $l [expr {($low + $high) / 2.0}] $vds $vsb]
+    return $gmid_points([list {*}$key $gmid])
 }
 
 # The step of VGS in which gm/ID falls through the target, from a curve

@@ -1,5 +1,11 @@
 package ifneeded nialsizer 0.1 [list apply {{dir} {
-    foreach part {kit ngspice characterize lut toml design method netlist report check yield worked cli} {
+    set parts {
+        kit ngspice characterize lut toml design
+        method/devices method/operating_point method/loop method/slew method/resistor
+        method/figures method/gain_step method/sizing method/checks
+        netlist report check yield worked cli
+    }
+    foreach part $parts {
         source [file join $dir $part.tcl]
     }
     package provide nialsizer 0.1

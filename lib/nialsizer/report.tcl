@@ -179,11 +179,26 @@ proc ::nialsizer::report::markdown {design spec result sizes generator} {
     }
     set fastest [::nialsizer::method::worst $values least]
     lappend out "- Cc is [dict get $cc units] MIM units, [value cc [dict get $predictions $first cc]] pF at $first."
-    lappend out [format "- GBW is sized to %.2f MHz and slew to %.2f V/us at the worst corner, the rows with the design's margin of %g. GBW binds at %s." \
+    lappend out [format "- GBW is sized to %.2f MHz and slew to %.2f V/us at the worst corner, the rows with the design's margin of %g. GBW is least at %s." \
         [dict get $result gbw_target] [dict get $result slew_target] [dict get $design spec_margin] $slowest]
     lappend out [format "- p2 over gm1/Cc is held at %g or more. It is closest at %s, %.2f." \
         $::nialsizer::method::p2_ratio $fastest [dict get $predictions $fastest p2_ratio]]
-    lappend out "- The currents settled in [dict get $result passes] passes at the final lengths." ""
+    foreach current {tail output} device {M5 M7} {
+        lassign [dict get $result binding $current] count met missed short
+        set line [format "- %s takes %d fingers, the least at which %s at every corner. The %s binds at %s with %.3f of its need" \
+            $device $count [dict get {tail {GBW and both edges hold} output {p2 holds}} $current] \
+            [dict get $met rule] [dict get $met corner] [expr {1.0 / [dict get $met ratio]}]]
+        if {$missed > 0} {
+            append line [format ", and %d fingers would give the %s %.3f of its need at %s" $missed [dict get $short rule] \
+                [expr {1.0 / [dict get $short ratio]}] [dict get $short corner]]
+        }
+        lappend out "$line."
+    }
+    lappend out "- The two currents settled in [dict get $result rounds] rounds at the final lengths, each solved with the other held."
+    set wiring [dict get $design wiring]
+    lappend out [format "- Wiring counted on node 1 %.0f fF, on the tail %.0f fF, on OUT %.0f fF, on the bias node %.0f fF and from the bias node to OUT %.0f fF." \
+        {*}[lmap net {node1 tail out bias bias_out} {expr {[dict get $wiring $net] * 1e15}}]]
+    lappend out "- The half_cc fault builds [expr {[dict get $cc units] / 2}] of the [dict get $cc units] MIM units, and the phase margin with Cc halved above is its prediction." ""
 
     lappend out "### Gain step" ""
     lappend out "Each stage takes half the gain row in dB and each of its two devices half of its conductance. A role takes the shortest drawn length whose gm·ro at its design gm/ID and worst corner meets its share, up to the design's longest." ""

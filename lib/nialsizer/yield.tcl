@@ -56,10 +56,11 @@ proc ::nialsizer::yield::circuit {loop slew} {
     return $lines
 }
 
-proc ::nialsizer::yield::deck {block corner parameters netlist seed} {
+# One sample from the benches that nial-sizer size wrote for the block
+proc ::nialsizer::yield::deck {block corner folder parameters netlist seed} {
     variable benches
     foreach bench $benches {
-        dict set part $bench [parts [file join $::nialsizer::check::benches $bench.sp]]
+        dict set part $bench [parts [file join $folder $bench.sp]]
     }
     set deck [list "$block yield sample at [dict get $corner name], seed $seed, [join $benches {, }] in one run"]
     lappend deck {*}[::nialsizer::kit::model_lines [dict get $corner process] [dict get $corner res] \
@@ -146,6 +147,7 @@ proc ::nialsizer::yield::judge {folder rows} {
 # each folder's name as its run ends. remote holds parallel's options for
 # other machines, which need the same kit under the same PDK_ROOT.
 proc ::nialsizer::yield::run {design_path runs seed jobs remote} {
+    variable benches
     foreach {name value} [list runs $runs seed $seed jobs $jobs] {
         if {![string is integer -strict $value] || $value < ($name eq "seed" ? 0 : 1)} {
             error "yield: $name '$value' is not a whole number[expr {$name eq "seed" ? "" : " above zero"}]"
@@ -156,7 +158,11 @@ proc ::nialsizer::yield::run {design_path runs seed jobs remote} {
     set spec [::nialsizer::design::specification [dict get $design spec]]
     lassign [rows $spec] corner rows
     set built [file join build $block]
-    foreach name [list $block.spice design.spice] {
+    set needed [list $block.spice design.spice]
+    foreach bench $benches {
+        lappend needed [file join benches $bench.sp]
+    }
+    foreach name $needed {
         if {![file readable [file join $built $name]]} {
             error "yield: no [file join $built $name], nial-sizer size writes it"
         }
@@ -169,7 +175,7 @@ proc ::nialsizer::yield::run {design_path runs seed jobs remote} {
     for {set sample $seed} {$sample < $seed + $runs} {incr sample} {
         set name [format run_%04d $sample]
         set run [file join $folder $name]
-        ::nialsizer::ngspice::prepare $run [deck $block $corner design.spice $block.spice $sample]
+        ::nialsizer::ngspice::prepare $run [deck $block $corner [file join $built benches] design.spice $block.spice $sample]
         file copy [file join $built $block.spice] [file join $built design.spice] $run
         lappend names $name
         dict set seeds $name $sample

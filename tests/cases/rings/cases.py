@@ -32,8 +32,11 @@ WELL_OVER_TAP = 0.33
 TAP_TO_WELL = 0.6
 DEEP_OVER_TAP = 1.0
 
-# The finger's rows fit inside this box.
+# The finger's rows fit inside this box, and two fingers with a strip
+# between them inside the taller one.
 ROWS = (-3.0, -4.5, 3.0, 4.5)
+STRIP_ROWS = (-3.0, -7.5, 3.0, 7.5)
+STRIP_FINGER = 4.0
 
 
 class Drawing:
@@ -77,12 +80,16 @@ def frame(outer, width):
     ])
 
 
-# Cuts from corner to corner along the middle of each side, spaced
-# evenly at no less than the pitch.
+# Cuts from end to end along the middle of each side, spaced evenly at
+# no less than the pitch.
 def cuts_along(outer):
     x1, y1, x2, y2 = grow(outer, -RING_WIDTH / 2)
+    return cuts_on([((x1, y1), (x2, y1)), ((x1, y2), (x2, y2)), ((x1, y1), (x1, y2)), ((x2, y1), (x2, y2))])
+
+
+def cuts_on(sides):
     centres = set()
-    for start, end in (((x1, y1), (x2, y1)), ((x1, y2), (x2, y2)), ((x1, y1), (x1, y2)), ((x2, y1), (x2, y2))):
+    for start, end in sides:
         length = math.dist(start, end)
         steps = int(length // CUT_PITCH)
         for step in range(steps + 1):
@@ -95,10 +102,10 @@ def cuts_along(outer):
 
 # DEVICES
 
-def finger(drawing, kind, x=0.0):
-    drawing.box(DIFF, x - 1.0, -2.5, x + 1.0, 2.5)
-    drawing.box(POLY, x - 0.3, -2.9, x + 0.3, 2.9)
-    drawing.box(NSDM if kind == "nmos" else PSDM, x - 1.125, -2.625, x + 1.125, 2.625)
+def finger(drawing, kind, x=0.0, y=0.0):
+    drawing.box(DIFF, x - 1.0, y - 2.5, x + 1.0, y + 2.5)
+    drawing.box(POLY, x - 0.3, y - 2.9, x + 0.3, y + 2.9)
+    drawing.box(NSDM if kind == "nmos" else PSDM, x - 1.125, y - 2.625, x + 1.125, y + 2.625)
 
 
 # The fault options cut a 0.2 um gap through the right side, leave the
@@ -170,6 +177,27 @@ def unringed(drawing):
     finger(drawing, "nmos", 1.5)
 
 
+# A p-tap strip across the ring's middle, joined to both sides, parts
+# the hole in two. The fault leaves it without metal1 between the sides.
+def strip(drawing, fault=None):
+    finger(drawing, "nmos", 0.0, -STRIP_FINGER)
+    finger(drawing, "nmos", 0.0, STRIP_FINGER)
+    x1, _, x2, _ = ring(drawing, "ptap", STRIP_ROWS)
+    half = RING_WIDTH / 2
+    band = to_region([db.DBox(x1, -half, x2, half)])
+    cuts = cuts_on([((x1 + half, 0.0), (x2 - half, 0.0))])
+    implant = to_region([db.DBox(x1, -half - IMPLANT_OVER_TAP, x2, half + IMPLANT_OVER_TAP)])
+    met1 = band.dup()
+    if fault == "uncovered":
+        met1 -= to_region([db.DBox(x1 + RING_WIDTH, -half, x2 - RING_WIDTH, half)])
+    drawing.region(TAP, band)
+    drawing.region(PSDM, implant)
+    drawing.region(LICON, cuts)
+    drawing.region(LI, band)
+    drawing.region(MCON, cuts)
+    drawing.region(MET1, met1)
+
+
 def deep(drawing):
     outer = ring(drawing, "ptap", ROWS)
     finger(drawing, "nmos")
@@ -185,6 +213,8 @@ CASES = {
     "pair-open": lambda drawing: pmos_in_well(drawing, "TAIL", False),
     "pair": lambda drawing: pmos_in_well(drawing, "TAIL", True),
     "unringed": unringed,
+    "strip": strip,
+    "strip-uncovered": lambda drawing: strip(drawing, "uncovered"),
     "deep": deep,
     "no-transistor": lambda drawing: ring(drawing, "ptap", ROWS),
 }

@@ -1,0 +1,45 @@
+namespace eval ::nialsizer::method {
+    # Rule of the method
+    variable least_overdrive 0.15
+}
+
+# Step 13 and the checks of the method. Every device is saturated at vcm,
+# and M5 also at both ends of the input range. MR keeps 0.15 V of
+# overdrive at all three. The headroom of the other devices at the ends
+# is reported, not checked.
+proc ::nialsizer::method::check {design corners result_name} {
+    variable least_overdrive
+    upvar 1 $result_name result
+    set sizes [dict get $result sizes]
+    lassign [dict get $design input_range] low high
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set ends [dict create vcm [dict get $result points $name]]
+        foreach {end vin} [list low $low high $high] {
+            set op [at_corner $corner {loop_point $design $sizes $corner [level $corner $vin]}]
+            dict set ends $end [at_corner $corner {with_resistor $sizes $corner $op}]
+        }
+        dict set result ends $name $ends
+        dict for {end op} $ends {
+            dict for {device values} [dict get $op devices] {
+                if {$end ne "vcm" && $device ne "M5"} continue
+                overdrive_check $name $end $device $values
+            }
+            resistor_check $name $end [dict get $op resistor] $least_overdrive
+        }
+    }
+}
+
+proc ::nialsizer::method::overdrive_check {corner end device values} {
+    if {[dict get $values headroom] < 0} {
+        error [format "corner %s: %s leaves saturation with the input at %s, VDS %.3f V against VDSAT %.3f V" \
+            $corner $device $end [dict get $values vds] [dict get $values vdsat]]
+    }
+}
+
+proc ::nialsizer::method::resistor_check {corner end resistor least} {
+    if {[dict get $resistor overdrive] < $least} {
+        error [format "corner %s: MR has %.3f V of overdrive with the input at %s, under the method's %g V" \
+            $corner [dict get $resistor overdrive] $end $least]
+    }
+}

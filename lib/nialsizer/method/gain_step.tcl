@@ -1,0 +1,98 @@
+# The gm·ro that each length role needs, when each stage takes half the
+# gain row in dB and each of its two devices half of its conductance.
+# gds4 = gm1 · (gm/ID)4 / ((gm/ID)1 · gm·ro4), and alike for M7.
+proc ::nialsizer::method::gain_shares {design spec} {
+    set row [row $spec dc_gain]
+    if {$row eq "" || ![dict exists $row min]} {
+        return {input 0 load 0 cs 0 source 0}
+    }
+    set stage [expr {10 ** ([dict get $row min] / 40.0)}]
+    set gmid [dict get $design gmid]
+    return [dict create \
+        input [expr {2 * $stage}] \
+        load [expr {2 * $stage * [dict get $gmid load] / [dict get $gmid input]}] \
+        cs [expr {2 * $stage}] \
+        source [expr {2 * $stage * [dict get $gmid source] / [dict get $gmid cs]}]]
+}
+
+# Step 6. Each role takes the shortest drawn length whose gm·ro at its
+# design gm/ID and its VDS at the worst corner meets its share, up to the
+# design's longest. Where none does, it takes the longest, and the
+# shortfall is reported. A length whose curve does not reach the design
+# gm/ID at some corner is passed over.
+proc ::nialsizer::method::gain_step {design spec corners vds_by_role} {
+    set shares [gain_shares $design $spec]
+    set drawn [::nialsizer::lut::axis [handle [lindex $corners 0] nfet] l]
+    set result {}
+    variable mirrored
+    foreach role {input load cs source} type {pfet nfet nfet pfet} {
+        set gmid [dict get $design gmid $role]
+        set longest [dict get $design longest $role]
+        set chosen {}
+        foreach l [drawable $drawn [expr {$mirrored ? [dict get {nfet pfet pfet nfet} $type] : $type}] $longest] {
+            if {$l > $longest + 1e-9} break
+            set values {}
+            set reachable 1
+            foreach corner $corners {
+                set name [dict get $corner name]
+                set vds [dict get $vds_by_role $name $role]
+                if {[catch {::nialsizer::lut::at_gmid [handle $corner $type] $l $gmid $vds 0} point options]} {
+                    if {[dict get $options -errorcode] ne {NIALSIZER GMID}} {
+                        return -options $options $point
+                    }
+                    set reachable 0
+                    break
+                }
+                dict set values $name [dict get $point gmro]
+            }
+            if {!$reachable} continue
+            set worst [worst $values least]
+            set chosen [dict create l $l gmro [dict get $values $worst] corner $worst share [dict get $shares $role]]
+            if {[dict get $values $worst] >= [dict get $shares $role]} break
+        }
+        if {$chosen eq ""} {
+            error "no drawn length up to $longest um reaches gm/ID $gmid for the $role role at every corner"
+        }
+        dict set chosen met [expr {[dict get $chosen gmro] >= [dict get $shares $role]}]
+        dict set result $role $chosen
+    }
+    return $result
+}
+
+# VDS of each length role's gain device at each corner
+proc ::nialsizer::method::role_vds {points} {
+    set result {}
+    dict for {name op} $points {
+        set d [dict get $op devices]
+        dict set result $name [dict create input [dict get $d M2 vds] load [dict get $d M4 vds] \
+            cs [dict get $d M6 vds] source [dict get $d M7 vds]]
+    }
+    return $result
+}
+
+# First estimate of those, before any sizing
+proc ::nialsizer::method::estimated_vds {design corners} {
+    set result {}
+    foreach corner $corners {
+        set vcm [level $corner [dict get $design vcm]]
+        dict set result [dict get $corner name] [dict create input 0.6 load 0.9 cs $vcm \
+            source [expr {[dict get $corner vdd] - $vcm}]]
+    }
+    return $result
+}
+
+# The drawn lengths up to the longest that layout/cells can draw for the
+# device. Where it can draw none, as for the netlist-only nmos-input
+# variant, every drawn length is taken.
+proc ::nialsizer::method::drawable {drawn device longest} {
+    set result {}
+    foreach l $drawn {
+        if {$l <= $longest + 1e-9 && [::nialsizer::kit::has_cells $device $l]} {
+            lappend result $l
+        }
+    }
+    if {[llength $result] == 0} {
+        return $drawn
+    }
+    return $result
+}

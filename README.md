@@ -37,7 +37,7 @@ Our note "Characterization" in doc/ describes the grid, the runner, the lookup a
 bin/nial-sizer size designs/opamp10.tcl
 ```
 
-It writes sizes.tcl, report.md and opamp10.spice into build/opamp10/. report.md holds every predicted figure at every corner and the rows that the prediction meets or misses. netlist/opamp10.spice is the committed netlist, which `make netlist` copies from the build after a change, and the sign-off fails when the two differ. Our note "Sizing method" in doc/ describes the steps, the models behind the predictions and how they compare with ngspice.
+It writes sizes.tcl, report.md and opamp10.spice into build/opamp10/, and prints a line for each sizing of the block that it tries, so that a user sees it work. The tail current is the least that meets GBW and both slew edges at every corner, and the output current the least that holds p2 at 2.3 times gm1/Cc, each solved down as well as up with the other held. Where p2 or MR's window cannot be held at a long L6, L6 steps down before the sizer fails, and each refusal names its rule, corner and figure. report.md holds every predicted figure at every corner and the rows that the prediction meets or misses. netlist/opamp10.spice is the committed netlist, which `make netlist` copies from the build after a change, and the sign-off fails when the two differ. Our note "Sizing method" in doc/ describes the steps, the models behind the predictions and how they compare with ngspice.
 
 ## Worked figures
 
@@ -54,6 +54,8 @@ bin/nial-sizer size designs/opamp10_nmos.tcl
 ## Benches and check
 
 The three benches in benches/ are plain ngspice decks of the unity-gain buffer, each fed from {vdd}, loaded with {cload} and biased with {ibias * ibias_scale}. vcm, ibias and the step's levels come from the design file through build/opamp10/design.spice, which the sizer writes and the sign-off includes.
+
+The benches are written per block. Each template in benches/ instantiates the subcircuit BLOCK, and `nial-sizer size` writes it into build/BLOCK/benches with the block's own name on its xdut line, since the sign-off finds a cell in a deck only under its own name and refuses a wrapper subcircuit. The check, the yield and signoff/opamp10.toml run these written benches.
 
 | bench | prints |
 |---|---|
@@ -109,6 +111,8 @@ The groups stand in one column, their right sides on a routing channel.
 
 Every row ends on a dummy at both sides, tied to the potential of its well or substrate (TAIL in the pair, NODE1 in MR's p-well). Source, drain and gate buses run on metal2 along the rows and on across the channel to one metal3 trunk per net, and each ring joins its trunk along the middle of its bottom side. The port labels sit on the trunks. CC's ten units stand in two rows beside the channel. Their bottom plates join the OUT trunk on metal3, and one metal4 strap over each row of units drops to MR's nz bus at the edge of the channel.
 
+A group of more than three rows has a strip of its innermost ring's tap, contacts, li and metal1 across its whole width after every third row, joined to the ring at both ends. So every diffusion lies within 15 um of a tap, as the latch-up rules LU.2 and LU.3 of Magic's full DRC style ask.
+
 We set the widths for the currents with the kit's average limits of 2.8 mA per um on metal2 and 6.8 mA per um on metal3. The buses are 0.6 um wide and the VDD, VSS and OUT trunks 2 um, so the heaviest buses, M6's drain and source on its one row with 0.69 mA at fs_hot_high in the sizer's prediction, run at 1.2 mA per um. Each bus meets its trunk through a row of via2 cuts across the trunk's width.
 
 `layout/render.py`, run with $PYTHON_EXE, draws a picture of the built GDS with the kit's KLayout layer colours.
@@ -121,9 +125,9 @@ $PYTHON_EXE layout/render.py build/opamp10/opamp10.gds doc/opamp10.png
 
 `make check-rings` runs layout/rings.py with $PYTHON_EXE on the built GDS. It finds the transistors, and from each one's type and well the rings that it must have, without reading the tiler.
 
-- Every NMOS gate lies in the hole of a closed p-tap ring, and every PMOS gate in that of a closed n-tap ring. Gates that share their innermost ring form a group.
+- Every NMOS gate lies in a hole of a closed p-tap ring, and every PMOS gate in one of a closed n-tap ring. Gates that share their innermost ring form a group.
 - Every n-well not on VDD, and every deep n-well, lies in the hole of a closed p-tap ring. KLayout's netlist extraction finds each well's net from the labels that Magic writes on the metals.
-- Each of these rings has a licon cut within 0.5 um of every point of its tap, and li and metal1 over its whole width.
+- Each of these rings, with any strip across it, has a licon cut within 0.5 um of every point of its tap, and li and metal1 over its whole width.
 
 Each open or missing ring is printed with its place in um and the words "guard ring missing", and the check exits non-zero. On opamp10 it checks 5 device groups, 2 wells and 7 rings. The n-tap ring over the deep n-well's edge is not among the rings it asks for, since it ties MR's n-well rather than guarding a device.
 

@@ -1,6 +1,6 @@
 # Benchmarks
 
-We keep here the figures of the benchmark scripts in bench/, with the command and commit that made each. CI runs none of them. `make bench` installs strace and GNU time, which only these scripts use, and runs both.
+We keep here the figures of the benchmark scripts in bench/, with the command and commit that made each. CI runs none of them. `make bench` installs strace and GNU time, which only these scripts use, and runs all of them.
 
 ## Library loads of a characterization
 
@@ -33,3 +33,25 @@ The figures below are from that script at commit 67c9dbd, on a machine with 8 co
 | 4 | 8 | 14.5 s | 33.2 |
 
 Four jobs run 3.6 times as fast as one, close to the four processes, since the samples share nothing but the disk.
+
+## One sizing of opamp10
+
+At commit 3cefe74 one sizing of opamp10 took about 130 s, and the plan asks for a sizing at least ten times faster. `tclsh bench/size-speed.tcl` sizes opamp10 with the sizer of 3cefe74 and with that of the working tree in one call, one after the other and the old one first. `tclsh bench/size-speed.tcl N` sizes N times with each and reports every run and the least time of each.
+
+- The old sizer runs from a git worktree of 3cefe74 in build/bench/size/3cefe74. The script adds it on its first call and reuses it after. Each sizer reads its own design file and limits.
+- Both read the tables of the working tree, since the table format did not change. The script first copies build/lut into build/bench/size/tables, because a characterization that starts during the bench rewrites build/lut under a running sizer.
+- Each sizing is its own process, held by taskset to the last core that the script may use, the same core for both. Each writes into its own folder, build/bench/size/sized-3cefe74 and build/bench/size/sized-working.
+- Wall time is the script's clock around the process. User time comes from GNU time where it is installed.
+- The script prints the fingers of every device and the units of Cc from both sizes.tcl files side by side, and names any device whose length differs.
+- It exits with 1 if either sizing fails or writes no sizes.tcl.
+
+The figures below are from `tclsh bench/size-speed.tcl` with the working tree at commit 3cefe74 and the uncommitted changes of this issue, on a machine with 8 cores, both sizings on core 7. Other runs of ours, tests and sizings, shared the machine. The load average over one minute was 1.12 before and 1.76 after.
+
+| sizer | wall | user |
+|---|---|---|
+| 3cefe74 | 101.6 s | 79.4 s |
+| working tree | 4.3 s | 3.9 s |
+
+The working tree sizes opamp10 23.8 times as fast by the wall clock and 20.3 times as fast by user time.
+
+Both sizings give the same lengths, the same fingers on every device but M7, and 10 units of Cc. 3cefe74 raised M7 to 164 fingers for a short rising edge, while the working tree solves M7 to its p2 bound alone and gives it 162.

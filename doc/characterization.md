@@ -64,7 +64,9 @@ Between grid points the lookup interpolates linearly between neighbouring planes
 
 An early form of the lookup that interpolated plainly at fixed VGS read the nfet at L 1 um, VGS 0.91 V, VDS 0.52 V and VSB 0.2 V 61 % high in ID, 25 % in gm and 71 % in gds against the same operating point as the test below. That form was never committed, and the run is not kept as a script.
 
-The inverse lookup samples gm/ID over the table's VGS points, takes the longest run in which the curve falls without a break, and halves the step that holds the target twenty times. A gm/ID above or below that run is an error, and a second crossing on the rising side in weak inversion is never taken. The longest run, not the run from the greatest value, is searched because at L of 2 um and above leakage lifts gm/ID near VGS 0 above the weak-inversion peak. In the tt_27 nfet table at L 2 um and VDS 0.45 V, gm/ID is 27.5 at VGS 0, falls to 17.3 at 0.42 V, rises to 18.6 at 0.74 V and only then falls through strong inversion.
+A table is read in two parts. On loading, the whole file is checked for its header, for cells that hold only the characters of numbers, for whole first and last rows in every plane, and for planes that follow one another and fill the grid. A plane's numbers are parsed only when a lookup first reads it, and a cell that is no number fails there, with its line. The sizer reads fewer than a third of the planes, and parsing a whole nfet table took about 1.2 s, which a sizing of some seconds cannot spare. A bias that lies on a VSB plane, as every bias of the sizer does, reads that plane at its own VGS, and the sizer's most frequent lookup, ID alone, is written out in its own procedure with the same arithmetic as the general one.
+
+The inverse lookup samples gm/ID over the table's VGS points, takes the longest run in which the curve falls without a break, and halves the step that holds the target twenty times. A gm/ID above or below that run is an error, and a second crossing on the rising side in weak inversion is never taken. Each sampled curve and each point found is kept for the rest of the run, since the sizer asks for the same ones again and again. The longest run, not the run from the greatest value, is searched because at L of 2 um and above leakage lifts gm/ID near VGS 0 above the weak-inversion peak. In the tt_27 nfet table at L 2 um and VDS 0.45 V, gm/ID is 27.5 at VGS 0, falls to 17.3 at 0.42 V, rises to 18.6 at 0.74 V and only then falls through strong inversion.
 
 ## Accuracy
 

@@ -12,6 +12,20 @@ netlist/opamp10.spice is the committed copy of the netlist. `make netlist` refre
 
 We follow the plan's sizing method, which follows the reference write-up on gm/ID design of a 10 MHz two-stage op-amp, sections 2.1 to 3. The sections below say how each step is built and where we went beyond the plan's words.
 
+The method's code is in lib/nialsizer/method/, one file for each part, so that each part can be read beside its steps here and in the plan. Every part works in the namespace ::nialsizer::method. devices.tcl holds the variables that several parts share and is sourced first, and a variable that one part alone uses is set at the top of that part's file.
+
+| part | steps | file |
+|---|---|---|
+| devices of the block, whole fingers and table lookups | the rounding of 7 and the lookups of every step | devices.tcl |
+| DC points at vcm and at the ends of the input range | 11 and 13 | operating_point.tcl |
+| capacitances and the small-signal loop | 2, 4 and 11 | loop.tcl |
+| slew integration of both edges | 3, 5 and 12 | slew.tcl |
+| nulling resistor MR | 9 | resistor.tcl |
+| predictions of one corner | 11 | figures.tcl |
+| gain step | 6 | gain_step.tcl |
+| sizing passes and the trade of L6 | 1 to 5, 7, 8 and 10 | sizing.tcl |
+| saturation and MR's overdrive | 13 and the floor of 9 | checks.tcl |
+
 ## Inputs
 
 The specification is signoff/opamp10.limits.toml, read by the sizer's own TOML reader, so every limit and corner is written once. Rows with samples are held by the mismatch runs and are not predicted. The design file is a Tcl script of set commands, read in a safe interpreter.
