@@ -210,7 +210,7 @@ proc ::nialsizer::report::markdown {design spec result sizes generator} {
     lappend out [table {role {gm·ro share} {L (um)} {worst gm·ro} corner met} $rows] ""
 
     lappend out "### Trade of L6" ""
-    lappend out "Where L6 could not meet its share, it steps down while a binding row is missed." ""
+    lappend out "Where L6 could not meet its share, it steps down through the lengths that layout/cells can draw while a binding row is missed. The sizing that misses fewest binding rows, then draws least current, is kept." ""
     set rows {}
     foreach attempt [dict get $result attempts] {
         lappend rows [list [format %g [dict get $attempt cs]] [format %.1f [dict get $attempt current]] \

@@ -1,3 +1,8 @@
+namespace eval ::nialsizer::method {
+    # VDS of the pair and the load before any sizing
+    variable first_vds {input 0.6 load 0.9}
+}
+
 # The gm·ro that each length role needs, when each stage takes half the
 # gain row in dB and each of its two devices half of its conductance.
 # gds4 = gm1 · (gm/ID)4 / ((gm/ID)1 · gm·ro4), and alike for M7.
@@ -70,12 +75,15 @@ proc ::nialsizer::method::role_vds {points} {
     return $result
 }
 
-# First estimate of those, before any sizing
+# First estimate of those, before any sizing. M6 and M7 sit between OUT
+# at vcm and the rails, and the pair and the load take the guesses below
+# until the first sizing gives their own.
 proc ::nialsizer::method::estimated_vds {design corners} {
+    variable first_vds
     set result {}
     foreach corner $corners {
         set vcm [level $corner [dict get $design vcm]]
-        dict set result [dict get $corner name] [dict create input 0.6 load 0.9 cs $vcm \
+        dict set result [dict get $corner name] [dict create {*}$first_vds cs $vcm \
             source [expr {[dict get $corner vdd] - $vcm}]]
     }
     return $result

@@ -395,13 +395,12 @@ proc ::nialsizer::method::progress {text} {
 # those lengths, and the gain step runs again at the sized operating
 # points until the lengths hold. Where p2 cannot be held because C1 grows
 # with M6 faster than gm6, or MR's window cannot be held beside the C1 of
-# a long M6, L6 steps down one drawn length and the method starts again
-# below it. Where L6 is a stretch choice and a binding row is
-# missed, L6 then steps down one drawn length at a time, which trades gain
-# for a smaller C1 and so for less current in M6.
+# a long M6, L6 steps down one length and the method starts again below
+# it. Where L6 is a stretch choice and a binding row is missed, L6 then
+# steps down one length at a time, which trades gain for a smaller C1 and
+# so for less current in M6.
 proc ::nialsizer::method::size {design spec tables} {
     variable root
-    variable length_passes
     variable mirrored
     set root $tables
     set mirrored [expr {[dict get $design input] eq "nmos"}]

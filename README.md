@@ -143,10 +143,10 @@ signoff/opamp10.toml lists three faults, each a patch in tests/faults/ that the 
 
 ## Results
 
-`signoff run signoff/opamp10.toml` on the block that `make layout` builds passes DRC, LVS and extraction, and holds every row on the extracted netlist.
+`signoff run signoff/opamp10.toml` on the block that `make layout` builds passes DRC, LVS and extraction, and holds every row on the extracted netlist but the slew row. The table is from the CI run of commit cd5892e on a clean clone.
 
 | cell | DRC | LVS | extraction | area | wiring |
 |---|---|---|---|---|---|
-| opamp10 | no violation | 287 devices and 6 ports match | passed | 23385 um² | 1723 fF |
+| opamp10 | no violation | 285 devices and 6 ports match | passed | 23148 um² | 1708 fF |
 
 The verdict is SIGNOFF OPEN. The slew row is missed after extraction at slow_hot_low and sf_cold_low, and it stands in signoff/pending with the other open items. Our datasheet "opamp10" in doc/ gives the table of that run beside the schematic's.

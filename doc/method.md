@@ -23,7 +23,7 @@ The method's code is in lib/nialsizer/method/, one file for each part, so that e
 | nulling resistor MR | 9 | resistor.tcl |
 | predictions of one corner | 11 | figures.tcl |
 | gain step | 6 | gain_step.tcl |
-| sizing passes and the trade of L6 | 1 to 5, 7, 8 and 10 | sizing.tcl |
+| the two currents, each solved to its rule, and the steps and trade of L6 | 1 to 5, 7, 8 and 10 | sizing.tcl |
 | saturation and MR's overdrive | 13 and the floor of 9 | checks.tcl |
 
 ## Inputs
@@ -41,6 +41,7 @@ The specification is signoff/opamp10.limits.toml, read by the sizer's own TOML r
 | gmid | input 12, load 9, cs 10, source 8, tail 8 | operating points by role |
 | longest | input 1.5, load 4, cs 1, source 4 um | the longest length the gain step may take |
 | cc_ratio | 0.2 | Cc over CL |
+| cc_units | not set | Cc in whole MIM units by hand, in place of cc_ratio, and even |
 | node1_wiring | 50 fF | wiring allowance on node 1 |
 | spec_margin | 0.1 | how far predicted GBW and slew are held beyond their rows |
 
@@ -48,11 +49,11 @@ The specification is signoff/opamp10.limits.toml, read by the sizer's own TOML r
 
 Every condition is checked at every corner of the specification with that corner's table, capacitor corner, supply and ibias_scale. Widths are set at the first corner, tt.
 
-1. Cc is cc_ratio times CL in whole 10 by 10 um MIM units, one cap_mim_m3_1 instance per unit with its top plate on nz.
-2. The tail current starts from gm1 = 2π · GBW · Cc at gm/ID 12 and is raised until the slowest corner's predicted GBW meets the row with the margin.
-3. It is also raised until the falling edge meets the slew row with the margin at every corner.
-4. The output current is raised until p2 = gm6 · Cc / (C1·CL + C1·Cc + CL·Cc) holds 2.3 times gm1/Cc at every corner. The corner where it is closest is the fastest.
-5. It is also raised until the rising edge of step 12 meets the slew row.
+1. Cc is cc_ratio times the greatest CL in whole 10 by 10 um MIM units, rounded to an even count, so that the half_cc fault halves it exactly. One cap_mim_m3_1 instance is written per unit with its top plate on nz.
+2. The tail current is the least whole count of M5 fingers at which GBW meets its row with the margin at every corner. gm1 = 2π · GBW · Cc at gm/ID 12 gives the first count.
+3. It is also the least at which both edges of step 12 meet the slew row with the margin at every corner. The rising edge follows the tail, not I7, so the tail is the largest of the three needs.
+4. The output current is the least whole count of M7 fingers at which p2 = gm6 · Cc / (C1·CL + C1·Cc + CL·Cc) holds 2.3 times gm1/Cc at every corner. The corner where it is closest is the fastest.
+5. Nothing else raises it. More I7 does not speed the rising edge, since it enlarges M6 and C1, and M6 and M7 keep their VDSAT as their widths follow the current, so their headroom does not call for it either.
 6. The gain step picks the lengths, below.
 7. Fingers are whole. M5, M7 and M8 are mirrored from IBIAS by finger count, the pair takes a multiple of four per side, and every other device an even count.
 8. M6 is sized at its gm/ID, and the load takes the even finger count that carries ID1 nearest to VGS6, so node 1 sits near the mirror node. report.md gives the difference at each corner.
@@ -62,13 +63,34 @@ Every condition is checked at every corner of the specification with that corner
 12. Both edges of the slew bench are integrated over node 1 and OUT (below).
 13. Every device must be saturated at vcm and M5 also at both ends of the input range, with the headroom taken as VDS less the model's VDSAT. The other devices' headroom at the ends is reported. At the ends OUT is not taken equal to the input. The sizer finds it where M2 gives node 1 what M4 takes, because there the pair can lose so much gain that the buffer no longer follows.
 
-The sizer stops with the corner's name when a device leaves saturation where it is checked, when MR's overdrive is short, or when a lookup leaves the grid.
+## Solving the currents
+
+Each current is solved down as well as up with the other held, and the two take turns, the output current first, until neither moves. A round costs a few sizings of the block at every corner.
+
+- A probe sizes the block at one finger count and gives the worst corner's ratio of need to reach, with the corner and rule that bind. The next probe jumps to where that ratio would reach one, the ratio taken to fall as a power of the count fitted to the last two probes, and lands 1 % past it when it goes up.
+- The search ends when the least count known to meet the rule is one step of two fingers above the greatest known to miss it. report.md gives both with their figures.
+- A probe that raises a count by 10 % or more and brings its ratio less than 1 % closer has met a ceiling. For p2 this is C1 growing with M6 as fast as gm6, so p2 cannot be held at that L6.
+- While the output current is being solved, a block that no MR fits gets the MR that misses the window least, so that its C1 can be counted, and counts as just short. Only the settled block must hold the window.
+
+The sizer stops, each time with its own message, on these refusals.
+
+| refusal | message names |
+|---|---|
+| p2 at its ceiling at every L6 that layout/cells can draw | p2, the corner, each L6 tried and the ratio it reached |
+| MR's window at every such L6 | the window and the pole's rule |
+| GBW or an edge at a ceiling of the tail | the rule, the corner, the figure against its need and the count |
+| a device out of saturation, MR's overdrive | the corner, the device and its figures |
+| a lookup off the grid, a current past the table's VGS | the table, the axis or device and the value |
+
+Where p2 or MR's window cannot be held at the gain step's L6, L6 steps down to the next length that layout/cells can draw and the method starts again below it, before the sizer fails.
 
 ## Gain step
 
 The DC gain row is split evenly, half its dB to each stage and half of each stage's conductance to each of its two devices. A role needs a gm·ro of twice the stage gain at its design gm/ID and its VDS at the worst corner, scaled by the ratio of gm/ID where the device is not the stage's transconductor. For 80 dB that asks 200 of the pair and of M6. Each role takes the shortest drawn length that meets its share, up to the design's longest, and otherwise the longest. The lengths are found again at the sized operating points until they hold.
 
-The row is stretch for opamp10, so the shortfall is reported and does not stop the sizer. Where L6 could not meet its share and a binding row is missed, L6 then steps down one drawn length at a time, which trades gain for a smaller C1 and so for less output current.
+The row is stretch for opamp10, so the shortfall is reported and does not stop the sizer. Where L6 could not meet its share and a binding row is missed, L6 then steps down one length at a time, which trades gain for a smaller C1 and so for less output current. Where no shorter L6 meets every binding row, the sizing that misses fewest rows, then draws least current, is kept.
+
+The gain step, the trade and MR take only lengths for which layout/cells holds both a finger and a dummy cell of the device, so that the tiler can draw what the sizer keeps. A device with no such length, as in the netlist-only nmos-input variant, takes every drawn length.
 
 ## Small-signal model
 
@@ -79,12 +101,20 @@ The loop gain is the open-loop gain of a four-node circuit (mirror node, node 1,
 Step 12 integrates node 1, OUT and the bias node on IBIAS with Heun steps, 40 inside the 10 to 50 % window. The pair is fully steered. On the rising edge M4 sinks the mirrored tail current from node 1 while M6 still conducts, and the tail node follows OUT, so the current that charges it is lost to M1 and M4. On the falling edge M2 pushes the tail current into node 1. OUT pulls the bias node through M7's gate-drain overlap, and M8 restores it only slowly, so VSG of M5 and M7 moves during each edge. Currents of M4 to M8 come from the tables at each step.
 
 - Without the bias node the predicted rising edge at tt stood 4.6 % above ngspice. An uncommitted rerun of the check's slew deck with 1 uF from IBIAS to VDD read the edge 9 % faster, which is how we found it.
-- With the bias node in, a short rising edge is not mended by more output current alone, because node 1 falls and lets M6 go only as fast as the tail current takes up what Cc feeds back. The sizer then raises the tail current with the output current.
+- With the bias node in, a short rising edge is not mended by more output current, because node 1 falls and lets M6 go only as fast as the tail current takes up what Cc feeds back. The sizer therefore gives the edge to the tail alone.
+- tests/edge.test sets this against ngspice at slow_hot_low, with M5 raised by 4 fingers and M7 by 40 from opamp10 as sized. In the CI run of commit cd5892e on a clean clone it printed the edges below. Per finger of M5 the prediction rises 0.673 V/us against 0.693 V/us in ngspice, and per finger of M7 it falls 0.0031 V/us against 0.0046 V/us, so more M7 slows the edge in both.
+
+| sizes at slow_hot_low | predicted | ngspice |
+|---|---|---|
+| M5 14, M7 162, as sized | 11.08 V/us | 11.47 V/us |
+| M5 18, M7 162 | 13.77 V/us | 14.25 V/us |
+| M5 14, M7 202 | 10.95 V/us | 11.29 V/us |
+
 - The pair is not fully steered on the falling edge at fs_hot_high, where the check reads the edge 11.9 % slower than predicted. That miss stands in signoff/pending with what a probe of the deck showed.
 
 ## Wiring after layout
 
-The sizer counts node1_wiring on node 1 and no wiring anywhere else. The extraction of the tiled block finds more, which we read by summing the coupling capacitors of each net in the sign-off's extracted netlist at commit 8fdc39b.
+The sizer counts a wiring capacitance on node 1, on the tail, on OUT, on the bias node and from the bias node to OUT. The design file gives node 1's as node1_wiring, and the others are zero until the wiring file of the plan's section "Wiring after layout" is built. The extraction of the tiled block finds more, which we read by summing the coupling capacitors of each net in the sign-off's extracted netlist at commit 8fdc39b.
 
 | net | extracted wiring | counted by the sizer |
 |---|---|---|
@@ -94,12 +124,12 @@ The sizer counts node1_wiring on node 1 and no wiring anywhere else. The extract
 | bias node on IBIAS | 339 fF | none |
 | bias node to OUT | 80 fF | none |
 
-- The sign-off's slew bench on the extracted block reads the rising edge at 9.93 V/us at slow_hot_low, against 11.47 V/us on the schematic, so the slew row is missed. A probe of that deck at slow_hot_low on the earlier extraction named below, run with one net's wiring removed at a time, read the edge 0.74 V/us faster without the tail's, 0.69 without OUT's, 0.52 without the bias node's and 0.22 without node 1's.
-- In a scratch copy we gave the method these wirings and sized again, with node1_wiring at 128 fF, which an earlier extraction of the block found before MR's dummies were moved from nz to node 1. The sizer then asked for 222 fingers of M7 and L6 of 0.5 um, met the slew row in its prediction and missed the current row with 1036 uA at fs_hot_high. The committed design keeps node1_wiring at 50 fF, and the slew miss stands in signoff/pending.
+- The sign-off's slew bench on the extracted block reads the rising edge slower than the row at slow_hot_low and sf_cold_low, so the slew row is missed and stands in signoff/pending with the figures of the last run. A probe of that deck at slow_hot_low on an earlier extraction of the block, run with one net's wiring removed at a time, read the edge 0.74 V/us faster without the tail's, 0.69 without OUT's, 0.52 without the bias node's and 0.22 without node 1's.
+- Given the whole extracted wiring, the sizer of commit cd5892e takes M5 from 14 to 18 fingers for the rising edge at sf_cold_low, and M7 from 162 to 244 fingers, since the larger tail raises gm1 and p2 must follow it. It then predicts 1129 uA at fs_hot_high against the current row's 800 (tests/size.test, size-wiring-tail). At 3cefe74 a scratch sizing with the same wiring but 128 fF on node 1 had raised M7 to 222 fingers for the edge, with L6 at 0.5 um, and asked for 1036 uA.
 
 ## opamp10 as sized
 
-The sizes and figures below come from `make size` at commit 4f63549.
+The sizes and figures below come from `make size` at commit cd5892e. Against 3cefe74 only M7 differs, 162 fingers against 164, since M7 is now the least count that holds p2 and the rising edge no longer raises it.
 
 | device | type | L (um) | fingers |
 |---|---|---|---|
@@ -107,7 +137,7 @@ The sizes and figures below come from `make size` at commit 4f63549.
 | M3, M4 | nfet | 1 | 2 each |
 | M5 | pfet | 1.5 | 14 |
 | M6 | nfet | 0.6 | 30 |
-| M7 | pfet | 1.5 | 164 |
+| M7 | pfet | 1.5 | 162 |
 | M8 | pfet | 1.5 | 6 |
 | MR | nfet | 0.6 | 3 |
 | CC | 10 by 10 um MIM | | 10 units |
@@ -115,14 +145,15 @@ The sizes and figures below come from `make size` at commit 4f63549.
 | row | limit | predicted worst | corner |
 |---|---|---|---|
 | gbw | at least 10 MHz | 12.64 MHz | slow_hot_low |
-| phase_margin | at least 60 deg | 71.1 deg | fs_hot_high |
-| slew | at least 10 V/us | 11.05 V/us | sf_cold_low |
-| current | at most 800 uA | 774.3 uA | fs_hot_high |
-| dc_gain, stretch | at least 80 dB | 57.0 dB | fs_hot_high |
+| phase_margin | at least 60 deg | 71.0 deg | fs_hot_high |
+| slew | at least 10 V/us | 11.06 V/us | sf_cold_low |
+| current | at most 800 uA | 765.8 uA | fs_hot_high |
+| dc_gain, stretch | at least 80 dB | 57.1 dB | fs_hot_high |
 
-- The DC gain row is missed by 23.0 dB. L6 of 1 um predicted 67.6 dB but 1264 uA at fs_hot_high, and 0.8 um 960 uA, so the trade took L6 to 0.6 um. At fs_hot_high the pair has only 0.3 V across it at vcm.
-- With Cc halved the predicted phase margin is 52.9 to 63.7 degrees, under the row at tt, fast_cold_high and fs_hot_high, which the half_cc fault needs.
-- With the input at 0.2 V at fs_hot_high, M1 and M2 are predicted 0.07 and 0.12 V out of saturation, and the buffer's output 26 mV above its input. The method holds only M5 at the ends, so this stands in signoff/pending as a weakness of the design.
+- M5 binds on the rising edge at sf_cold_low, 1.005 of its need with 14 fingers, and 12 fingers would give 0.888. M7 binds on p2 at fs_hot_high, 1.010 of its need with 162 fingers, and 160 would give 0.997.
+- The DC gain row is missed by 22.9 dB. L6 of 1 um predicted 67.7 dB but 1442 uA at fs_hot_high, so the trade took L6 to 0.6 um, the next length with cells. At fs_hot_high the pair has only 0.3 V across it at vcm.
+- With Cc halved the predicted phase margin is 52.7 to 63.6 degrees, under the row at tt, fast_cold_high and fs_hot_high, which the half_cc fault needs.
+- With the input at 0.2 V at fs_hot_high, M1 and M2 are predicted out of saturation, and the buffer's output above its input. The method holds only M5 at the ends, so this stands in signoff/pending as a weakness of the design.
 
 ## Worked figures of the write-ups
 
@@ -167,14 +198,14 @@ Four figures do not follow from their inputs. The 10 MHz write-up computes gm1 o
 
 ## opamp10 beside the 10 MHz write-up
 
-The same command sets each worked figure with a counterpart in opamp10 beside the sizer's value from report.md and the ngspice value from check.md, at tt. The write-up's M8 and M7 are our M6 and M7, and its M5 is our M5. Widths are sizes, so each comes with its current density, which the check measures. Cc's ngspice value is ten MIM units of the characterization's 206.05 fF. p2 is not simulated alone, and the check holds it through the phase margin.
+The same command sets each worked figure with a counterpart in opamp10 beside the sizer's value from report.md and the ngspice value from check.md, at tt. The table below is build/worked.md of the CI run of commit cd5892e on a clean clone. The write-up's M8 and M7 are our M6 and M7, and its M5 is our M5. Widths are sizes, so each comes with its current density, which the check measures. Cc's ngspice value is ten MIM units of the characterization's 206.05 fF. p2 is not simulated alone, and the check holds it through the phase margin.
 
 | figure | in opamp10 | write-up | sizer | ngspice | unit |
 | --- | --- | --- | --- | --- | --- |
 | gm1 | gm of M1 | 226.2 | 289.3 | 289.7 | uS |
 | id1 | id of M1 | 60 | 22.97 | 22.97 | uA |
-| gm8 | gm of M6 | 7.2 | 5.697 | 5.706 | mS |
-| id8 | id of M6 | 600 | 568.3 | 569.1 | uA |
+| gm8 | gm of M6 | 7.2 | 5.659 | 5.669 | mS |
+| id8 | id of M6 | 600 | 561.4 | 562.2 | uA |
 | w1 | W of M1, 20 fingers | 10.9 | 100 |  | um |
 |  | ID/W of M1 |  | 0.2297 | 0.2297 | uA/um |
 | w3 | W of M3, 2 fingers | 65.64 | 10 |  | um |
@@ -182,14 +213,14 @@ The same command sets each worked figure with a counterpart in opamp10 beside th
 | w5 | W of M5, 14 fingers | 32.43 | 70 |  | um |
 |  | ID/W of M5 |  | 0.6562 | 0.6561 | uA/um |
 | w8 | W of M6, 30 fingers | 155.8 | 150 |  | um |
-|  | ID/W of M6 |  | 3.789 | 3.794 | uA/um |
-| w7 | W of M7, 164 fingers | 162.1 | 820 |  | um |
+|  | ID/W of M6 |  | 3.742 | 3.748 | uA/um |
+| w7 | W of M7, 162 fingers | 162.1 | 810 |  | um |
 |  | ID/W of M7 |  | 0.693 | 0.693 | uA/um |
 | cc | Cc, 10 MIM units | 3.6 | 2.06 | 2.06 | pF |
-|  | p2 over gm1/Cc | 2.3 | 3.19 |  |  |
-|  | phase margin that p2 gives | 60 | 74.73 | 74.52 | deg |
-| slew | slew rate, the rising edge | min 10 | 15.63 | 16.59 | V/us |
-| total | supply current | max 800 | 634.2 | 635.1 | uA |
+|  | p2 over gm1/Cc | 2.3 | 3.17 |  |  |
+|  | phase margin that p2 gives | 60 | 74.61 | 74.4 | deg |
+| slew | slew rate, the rising edge | min 10 | 15.63 | 16.6 | V/us |
+| total | supply current | max 800 | 627.3 | 628.1 | uA |
 
 opamp10's pair is wider and its currents lower than the write-up's, since its gm1 follows from its own 2.06 pF of Cc and GBW, and its second stage runs at gm/ID 10 with p2 at 3.2 GBW at tt. Here gm, ID, their densities and the supply current stand within 0.2 % of ngspice, the phase margin within 0.3 degrees, and the slew rate 5.8 % under it.
 
@@ -203,7 +234,7 @@ designs/opamp10_nmos.tcl sizes the same topology with an NMOS input pair, for it
 
 ## Against ngspice
 
-`make check` runs the three benches on the sized netlist at every corner of the specification and writes build/opamp10/check.md. It compares gm, ID, gds, VDS and VDSAT of every device, node 1, the mirror node, the tail, Rz, node 1 at the rising edge's 50 % point, GBW, phase margin, DC gain, both edges and the supply current with the sizer's prediction, and VDS and VDSAT of every device with the input at both ends of its range. At tt it also reads the phase margin again from an open-loop AC run and with half the MIM units, and sets the falling edge, the supply current and GBW against hand figures from ngspice's own operating point.
+`make check` runs the three benches on the sized netlist at every corner of the specification and writes build/opamp10/check.md. It compares gm, ID, gds, VDS and VDSAT of every device, node 1, the mirror node, the tail, Rz, node 1 at the rising edge's 50 % point, GBW, phase margin, DC gain, both edges and the supply current with the sizer's prediction, and VDS and VDSAT of every device with the input at both ends of its range. At tt it also reads the phase margin again from an open-loop AC run and with half the MIM units, and sets the falling edge, the supply current and GBW against hand figures from ngspice's own operating point. The tables below are from build/opamp10/check.md of the CI run of commit cd5892e on a clean clone.
 
 | figure | tolerance | worst error | corner |
 |---|---|---|---|
@@ -211,21 +242,21 @@ designs/opamp10_nmos.tcl sizes the same topology with an NMOS input pair, for it
 | gds | 10 % | +1.8 % (M1) | fs_hot_high |
 | VDS | 10 mV | 1 mV | tt |
 | VDSAT | 10 % | +0.4 % (M2) | fast_cold_high |
-| node 1, mirror node, tail | 10 mV | under 0.5 mV | |
+| node 1, mirror node, tail | 10 mV | 1 mV | fs_hot_high |
 | Rz | 5 % | +3.3 % | tt_low |
 | node 1 at the rising edge's 50 % point | 20 mV | 3 mV | fast_cold_high |
 | GBW | 10 % | +5.0 % | fs_hot_high |
 | phase margin | 5 deg | +0.7 deg | slow_hot_low |
 | DC gain | 3 dB | +0.4 dB | fast_cold_high |
 | rising edge | 10 % | -8.0 % | fast_cold_high |
-| falling edge | 10 % | +11.9 %, listed | fs_hot_high |
+| falling edge | 10 % | +11.8 %, listed | fs_hot_high |
 | supply current | 3 % | -0.5 % | fast_cold_high |
 
 | second reading at tt | tolerance | error |
 |---|---|---|
 | phase margin, loop probe against the open-loop run | 2 deg | 0.0 deg |
 | phase margin with half the MIM units, predicted against the loop probe | 5 deg | -1.4 deg |
-| falling edge against Itail/Cc | 15 % | -11.7 % |
+| falling edge against Itail/Cc | 15 % | -11.6 % |
 | supply current against the currents of M8, M5 and M7 | 1 % | +0.1 % |
 | GBW against gm1/(2π Cc) | 25 % | -14.9 % |
 
