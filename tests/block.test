@@ -26,13 +26,13 @@ proc sizer {args} {
 # Sizes buffer_wide once into the scratch folder and gives its sizes. A
 # sizing that fails fails every test that asks for it.
 proc sized {} {
-    global out tables design_file sizes
-    if {![info exists sizes]} {
+    global out tables design_file block_test_sizes
+    if {![info exists block_test_sizes]} {
         file delete -force $out
         sizer size $design_file --tables $tables --out $out
-        set sizes [::nialsizer::check::read_dict [file join $out sizes.tcl]]
+        set block_test_sizes [::nialsizer::check::read_dict [file join $out sizes.tcl]]
     }
-    return $sizes
+    return $block_test_sizes
 }
 
 proc netlist_lines {} {

@@ -45,13 +45,15 @@ At commit 3cefe74 one sizing of opamp10 took about 130 s, and the plan asks for 
 - The script prints the fingers of every device and the units of Cc from both sizes.tcl files side by side, and names any device whose length differs.
 - It exits with 1 if either sizing fails or writes no sizes.tcl.
 
-The figures below are from `tclsh bench/size-speed.tcl` with the working tree at commit 3cefe74 and the uncommitted changes of this issue, on a machine with 8 cores, both sizings on core 7. Other runs of ours, tests and sizings, shared the machine. The load average over one minute was 1.12 before and 1.76 after.
+The figures below are from `tclsh bench/size-speed.tcl 2` with the working tree at commit f62df3c, whose one uncommitted change renamed a variable in tests/block.test, on a machine with 8 cores, both sizers on core 7. No other run of ours was started during it. The load average over one minute was 1.09 before and 1.02 after.
 
-| sizer | wall | user |
-|---|---|---|
-| 3cefe74 | 101.6 s | 79.4 s |
-| working tree | 4.3 s | 3.9 s |
+| run | sizer | wall | user |
+|---|---|---|---|
+| 1 | 3cefe74 | 101.1 s | 79.9 s |
+| 1 | working tree | 5.1 s | 4.6 s |
+| 2 | 3cefe74 | 114.9 s | 90.2 s |
+| 2 | working tree | 5.2 s | 4.8 s |
 
-The working tree sizes opamp10 23.8 times as fast by the wall clock and 20.3 times as fast by user time.
+By the least time of each, the working tree sizes opamp10 20.0 times as fast by the wall clock and 17.2 times as fast by user time.
 
 Both sizings give the same lengths, the same fingers on every device but M7, and 10 units of Cc. 3cefe74 raised M7 to 164 fingers for a short rising edge, while the working tree solves M7 to its p2 bound alone and gives it 162.
