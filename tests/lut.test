@@ -236,6 +236,30 @@ test lut-missing-plane {a file without one whole plane fails} -body {
     refused {::nialsizer::lut::table $folder nfet tt_27}
 } -match glob -result {*/tt_27/nfet.tsv: 17 planes of L, VSB and VDS, not the 18 of a whole grid}
 
+test lut-vgs-falling {a first plane whose VGS does not rise fails} -body {
+    set folder [garbled vgs_falling {
+        set swapped [lindex $lines 2]
+        lset lines 2 [lindex $lines 3]
+        lset lines 3 $swapped
+        return $lines
+    }]
+    refused {::nialsizer::lut::table $folder nfet tt_27}
+} -match glob -result {*/tt_27/nfet.tsv: VGS does not rise along the first plane, * after *}
+
+# Line 41 of the trimmed nfet table, index 40 with the header, lies in a
+# plane that a lookup at its own L, VSB, VDS and VGS reads.
+test lut-garbled-in-plane {a number with two points inside a plane fails when the plane is read, with its line} -body {
+    set folder [garbled two_points {
+        lset lines 40 [join [lreplace [split [lindex $lines 40] \t] 5 5 1.2.3] \t]
+        return $lines
+    }]
+    set channel [open [file join $tables tt_27 nfet.tsv]]
+    lassign [split [lindex [split [read $channel] \n] 40] \t] l vsb vds vgs
+    close $channel
+    set handle [::nialsizer::lut::table $folder nfet tt_27]
+    refused {::nialsizer::lut::point $handle $l $vgs $vds $vsb}
+} -match glob -result {*/tt_27/nfet.tsv line 41: gm is '1.2.3', not a number}
+
 # MIM TABLE
 
 proc mim_table {name text} {

@@ -420,6 +420,15 @@ test size-mr-miss {MR's miss is zero just inside the window and grows just outsi
         [::nialsizer::method::resistor_miss {{1210 0 1e-3 1e-13 10e6}} 1]
 } -result {1 0.0}
 
+# gm6·Rz of 1.19 misses the window by ln(1.2 / 1.19) = 0.0084 and 1.0 by
+# ln(1.2) = 0.1823.
+test size-mr-miss-worst {MR's miss is the worst corner's, in either order} -body {
+    set near {1190 0 1e-3 1e-13 10e6}
+    set far {1000 0 1e-3 1e-13 10e6}
+    list [format %.4f [::nialsizer::method::resistor_miss [list $near $far] 1]] \
+        [format %.4f [::nialsizer::method::resistor_miss [list $far $near] 1]]
+} -result {0.1823 0.1823}
+
 # The trimmed tables reach VGS 2 V, where one finger at L 1 um and VDS
 # 0.6 V carries what the table gives there.
 test size-grid-reach {a current just past the table's reach fails naming the device and length, one just inside is solved} -setup {

@@ -87,7 +87,6 @@ proc ::nialsizer::lut::read_table {handle path context} {
         error "$path: a plane holds $count VGS points, at least 2 are needed"
     }
     set starts {}
-    set keys {}
     for {set start 0} {$start < $line_count} {incr start $count} {
         set last [expr {$start + $count < $line_count ? $start + $count - 1 : $line_count - 1}]
         whole_row $path $lines $start
@@ -121,7 +120,11 @@ proc ::nialsizer::lut::read_table {handle path context} {
     }
     set axes(vgs) {}
     foreach line [lrange $lines 0 $count-1] {
-        lappend axes(vgs) [expr {double([lindex [split $line \t] 3])}]
+        set vgs [expr {double([lindex [split $line \t] 3])}]
+        if {[llength $axes(vgs)] > 0 && $vgs <= [lindex $axes(vgs) end]} {
+            error "$path: VGS does not rise along the first plane, $vgs after [lindex $axes(vgs) end]"
+        }
+        lappend axes(vgs) $vgs
     }
     dict for {key start} $starts {
         lassign $key l vsb vds

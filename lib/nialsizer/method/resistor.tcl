@@ -104,19 +104,24 @@ proc ::nialsizer::method::resistor_spread {per_corner count} {
     variable rz_pole_ratio
     lassign $rz_window low high
     set middle [expr {sqrt($low * $high)}]
-    set pi [expr {acos(-1)}]
     set spread 0.0
     foreach values $per_corner {
-        lassign $values finger_rz finger_c gm6 c1 gbw
-        set rz [expr {$finger_rz / $count}]
-        set c1 [expr {$c1 + $count * $finger_c}]
-        set product [expr {$gm6 * $rz}]
-        if {$product < $low || $product > $high || 1.0 / (2 * $pi * $rz * $c1) < $rz_pole_ratio * $gbw} {
+        lassign [resistor_at $values $count] product pole gbw
+        if {$product < $low || $product > $high || $pole < $rz_pole_ratio * $gbw} {
             return {}
         }
         set spread [expr {max($spread, abs(log($product / $middle)))}]
     }
     return $spread
+}
+
+# gm6·Rz, the pole of Rz and C1, and GBW at one corner for count fingers
+# in parallel, from one finger's values at that corner
+proc ::nialsizer::method::resistor_at {values count} {
+    lassign $values finger_rz finger_c gm6 c1 gbw
+    set rz [expr {$finger_rz / $count}]
+    set c1 [expr {$c1 + $count * $finger_c}]
+    return [list [expr {$gm6 * $rz}] [expr {1.0 / (2 * acos(-1) * $rz * $c1)}] $gbw]
 }
 
 # How far, on a log scale, count fingers in parallel miss the window and
@@ -125,16 +130,12 @@ proc ::nialsizer::method::resistor_miss {per_corner count} {
     variable rz_window
     variable rz_pole_ratio
     lassign $rz_window low high
-    set pi [expr {acos(-1)}]
     set miss 0.0
     foreach values $per_corner {
-        lassign $values finger_rz finger_c gm6 c1 gbw
-        set rz [expr {$finger_rz / $count}]
-        set c1 [expr {$c1 + $count * $finger_c}]
-        set product [expr {$gm6 * $rz}]
-        set pole [expr {1.0 / (2 * $pi * $rz * $c1)}]
-        set miss [expr {max($miss, log($low / $product), log($product / $high), 0.0)
+        lassign [resistor_at $values $count] product pole gbw
+        set here [expr {max(log($low / $product), log($product / $high), 0.0)
             + max(0.0, log($rz_pole_ratio * $gbw / $pole))}]
+        set miss [expr {max($miss, $here)}]
     }
     return $miss
 }
