@@ -178,7 +178,7 @@ The same round found that cap_mim_m3_1 ignores ``mult=``, so four units written 
 Search and wiring
 -----------------
 
-R21 to R25 come from section "Third review: the search and the wiring loop" of the same document. Before it the sizer of 3cefe74 was measured in scratch clones, and one reviewer read the changed plan, ran one sizer script on the landed tables and one ngspice deck at slow_hot_low. R22 to R24 belong to the search and the wiring loop, which are not built, and stand in signoff/pending.
+R21 to R25 come from section "Third review: the search and the wiring loop" of the same document. Before it the sizer of 3cefe74 was measured in scratch clones, and one reviewer read the changed plan, ran one sizer script on the landed tables and one ngspice deck at slow_hot_low. R22 and R23 belong to the search and the wiring loop, which are not built, and stand in signoff/pending. R24 is built.
 
 .. list-table::
    :header-rows: 1
@@ -207,8 +207,8 @@ R21 to R25 come from section "Third review: the search and the wiring loop" of t
    * - R24
      - The search ranges over every drawn length, but layout/cells holds cells for a few lengths only, so a kept point could stop the tiler.
      - medium
-     - The grid takes only lengths with both a finger and a dummy cell.
-     - Not built. It stands in signoff/pending with the cells that are missing.
+     - The grid takes only lengths with both a finger and a dummy cell, and layout/cells holds both cells of both devices at all eight lengths of the tables.
+     - Written. tests/size.test refuses a longest length without cells and names the rule (size-refuses-no-cells), finds cells only where both exist (size-cells) and gives the gain step only those lengths (size-drawable, size-gain-step-longest). tests/tile.test fails unless every type and length in build/opamp10/sizes.tcl and in the tile cases has both cells (tile-cells-drawn), has the tiler refuse a length without cells (tile-no-unit-cell), and tiles every new cell in three small blocks that pass Magic's full rules and the ring check (tile-short-drc, tile-medium-drc and tile-long-drc, each with its -builds and -rings test). tests/characterize.test ties the diffusion of all 32 cells to the tables' AD, AS, PD and PS (finger-junctions).
    * - R25
      - With an odd Cc count the half_cc patch halves by integer division (5 units to 2), while step 11 predicts at exactly Cc/2.
      - low

@@ -114,6 +114,6 @@ test block-check {the check runs at tt_low alone and every comparison is inside 
     set runs [lsort [glob -tails -type d -directory [file join $out check] *]]
     list [regexp {^check: ([0-9]+) of ([0-9]+) comparisons inside their tolerance$} $last -> inside all] \
         [expr {$inside == $all && $all > 0}] $runs
-} -result {1 1 {tt_low_half_cc tt_low_loop tt_low_open_loop tt_low_slew tt_low_supply tt_low_supply_high tt_low_supply_low}}
+} -result {1 1 {tt_low_half_cc tt_low_loop tt_low_open_loop tt_low_slew tt_low_supply tt_low_supply_high tt_low_supply_low tt_low_terminal}}
 
 cleanupTests

@@ -6,6 +6,7 @@ lappend auto_path [file join $root lib]
 package require nialsizer
 
 set tables [file join $root tests cases lut]
+set built [file join $root build lut]
 set runs [makeDirectory ngspice_runs]
 
 proc deck {name} {
@@ -131,7 +132,7 @@ test decks-grid {a deck sweeps every VSB and VDS plane of the grid, with each le
         lappend vsb $value
     }
     set vds {}
-    foreach {line value} [regexp -all -inline -line {^alter vdn dc = (\S+)$} $text] {
+    foreach {line value} [regexp -all -inline -line {^wrdata sweep_vsb0_vds(\S+)_nfet\.txt } $text] {
         lappend vds $value
     }
     set vsb [lsort -unique -real $vsb]
@@ -139,7 +140,21 @@ test decks-grid {a deck sweeps every VSB and VDS plane of the grid, with each le
     list $vsb $vds [regexp -all -line {^dc vgs 0 3.7 0.02$} $text] \
         [regexp -all -line {^xnfet_l\S+ .* l=\S+ w=5 nf=1 ad=1.5 as=1.5 pd=10.6 ps=10.6$} $text] \
         [regexp -all -line {^xpfet_l\S+ .* l=\S+ w=5 nf=1 ad=1.5 as=1.5 pd=10.6 ps=10.6$} $text]
-} -result {{0 0.4 0.8 1.2} {0.01 0.025 0.05 0.1 0.2 0.3 0.45 0.6 0.8 1.0 1.3 1.6 2.0 2.5 3.0 3.7} 64 8 8}
+} -result {{0 0.2 0.4 0.6 0.8 1.0 1.2} {0.01 0.025 0.05 0.1 0.2 0.3 0.45 0.6 0.8 1.0 1.3 1.6 2.0 2.5 3.0 3.7} 336 8 8}
+
+# Each plane's sweep is followed by one a terminal step below and one
+# above it, each writing the impact-ionisation currents.
+test decks-terminal-steps {every VDS plane is swept again 5 mV below and above, the pfet's at VSB 0 alone} -body {
+    set text [::nialsizer::characterize::deck tt 27]
+    set levels {}
+    foreach {line value} [regexp -all -inline -line {^alter vdn dc = (\S+)$} $text] {
+        lappend levels $value
+    }
+    set first [lrange $levels 0 5]
+    set sides [regexp -all -line {^wrdata sweep_vsb\S+_(below|above)\.txt (@m\S+\[isub\] ?)+$} $text]
+    list $first $sides [regexp -all -line {^wrdata sweep_vsb0_\S+_pfet\.txt } $text] \
+        [regexp -all -line {^wrdata sweep_vsb0\.2_\S+_pfet\.txt } $text]
+} -result {{0.01 0.005 0.015 0.025 0.02 0.03} 224 16 0}
 
 test decks-temperature {a cold pair is named with n and simulated below zero} -body {
     list [::nialsizer::kit::pair_name ff -40] [regexp -all -line {^\.temp -40$} [::nialsizer::characterize::deck ff -40]] \
@@ -152,13 +167,16 @@ test decks-pair-garbled {a pair name with a leading zero or an unknown process f
 
 # UNIT FINGER
 
-# The diffusion of the hand-drawn finger cells, in Magic's 5 nm units
+# The area and perimeter of each diffusion rectangle of a hand-drawn
+# cell, from Magic's 5 nm units
 proc diffusion {cell layer} {
     global root
     set channel [open [file join $root layout cells $cell.mag]]
     set text [read $channel]
     close $channel
-    regexp "<< $layer >>\n(\[^<\]*)" $text -> rects
+    if {![regexp "<< $layer >>\n(\[^<\]*)" $text -> rects]} {
+        return {}
+    }
     set result {}
     foreach {word x1 y1 x2 y2} $rects {
         set width [expr {($x2 - $x1) * 0.005}]
@@ -168,47 +186,65 @@ proc diffusion {cell layer} {
     return $result
 }
 
-test finger-junctions {the finger's AD, AS, PD and PS match the diffusion of both finger cells} -body {
+# The source is the left rectangle and the drain the right one. The
+# cells must be a finger and a dummy of both devices at every length of
+# the grid.
+test finger-junctions {every finger and dummy cell has the finger's AS and PS at its source and AD and PD at its drain} -body {
     set finger $::nialsizer::kit::finger
-    list [diffusion nfet_finger_w5_l2 mvndiff] [diffusion pfet_finger_w5_l1 mvpdiff] \
-        [dict get $finger ad] [dict get $finger pd] [dict get $finger as] [dict get $finger ps]
-} -result {{1.5 10.6 1.5 10.6} {1.5 10.6 1.5 10.6} 1.5 10.6 1.5 10.6}
+    set junctions [list [dict get $finger as] [dict get $finger ps] [dict get $finger ad] [dict get $finger pd]]
+    set expected {}
+    foreach type {nfet pfet} {
+        foreach l $::nialsizer::characterize::lengths {
+            foreach kind {finger dummy} {
+                lappend expected ${type}_${kind}_w5_l[string map {. p} [format %g $l]]
+            }
+        }
+    }
+
+    set found [lsort [lmap path [glob -directory [file join $root layout cells] *fet_*_w5_*.mag] {
+        file rootname [file tail $path]
+    }]]
+    set missing {}
+    foreach cell $expected {
+        if {$cell ni $found} {
+            lappend missing $cell
+        }
+    }
+
+    set extra {}
+    set differ {}
+    foreach cell $found {
+        if {$cell ni $expected} {
+            lappend extra $cell
+        }
+        set layer [dict get {nfet mvndiff pfet mvpdiff} [lindex [split $cell _] 0]]
+        if {[diffusion $cell $layer] ne $junctions} {
+            lappend differ $cell
+        }
+    }
+    list cells [llength $found] missing $missing extra $extra differ $differ
+} -result {cells 32 missing {} extra {} differ {}}
 
 # LOOKUP AGAINST NGSPICE
 
-# One finger at one bias in its own ngspice run, with gm, ID and gds read
-# from the device. pfet voltages are given as magnitudes.
-proc operating_point {name device l vgs vds vsb} {
+# One finger at one bias in its own ngspice run, with ID, gm and gds as
+# the terminals see them. pfet voltages are given as magnitudes.
+proc operating_point {name pair device l vgs vds vsb} {
     global runs
-    set model [::nialsizer::kit::model $device]
-    set names {}
-    foreach column {id gm gds} {
-        lappend names "@m.xfinger.m$model\[$column\]"
-    }
-    set text [join [list "one $device finger" \
-        ".lib \"[::nialsizer::kit::library]\" tt" ".temp 27" \
-        {*}[::nialsizer::characterize::biased_finger "" $device $l $vgs $vds $vsb] \
-        .control "save [join $names] i(vdrain)" op "set wr_singlescale" "set wr_vecnames" \
-        "wrdata point.txt [join $names] i(vdrain)" .endc .end] \n]
-    set folder [::nialsizer::ngspice::run [file join $runs $name] "$text\n"]
-    set vectors [::nialsizer::ngspice::read_vectors $folder point.txt [list {*}$names i(vdrain)] 1]
-    set result [dict create supply [expr {abs([lindex [dict get $vectors i(vdrain)] 0])}]]
-    foreach column {id gm gds} vector $names {
-        dict set result $column [lindex [dict get $vectors $vector] 0]
-    }
-    return $result
+    set biases [list [list $device $l $vgs $vds $vsb]]
+    set folder [::nialsizer::ngspice::run [file join $runs $name] \
+        [::nialsizer::characterize::terminal_deck "one $device finger" $pair $biases]]
+    return [lindex [::nialsizer::characterize::read_terminal $folder $biases] 0]
 }
 
 # Relative error of the lookup in percent, to two places
-proc lookup_error {device l vgs vds vsb} {
-    global tables
-    set simulated [operating_point ${device}_$l $device $l $vgs $vds $vsb]
-    set looked [::nialsizer::lut::point [::nialsizer::lut::table $tables $device tt_27] $l $vgs $vds $vsb]
+proc lookup_error {tables pair device l vgs vds vsb} {
+    set simulated [operating_point ${device}_${l}_$pair $pair $device $l $vgs $vds $vsb]
+    set looked [::nialsizer::lut::point [::nialsizer::lut::table $tables $device $pair] $l $vgs $vds $vsb]
     set result {}
     foreach column {id gm gds} {
         lappend result $column [expr {100.0 * ([dict get $looked $column] / [dict get $simulated $column] - 1)}]
     }
-    lappend result supply [expr {100.0 * ([dict get $simulated id] / [dict get $simulated supply] - 1)}]
     return $result
 }
 
@@ -221,12 +257,50 @@ proc within {errors limit} {
 }
 
 test lookup-pfet-off-grid {pfet lookup between VSG points and VSD planes is within 2 % of ngspice} -body {
-    within [lookup_error pfet 2 1.11 0.7 0] 2
-} -result {id 1 gm 1 gds 1 supply 1}
+    within [lookup_error $tables tt_27 pfet 2 1.11 0.7 0] 2
+} -result {id 1 gm 1 gds 1}
 
 test lookup-nfet-off-grid {nfet lookup between VGS points and VDS and VSB planes is within 2 % of ngspice} -body {
-    within [lookup_error nfet 1 0.91 0.52 0.2] 2
-} -result {id 1 gm 1 gds 1 supply 1}
+    within [lookup_error $tables tt_27 nfet 1 0.91 0.52 0.2] 2
+} -result {id 1 gm 1 gds 1}
+
+# TERMINAL VALUES
+
+# One row by hand. id 1 uA, isub 2 nA and ibd -1 pA give 1.002001 uA.
+# isub rises 2 nA over the 40 mV about the row, so gm gains 50 nS, and
+# 1 nA over the 10 mV about the plane, so gds gains 100 nS and gbd 1 pS.
+test terminal-hand {terminal id, gm and gds add isub, the junction and their slopes} -body {
+    set result [::nialsizer::characterize::terminal {0.98 1.0 1.02} {{1e-6 1e-6 1e-6} {1e-5 1e-5 1e-5} {1e-7 1e-7 1e-7}} \
+        {1e-9 2e-9 3e-9} {-1e-12 -1e-12 -1e-12} {1e-12 1e-12 1e-12} {1.5e-9 1.5e-9 1.5e-9} {2.5e-9 2.5e-9 2.5e-9} here]
+    lmap column {id gm gds} {format %.7g [lindex [dict get $result $column] 1]}
+} -result {1.002001e-06 1.005e-05 2.00001e-07}
+
+test terminal-ends {the first and last rows take one-sided slopes along VGS} -body {
+    set result [::nialsizer::characterize::terminal {0 0.02} {{1e-6 1e-6} {1e-5 1e-5} {1e-7 1e-7}} \
+        {0 1e-9} {0 0} {0 0} {0 0} {0 0} here]
+    lmap value [dict get $result gm] {format %.7g $value}
+} -result {1.005e-05 1.005e-05}
+
+# A gm that the fall of isub along VGS takes to zero or just above it, in
+# binary fractions so that the sum is exact
+test terminal-not-positive {a terminal value of zero fails with its place, one just above passes} -body {
+    set zero [catch {::nialsizer::characterize::terminal {0 0.5} {{1 1} {0.25 0.25} {1 1}} \
+        {0.125 0} {0 0} {0 0} {0 0} {0 0} "pfet at L 2 um"} message]
+    set above [::nialsizer::characterize::terminal {0 0.5} {{1 1} {0.25 0.25} {1 1}} \
+        {0.124 0} {0 0} {0 0} {0 0} {0 0} "pfet at L 2 um"]
+    list $zero $message [expr {[lindex [dict get $above gm] 0] > 0}]
+} -result {1 {characterization of pfet at L 2 um: terminal gm 0 is not positive at VGS 0 V} 1}
+
+# At ss_125 the 2 um pfet's impact-ionisation current lifts the drain
+# conductance that its terminals see some 21 % above the model's own gds,
+# one finger at VSG 1.019 V and VSD 1 V.
+test terminal-pfet-ss-125 {the tables' gds of the 2 um pfet at ss_125 is within 2 % of ngspice's terminal value, which lies 10 % or more above the model's} -body {
+    set simulated [operating_point pfet_terminal ss_125 pfet 2 1.019 1 0]
+    set looked [::nialsizer::lut::point [::nialsizer::lut::table $built pfet ss_125] 2 1.019 1 0]
+    list [expr {abs([dict get $looked gds] / [dict get $simulated gds] - 1) <= 0.02}] \
+        [expr {abs([dict get $looked gm] / [dict get $simulated gm] - 1) <= 0.02}] \
+        [expr {[dict get $simulated gds] / [dict get $simulated model_gds] >= 1.1}]
+} -result {1 1 1}
 
 # MIM
 

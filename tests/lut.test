@@ -108,7 +108,7 @@ test lut-log-midpoint {ID halfway between two VGS points is the geometric mean} 
 test lut-on-plane {a point on every plane returns the table's own row} -body {
     set point [::nialsizer::lut::point [nfet] 2 1.0 0.6 0.4]
     list [format %g [dict get $point id]] [format %g [dict get $point gm]] [format %g [dict get $point vth]]
-} -result {9.76984e-07 1.60942e-05 0.952687}
+} -result {9.76985e-07 1.60942e-05 0.952687}
 
 test lut-derived {gm/ID, ID/W, gm·ro and fT follow from the stored columns} -body {
     set point [::nialsizer::lut::point [nfet] 2 1.0 0.6 0.4]

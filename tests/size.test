@@ -224,10 +224,29 @@ test size-gain-step-shares {the shares of an 80 dB row are 200 for the pair and 
     ::nialsizer::method::gain_shares {gmid {input 12 load 9 cs 10 source 8}} {rows {{name dc_gain figure dc_gain min 80 samples 0}}}
 } -result {input 200.0 load 150.0 cs 200.0 source 160.0}
 
-# The trimmed tables hold L 1 and 2 um, and layout/cells a pfet at 1 um
-# but not at 2 um.
+# A copy of layout/cells without the named cells serves the script
+proc without_cells {names script} {
+    global root
+    set folder [makeDirectory cells_without]
+    file delete -force {*}[glob -nocomplain -directory $folder *]
+    foreach path [glob -directory [file join $root layout cells] *.mag] {
+        if {[file rootname [file tail $path]] ni $names} {
+            file copy $path $folder
+        }
+    }
+    set kept $::nialsizer::kit::cells
+    set ::nialsizer::kit::cells $folder
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        set ::nialsizer::kit::cells $kept
+    }
+}
+
+# The trimmed tables hold L 1 and 2 um, and the copy of layout/cells a
+# pfet at 1 um but not at 2 um.
 test size-gain-step-longest {a role whose share no length meets takes its longest length with cells, and says so} -body {
-    set step [trimmed_step {input 0.6 load 0.6 cs 0.45 source 0.8}]
+    set step [without_cells pfet_dummy_w5_l2 {trimmed_step {input 0.6 load 0.6 cs 0.45 source 0.8}}]
     list [dict get $step cs l] [dict get $step cs met] [dict get $step input l]
 } -result {1.0 0 1.0}
 
@@ -479,15 +498,44 @@ test size-opamp10-least-counts {M5 and M7 each end one step above a count that m
     set found
 } -result {1 1 1 1 1 1 1 1}
 
+# At opamp10's lengths M5 16 with M7 196 holds every rule and settles
+# the rounds, and so does M5 14 with M7 162, the pair that the sizer keeps.
+test size-descent {rounds settled above a smaller pair that holds every rule descend to it, and stay at the smaller} -body {
+    lassign [opamp10] design spec result
+    set ::nialsizer::method::root [file join $root build lut]
+    set corners [dict get $spec corners]
+    set lengths [dict get $result sizes lengths]
+    set found {}
+    foreach start {{16 196} {14 162}} {
+        set sized [::nialsizer::method::size_at $design $spec $corners $lengths $start]
+        lappend found [dict get $sized sizes fingers M5] [dict get $sized sizes fingers M7] [dict get $sized descents]
+    }
+    set found
+} -result {14 162 1 14 162 0}
+
 # UNIT CELLS
 
 test size-cells {a length has cells only where layout/cells holds both its finger and its dummy} -body {
-    lmap {device l} {nfet 0.6 nfet 0.8 pfet 1.5 pfet 2} {::nialsizer::kit::has_cells $device $l}
-} -result {1 0 1 0}
+    list [lmap {device l} {nfet 0.5 nfet 0.8 pfet 2 pfet 4 nfet 1.2 pfet 0.7} {::nialsizer::kit::has_cells $device $l}] \
+        [without_cells nfet_dummy_w5_l0p8 {::nialsizer::kit::has_cells nfet 0.8}] \
+        [without_cells pfet_finger_w5_l3 {::nialsizer::kit::has_cells pfet 3}]
+} -result {{1 1 1 1 0 0} 0 0}
 
-test size-drawable {the gain step takes only the lengths with cells, or every drawn length where none has them} -body {
-    list [::nialsizer::method::drawable {0.5 0.6 0.8 1 1.5 2} nfet 1] [::nialsizer::method::drawable {0.5 0.6 0.8 1} pfet 0.5]
-} -result {{0.6 1} {0.5 0.6 0.8 1}}
+test size-drawable {the gain step takes only the lengths with cells} -body {
+    list [::nialsizer::method::drawable {0.5 0.6 0.8 1 1.5 2} nfet 1] \
+        [without_cells {nfet_finger_w5_l0p6 nfet_dummy_w5_l1} {::nialsizer::method::drawable {0.5 0.6 0.8 1 1.5 2} nfet 1.5}] \
+        [::nialsizer::method::drawable {0.7 1.2} pfet 4]
+} -result {{0.5 0.6 0.8 1} {0.5 0.8 1.5} {}}
+
+test size-refuses-no-cells {size refuses a longest length of a role that has no finger and dummy cell, naming the rule} -body {
+    lassign [opamp10] design spec result
+    set odd $design
+    dict set odd longest cs 1.2
+    set missing $design
+    dict set missing longest source 3
+    list [refused {::nialsizer::method::size $odd $spec [file join $root build lut]}] \
+        [without_cells pfet_dummy_w5_l3 {refused {::nialsizer::method::size $missing $spec [file join $root build lut]}}]
+} -match glob -result {{design file */opamp10.tcl: longest cs 1.2 um has no finger and dummy cell of the nfet in layout/cells, and the sizer takes only lengths that the tiler can draw (review R24)} {design file */opamp10.tcl: longest source 3 um has no finger and dummy cell of the pfet in layout/cells, and the sizer takes only lengths that the tiler can draw (review R24)}}
 
 test size-opamp10-drawable {every device of opamp10, MR with them, has a length that layout/cells can draw} -body {
     lassign [opamp10] design spec result
@@ -516,7 +564,7 @@ test size-l6-steps-down {where p2 cannot be held at a long L6, L6 steps down unt
     set ::nialsizer::method::reporter {}
     list [lsearch -all -inline -glob $::lines "L6 steps down to * um, since with L6 * um p2 cannot be held*"] \
         [expr {[dict get $stepped sizes lengths cs] < 2}]
-} -match glob -result {{{L6 steps down to 1 um, since with L6 2 um p2 cannot be held at 2.3 times gm1/Cc at corner * with * M6 fingers, as C1 grows with M6}} 1}
+} -match glob -result {{{L6 steps down to 1.5 um, since with L6 2 um p2 cannot be held at 2.3 times gm1/Cc at corner * with * M6 fingers, as C1 grows with M6} {L6 steps down to 1 um, since with L6 1.5 um p2 cannot be held at 2.3 times gm1/Cc at corner * with * M6 fingers, as C1 grows with M6}} 1}
 
 test size-l6-none {a design whose p2 no L6 can hold fails naming p2, the corner, each L6 and its last ratio} -body {
     lassign [opamp10] design spec result

@@ -228,6 +228,61 @@ foreach {rows words dummies} {4 four 12 7 seven 18} {
     } -result {0 0 {guard rings pass: 5 device groups, 2 wells and 7 rings checked}}
 }
 
+# LENGTHS
+
+# Each case is the small case at other lengths, and together they place
+# every finger and dummy cell that it does not. The nfets at 0.5, 0.8 and
+# 4 um stand both beside VSS and in MR's isolated p-well.
+foreach {name counts} {
+    short {mim_w10_l10 2 nfet_dummy_w5_l0p5 4 nfet_dummy_w5_l0p8 2 nfet_finger_w5_l0p5 5 nfet_finger_w5_l0p8 4 pfet_dummy_w5_l0p5 4 pfet_dummy_w5_l0p6 4 pfet_finger_w5_l0p5 8 pfet_finger_w5_l0p6 8}
+    medium {mim_w10_l10 2 nfet_dummy_w5_l0p8 2 nfet_dummy_w5_l1p5 4 nfet_finger_w5_l0p8 1 nfet_finger_w5_l1p5 8 pfet_dummy_w5_l0p8 4 pfet_dummy_w5_l2 4 pfet_finger_w5_l0p8 8 pfet_finger_w5_l2 8}
+    long {mim_w10_l10 2 nfet_dummy_w5_l3 2 nfet_dummy_w5_l4 4 nfet_finger_w5_l3 4 nfet_finger_w5_l4 5 pfet_dummy_w5_l3 4 pfet_dummy_w5_l4 4 pfet_finger_w5_l3 8 pfet_finger_w5_l4 8}
+} {
+    set lengths [file join $root tests cases tile $name.tcl]
+
+    test tile-$name-builds "the $name lengths give a GDS and one use of a unit cell per finger and dummy" -body {
+        lassign [tile $lengths] code last out
+        if {$code} {
+            return [list $code $last]
+        }
+        list $code [expr {[file size [file join $out opamp10.gds]] > 0}] [uses [file join $out opamp10.mag]]
+    } -result [list 0 1 $counts]
+
+    test tile-$name-drc "the $name lengths pass Magic's full rules" -body {
+        lassign [tile $lengths] code last out
+        list $code {*}[drc $out opamp10]
+    } -result {0 drc(full) {}}
+
+    test tile-$name-rings "with the $name lengths every group lies in its closed rings" -body {
+        lassign [tile $lengths] code last out
+        list $code {*}[rings [file join $out opamp10.gds]]
+    } -result {0 0 {guard rings pass: 5 device groups, 2 wells and 7 rings checked}}
+}
+
+# Every device of the sized block and of the cases here, each missing
+# cell named as the tiler would name it
+test tile-cells-drawn {every type and length in the sized block and the cases has its finger and dummy cell} -body {
+    set sizes [file join $root build opamp10 sizes.tcl]
+    if {![file exists $sizes]} {
+        error "build/opamp10/sizes.tcl is missing, make size writes it"
+    }
+    set missing {}
+    foreach path [list $sizes {*}[lsort [glob -directory [file join $root tests cases tile] *.tcl]]] {
+        set text [slurp $path]
+        set width [format %g [dict get $text finger w]]
+        dict for {device values} [dict get $text devices] {
+            set type [dict get $values type]
+            set tag "w${width}_l[string map {. p} [format %g [dict get $values l]]]"
+            foreach kind {finger dummy} {
+                if {![file exists [file join $root layout cells ${type}_${kind}_$tag.mag]]} {
+                    lappend missing "[string range $path [string length $root/] end] $device: no ${type}_${kind}_$tag"
+                }
+            }
+        }
+    }
+    set missing
+} -result {}
+
 # TAP REACH CHECK
 
 # An n-tap 0.41 um wide with a p-diff 1 um wide on each side, the far
@@ -322,10 +377,10 @@ test tile-pair-unequal {a pair with unequal sides names both} -body {
 
 test tile-no-unit-cell {a length with no drawn unit cell names the device and the cell} -body {
     set sizes [slurp $case]
-    dict set sizes devices M6 l 0.8
-    dict set sizes groups cs l 0.8
+    dict set sizes devices MR l 1.2
+    dict set sizes groups resistor l 1.2
     lrange [tile [write_sizes $sizes]] 0 1
-} -result {1 {tile: M6: no unit cell nfet_finger_w5_l0p8 for nfet at L 0.8 um}}
+} -result {1 {tile: MR: no unit cell nfet_finger_w5_l1p2 for nfet at L 1.2 um}}
 
 test tile-group-length {a device whose length differs from its group's names both} -body {
     set sizes [slurp $case]

@@ -6,8 +6,15 @@ namespace eval ::nialsizer::characterize {
     # The planes of 25 and 50 mV reach a device that the input range
     # pushes into triode, such as M1 with the input at its low end.
     variable vds_planes {0.025 0.05 0.1 0.2 0.3 0.45 0.6 0.8 1.0 1.3 1.6 2.0 2.5 3.0 3.7}
-    variable vsb_planes {nfet {0 0.4 0.8 1.2} pfet {0}}
+    variable vsb_planes {nfet {0 0.2 0.4 0.6 0.8 1.0 1.2} pfet {0}}
     variable triode_vds 0.01
+
+    # Each VDS plane is swept again this far below and above it, for the
+    # drain conductance that the terminals see.
+    variable terminal_step 0.005
+
+    # What the model's id, gm and gds leave out of the drain's current
+    variable terminal_columns {isub ibd gbd}
 
     # Columns that ngspice saves for every point. cgg, cgs, cgd, cdd and
     # cdg are the intrinsic charge model's alone, so the overlaps cgdo and
@@ -39,8 +46,10 @@ proc ::nialsizer::characterize::vector {device l column} {
     return "@m.[instance $device $l].m$model\[$column\]"
 }
 
-proc ::nialsizer::characterize::sweep_file {vsb vds} {
-    return sweep_vsb${vsb}_vds${vds}.txt
+# A device's part of the plane's own sweep, or the sweep a terminal step
+# below or above it
+proc ::nialsizer::characterize::sweep_file {vsb vds part} {
+    return sweep_vsb${vsb}_vds${vds}_$part.txt
 }
 
 # Every VDS plane of the saturation grid and the triode plane, in sweep order
@@ -62,6 +71,8 @@ proc ::nialsizer::characterize::deck {process temperature {lengths {}}} {
     variable vgs_stop
     variable vgs_step
     variable vsb_planes
+    variable terminal_step
+    variable terminal_columns
     if {$lengths eq ""} {
         set lengths $::nialsizer::characterize::lengths
     }
@@ -88,24 +99,42 @@ proc ::nialsizer::characterize::deck {process temperature {lengths {}}} {
 
     lappend lines ".control"
     foreach device {nfet pfet} {
+        set names($device) {}
+        set excess($device) {}
         foreach l $lengths {
-            set names {}
-            foreach column $saved {
-                lappend names [vector $device $l $column]
+            set own {}
+            foreach column [list {*}$saved {*}$terminal_columns] {
+                lappend own [vector $device $l $column]
             }
-            lappend lines "save [join $names]"
+            lappend lines "save [join $own]"
+            lappend names($device) {*}$own
+            lappend excess($device) [vector $device $l isub]
         }
     }
     lappend lines "set wr_singlescale"
     lappend lines "set wr_vecnames"
     foreach vsb [dict get $vsb_planes nfet] {
+        set devices [expr {$vsb in [dict get $vsb_planes pfet] ? {nfet pfet} : {nfet}}]
         lappend lines "alter vbn dc = -$vsb"
         foreach vds [all_vds] {
-            lappend lines "alter vdn dc = $vds"
-            lappend lines "alter vdp dc = -$vds"
-            lappend lines "dc vgs 0 $vgs_stop $vgs_step"
-            lappend lines "wrdata [sweep_file $vsb $vds] all"
-            lappend lines "destroy all"
+            foreach side {plane below above} offset [list 0 -$terminal_step $terminal_step] {
+                set level [format %.6g [expr {$vds + $offset}]]
+                lappend lines "alter vdn dc = $level"
+                lappend lines "alter vdp dc = -$level"
+                lappend lines "dc vgs 0 $vgs_stop $vgs_step"
+                if {$side eq "plane"} {
+                    foreach device $devices {
+                        lappend lines "wrdata [sweep_file $vsb $vds $device] [join $names($device)]"
+                    }
+                } else {
+                    set written {}
+                    foreach device $devices {
+                        lappend written {*}$excess($device)
+                    }
+                    lappend lines "wrdata [sweep_file $vsb $vds $side] [join $written]"
+                }
+                lappend lines "destroy all"
+            }
         }
     }
     lappend lines ".endc"
@@ -117,15 +146,94 @@ proc ::nialsizer::characterize::deck {process temperature {lengths {}}} {
 
 # Sources and instance of a finger named xfingerSUFFIX at a fixed bias,
 # with its source on ground. pfet voltages are given as the magnitudes
-# VSG, VSD and VBS, as in the tables.
-proc ::nialsizer::characterize::biased_finger {suffix device l vgs vds vsb} {
+# VSG, VSD and VBS, as in the tables. A signal of gate or drain puts a
+# unit AC source there.
+proc ::nialsizer::characterize::biased_finger {suffix device l vgs vds vsb {signal ""}} {
     set model [::nialsizer::kit::model $device]
     set sign [expr {$device eq "nfet" ? 1 : -1}]
+    set ac [dict create gate "" drain ""]
+    if {$signal ne ""} {
+        dict set ac $signal " ac 1"
+    }
     return [list \
-        "vgate$suffix gate$suffix 0 [expr {$sign * $vgs}]" \
-        "vdrain$suffix drain$suffix 0 [expr {$sign * $vds}]" \
+        "vgate$suffix gate$suffix 0 [expr {$sign * $vgs}][dict get $ac gate]" \
+        "vdrain$suffix drain$suffix 0 [expr {$sign * $vds}][dict get $ac drain]" \
         "vbody$suffix body$suffix 0 [expr {-$sign * $vsb}]" \
         "xfinger$suffix drain$suffix gate$suffix 0 body$suffix $model [::nialsizer::kit::finger_parameters $l]"]
+}
+
+# TERMINAL VALUES AT FIXED BIASES
+
+# Each bias of the list {device l vgs vds vsb} is held by two fingers, one
+# with the signal on its drain and one on its gate, so that one AC run at
+# 1 Hz gives the gds and gm that the terminals see at every bias at once.
+# The operating point gives ID at the drain source. The model's own id, gm
+# and gds are kept beside them. The kit's library section of the pair is
+# read unless other model lines are given.
+proc ::nialsizer::characterize::terminal_deck {title pair biases {models {}}} {
+    lassign [::nialsizer::kit::parse_pair $pair] process temperature
+    if {$models eq ""} {
+        set models [list ".lib \"[::nialsizer::kit::library]\" $process"]
+    }
+    set lines [list $title {*}$models ".temp $temperature"]
+    set saved {}
+    set operating {}
+    set signals {}
+    set index 0
+    foreach bias $biases {
+        lassign $bias device l vgs vds vsb
+        set model [::nialsizer::kit::model $device]
+        foreach side {d g} signal {drain gate} {
+            lappend lines {*}[biased_finger $index$side $device $l $vgs $vds $vsb $signal]
+            lappend saved i(vdrain$index$side)
+        }
+        foreach column {id gm gds} {
+            lappend saved "@m.xfinger${index}d.m$model\[$column\]"
+            lappend operating "@m.xfinger${index}d.m$model\[$column\]"
+        }
+        lappend operating vdrain${index}d#branch
+        lappend signals "let gds$index = abs(real(i(vdrain${index}d)))" "let gm$index = abs(real(i(vdrain${index}g)))"
+        incr index
+    }
+    set names {}
+    for {set i 0} {$i < $index} {incr i} {
+        lappend names gds$i gm$i
+    }
+    lappend lines .control "save [join $saved]" "set wr_singlescale" "set wr_vecnames" \
+        op "wrdata operating.txt [join $operating]" "ac lin 1 1 1" {*}$signals "wrdata signal.txt [join $names]" .endc .end
+    return "[join $lines \n]\n"
+}
+
+# A list of dicts, one a bias, of the terminal id, gm and gds and of the
+# model's own as model_id, model_gm and model_gds
+proc ::nialsizer::characterize::read_terminal {folder biases} {
+    set operating {}
+    set names {}
+    set index 0
+    foreach bias $biases {
+        set model [::nialsizer::kit::model [lindex $bias 0]]
+        foreach column {id gm gds} {
+            lappend operating "@m.xfinger${index}d.m$model\[$column\]"
+        }
+        lappend operating vdrain${index}d#branch
+        lappend names gds$index gm$index
+        incr index
+    }
+    set point [::nialsizer::ngspice::read_vectors $folder operating.txt $operating 1]
+    set signal [::nialsizer::ngspice::read_vectors $folder signal.txt $names 1]
+    set result {}
+    set index 0
+    foreach bias $biases {
+        set model [::nialsizer::kit::model [lindex $bias 0]]
+        set values [dict create id [expr {abs([lindex [dict get $point vdrain${index}d#branch] 0])}] \
+            gm [lindex [dict get $signal gm$index] 0] gds [lindex [dict get $signal gds$index] 0]]
+        foreach column {id gm gds} {
+            dict set values model_$column [lindex [dict get $point "@m.xfinger${index}d.m$model\[$column\]"] 0]
+        }
+        lappend result $values
+        incr index
+    }
+    return $result
 }
 
 # TABLES OF ONE PAIR
@@ -133,19 +241,22 @@ proc ::nialsizer::characterize::biased_finger {suffix device l vgs vds vsb} {
 # Turns the sweep files of a finished run into one table per device and one
 # triode table per device. ngspice gives a pfet's ID and Vth as positive
 # magnitudes, and its sweep runs VSG, VSD and VBS, so both devices read
-# alike.
+# alike. id, gm and gds are stored as the terminals see them.
 proc ::nialsizer::characterize::write_tables {out lengths folder} {
     variable saved
     variable vsb_planes
     variable triode_vds
+    variable terminal_columns
     file mkdir $out
     set rows [vgs_count]
     foreach device {nfet pfet} {
         set names {}
+        set excess {}
         foreach l $lengths {
-            foreach column $saved {
+            foreach column [list {*}$saved {*}$terminal_columns] {
                 lappend names [vector $device $l $column]
             }
+            lappend excess [vector $device $l isub]
         }
         foreach l $lengths {
             set lines($l,saturation) {}
@@ -153,13 +264,24 @@ proc ::nialsizer::characterize::write_tables {out lengths folder} {
         }
         foreach vsb [dict get $vsb_planes $device] {
             foreach vds [all_vds] {
-                set vectors [::nialsizer::ngspice::read_vectors $folder [sweep_file $vsb $vds] [list v-sweep {*}$names] $rows]
+                set vectors [::nialsizer::ngspice::read_vectors $folder [sweep_file $vsb $vds $device] [list v-sweep {*}$names] $rows]
+                foreach side {below above} {
+                    set sides($side) [::nialsizer::ngspice::read_vectors $folder [sweep_file $vsb $vds $side] $excess $rows]
+                }
                 set region [expr {$vds == $triode_vds ? "triode" : "saturation"}]
                 foreach l $lengths {
                     set columns [list [dict get $vectors v-sweep]]
                     foreach column $saved {
                         lappend columns [dict get $vectors [vector $device $l $column]]
                     }
+                    set isub [vector $device $l isub]
+                    set terminal [terminal [dict get $vectors v-sweep] [lrange $columns 1 3] [dict get $vectors $isub] \
+                        [dict get $vectors [vector $device $l ibd]] [dict get $vectors [vector $device $l gbd]] \
+                        [dict get $sides(below) $isub] [dict get $sides(above) $isub] \
+                        "$device at L $l um, VSB $vsb V, VDS $vds V in $folder"]
+                    lset columns 1 [dict get $terminal id]
+                    lset columns 2 [dict get $terminal gm]
+                    lset columns 3 [dict get $terminal gds]
                     lappend lines($l,$region) {*}[format_rows $l $vsb $vds $columns]
                 }
             }
@@ -173,6 +295,37 @@ proc ::nialsizer::characterize::write_tables {out lengths folder} {
             close $channel
         }
     }
+}
+
+# TERMINAL VALUES
+
+# The model's id, gm and gds are the channel's alone. The drain also passes
+# the impact-ionisation current isub to the body, which grows with VDS, and
+# the drain junction's current ibd, which holds ngspice's gmin of 1 pS. The
+# tables add both to id, the slope of isub along VGS to gm, and to gds the
+# junction's gbd and the change of isub between the sweeps a terminal step
+# below and above the plane. A value that is not positive could not be
+# read on a log scale, so the characterization fails there.
+proc ::nialsizer::characterize::terminal {vgs model isub ibd gbd below above where} {
+    variable terminal_step
+    lassign $model id gm gds
+    set last [expr {[llength $vgs] - 1}]
+    set result {id {} gm {} gds {}}
+    for {set row 0} {$row <= $last} {incr row} {
+        set before [expr {$row == 0 ? 0 : $row - 1}]
+        set after [expr {$row == $last ? $last : $row + 1}]
+        set slope [expr {([lindex $isub $after] - [lindex $isub $before]) / ([lindex $vgs $after] - [lindex $vgs $before])}]
+        set rise [expr {([lindex $above $row] - [lindex $below $row]) / (2 * $terminal_step)}]
+        set values [list [expr {[lindex $id $row] + [lindex $isub $row] - [lindex $ibd $row]}] \
+            [expr {[lindex $gm $row] + $slope}] [expr {[lindex $gds $row] + [lindex $gbd $row] + $rise}]]
+        foreach column {id gm gds} value $values {
+            if {!($value > 0)} {
+                error "characterization of $where: terminal $column [format %.4g $value] is not positive at VGS [lindex $vgs $row] V"
+            }
+            dict lappend result $column $value
+        }
+    }
+    return $result
 }
 
 proc ::nialsizer::characterize::format_rows {l vsb vds columns} {

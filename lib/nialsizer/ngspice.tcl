@@ -100,39 +100,48 @@ proc ::nialsizer::ngspice::read_vectors {folder file names rows} {
     }
     set channel [open $path]
     set header [gets $channel]
+    set text [read $channel]
+    close $channel
     set columns [regexp -all -inline {\S+} $header]
+    set width [llength $columns]
     set indices {}
     foreach name $names {
         set index [lsearch -exact $columns $name]
         if {$index < 0} {
-            close $channel
             error "ngspice run in $folder failed: vector $name is missing from $file"
         }
-        dict set indices $name $index
+        lappend indices $index
     }
-    set values [dict create]
-    foreach name $names {
-        dict set values $name {}
-    }
+
+    # Rows as Tcl lists, which a row of numbers is
     set count 0
-    while {[gets $channel line] >= 0} {
+    foreach index $indices {
+        set found($index) {}
+    }
+    foreach line [split $text \n] {
         if {[string trim $line] eq ""} continue
-        set cells [regexp -all -inline {\S+} $line]
-        if {[llength $cells] != [llength $columns]} {
-            close $channel
-            error "ngspice run in $folder failed: row [expr {$count + 1}] of $file holds [llength $cells] cells, not [llength $columns]"
-        }
         incr count
-        dict for {name index} $indices {
-            set cell [lindex $cells $index]
-            if {![::nialsizer::finite $cell]} {
-                close $channel
-                error "ngspice run in $folder failed: row $count of $file holds '$cell' for $name"
-            }
-            dict lappend values $name $cell
+        if {[catch {llength $line} cells] || $cells != $width} {
+            set cells [llength [regexp -all -inline {\S+} $line]]
+            error "ngspice run in $folder failed: row $count of $file holds $cells cells, not $width"
+        }
+        foreach index $indices {
+            lappend found($index) [lindex $line $index]
         }
     }
-    close $channel
+
+    # Numbers only, since Tcl takes nan and inf for doubles
+    set values [dict create]
+    foreach name $names index $indices {
+        set row 0
+        foreach cell $found($index) {
+            incr row
+            if {![string is double -strict $cell] || $cell != $cell || abs($cell) >= 1e308} {
+                error "ngspice run in $folder failed: row $row of $file holds '$cell' for $name"
+            }
+        }
+        dict set values $name $found($index)
+    }
     if {$count != $rows} {
         error "ngspice run in $folder failed: $file holds $count rows, not $rows"
     }

@@ -194,7 +194,14 @@ proc ::nialsizer::report::markdown {design spec result sizes generator} {
         }
         lappend out "$line."
     }
-    lappend out "- The two currents settled in [dict get $result rounds] rounds at the final lengths, each solved with the other held."
+    set descents [dict get $result descents]
+    set rounds [dict get $result rounds]
+    set rounds [expr {$rounds == 1 ? "one round" : "$rounds rounds"}]
+    if {$descents == 0} {
+        lappend out "- The two currents settled in $rounds at the final lengths, each solved with the other held, and no smaller tail with its own least M7 held every rule."
+    } else {
+        lappend out "- The two currents settled in $rounds at the final lengths, each solved with the other held, after [expr {$descents == 1 ? "one descent" : "$descents descents"}] to a tail two fingers smaller with its own least M7 that held every rule."
+    }
     set wiring [dict get $design wiring]
     lappend out [format "- Wiring counted on node 1 %.0f fF, on the tail %.0f fF, on OUT %.0f fF, on the bias node %.0f fF and from the bias node to OUT %.0f fF." \
         {*}[lmap net {node1 tail out bias bias_out} {expr {[dict get $wiring $net] * 1e15}}]]

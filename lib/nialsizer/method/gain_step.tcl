@@ -90,8 +90,7 @@ proc ::nialsizer::method::estimated_vds {design corners} {
 }
 
 # The drawn lengths up to the longest that layout/cells can draw for the
-# device. Where it can draw none, as for the netlist-only nmos-input
-# variant, every drawn length is taken.
+# device
 proc ::nialsizer::method::drawable {drawn device longest} {
     set result {}
     foreach l $drawn {
@@ -99,8 +98,19 @@ proc ::nialsizer::method::drawable {drawn device longest} {
             lappend result $l
         }
     }
-    if {[llength $result] == 0} {
-        return $drawn
-    }
     return $result
+}
+
+# The longest length of each role must have the finger and the dummy cell
+# of the role's device, because the tiler draws only those (review R24).
+proc ::nialsizer::method::check_cells {design} {
+    variable mirrored
+    foreach role {input load cs source} type {pfet nfet nfet pfet} {
+        set device [expr {$mirrored ? [dict get {nfet pfet pfet nfet} $type] : $type}]
+        set l [dict get $design longest $role]
+        if {![::nialsizer::kit::has_cells $device $l]} {
+            return -code error -errorcode {NIALSIZER CELLS} \
+                "design file [dict get $design path]: longest $role [format %g $l] um has no finger and dummy cell of the $device in layout/cells, and the sizer takes only lengths that the tiler can draw (review R24)"
+        }
+    }
 }

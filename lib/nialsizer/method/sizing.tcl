@@ -134,6 +134,7 @@ proc ::nialsizer::method::size_at {design spec corners lengths {start {}}} {
         [dict create gbw $gbw_target slew $slew_target p2_ratio $p2_ratio]]
     set vsd1 $first_vsd1
     variable sized_blocks {}
+    set descents 0
     for {set round 1} {$round <= $sizing_rounds} {incr round} {
         progress [format "round %d at L6 %g um, M5 %d and M7 %d fingers" $round [dict get $lengths cs] $n5 $n7]
         set output [least_count [list [namespace current]::output_rule $block $n5 $vsd1] $n7 2 "the output current"]
@@ -148,15 +149,48 @@ proc ::nialsizer::method::size_at {design spec corners lengths {start {}}} {
         set n7 $next7
         set vsd1 $next_vsd1
         if {$settled} {
+            set lower [lower_tail $block $n5 $n7 $vsd1]
+            if {$lower ne ""} {
+                lassign $lower n5 n7
+                incr descents
+                progress [format "a tail of M5 %d with M7 %d holds every rule, so the rounds go on from there" $n5 $n7]
+
+                # Each descent takes two fingers off M5, so the rounds
+                # start afresh without losing the bound by count.
+                set round 0
+                continue
+            }
             if {[dict get $sized provisional]} {
                 choose_resistor $design [dict get $sized sizes] $corners [dict get $sized points]
             }
             set sized [with_half_cc $design $corners $sized]
-            return [dict merge $sized [dict create rounds $round gbw_target $gbw_target slew_target $slew_target \
-                binding [dict create tail $tail output $output]]]
+            return [dict merge $sized [dict create rounds $round descents $descents gbw_target $gbw_target \
+                slew_target $slew_target binding [dict create tail $tail output $output]]]
         }
     }
     error "the tail and output currents do not settle in $sizing_rounds rounds"
+}
+
+# A tail one step smaller with its own least M7, where that pair holds the
+# tail's rules too. Neither edge rises steadily with M7, since M6 and C1
+# grow with it, so the rounds can settle on a pair of counts above a
+# smaller pair that holds every rule.
+proc ::nialsizer::method::lower_tail {block n5 n7 vsd1} {
+    if {$n5 <= 2} {
+        return ""
+    }
+    set lower [expr {$n5 - 2}]
+    if {[catch {least_count [list [namespace current]::output_rule $block $lower $vsd1] $n7 2 "the output current"} output options]} {
+        if {[lrange [dict get $options -errorcode] 0 1] eq {NIALSIZER CEILING}} {
+            return ""
+        }
+        return -options $options $output
+    }
+    set n7_lower [lindex $output 0]
+    if {[dict get [tail_rule $block $n7_lower $vsd1 $lower] ratio] > 1.0} {
+        return ""
+    }
+    return [list $lower $n7_lower]
 }
 
 # The tail's rule at n5 fingers of M5: GBW and both edges against their
@@ -404,6 +438,7 @@ proc ::nialsizer::method::size {design spec tables} {
     variable mirrored
     set root $tables
     set mirrored [expr {[dict get $design input] eq "nmos"}]
+    check_cells $design
     set corners [dict get $spec corners]
     set drawn [::nialsizer::lut::axis [handle [lindex $corners 0] nfet] l]
     set tried {}

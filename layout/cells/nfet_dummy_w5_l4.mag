@@ -1,0 +1,30 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< mvndiff >>
+rect 0 0 60 1000
+rect 860 0 920 1000
+<< mvnfet >>
+rect 60 0 860 1000
+<< mvndc >>
+rect 12 12 46 988
+rect 874 12 908 988
+<< poly >>
+rect 60 -30 860 0
+rect 60 1000 860 1110
+<< pc >>
+rect 70 1060 850 1094
+<< locali >>
+rect 12 -4 46 1004
+rect 874 -4 908 1004
+rect 70 1044 850 1110
+<< viali >>
+rect 12 20 46 980
+rect 874 20 908 980
+rect 80 1060 840 1094
+<< metal1 >>
+rect -3 8 61 1130
+rect 859 8 923 1130
+rect -3 1050 923 1130
+<< end >>

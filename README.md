@@ -37,7 +37,7 @@ Our note "Characterization" in doc/ describes the grid, the runner, the lookup a
 bin/nial-sizer size designs/opamp10.tcl
 ```
 
-It writes sizes.tcl, report.md and opamp10.spice into build/opamp10/, and prints a line for each sizing of the block that it tries, so that a user sees it work. The tail current is the least that meets GBW and both slew edges at every corner, and the output current the least that holds p2 at 2.3 times gm1/Cc, each solved down as well as up with the other held. Where p2 or MR's window cannot be held at a long L6, L6 steps down before the sizer fails, and each refusal names its rule, corner and figure. report.md holds every predicted figure at every corner and the rows that the prediction meets or misses. netlist/opamp10.spice is the committed netlist, which `make netlist` copies from the build after a change, and the sign-off fails when the two differ. Our note "Sizing method" in doc/ describes the steps, the models behind the predictions and how they compare with ngspice.
+It writes sizes.tcl, report.md and opamp10.spice into build/opamp10/, and prints a line for each sizing of the block that it tries, so that a user sees it work. The tail current is the least that meets GBW and both slew edges at every corner, and the output current the least that holds p2 at 2.3 times gm1/Cc, each solved down as well as up with the other held. Once neither moves, a tail one step smaller is tried with its own least output current, and the rounds go on from there if that pair holds every rule. Where p2 or MR's window cannot be held at a long L6, L6 steps down before the sizer fails, and each refusal names its rule, corner and figure. report.md holds every predicted figure at every corner and the rows that the prediction meets or misses. netlist/opamp10.spice is the committed netlist, which `make netlist` copies from the build after a change, and the sign-off fails when the two differ. Our note "Sizing method" in doc/ describes the steps, the models behind the predictions and how they compare with ngspice.
 
 ## Worked figures
 
@@ -86,13 +86,26 @@ With an ssh login file, parallel copies each folder to the machine that takes it
 
 The cells in layout/cells/ are hand-written Magic files. A finger cell holds one gate finger 5 um wide with 0.3 um of source and drain, their contacts on metal1 and a gate contact pad above the diffusion. Its dummy joins gate, source and drain on metal1. Magic draws the thick-oxide marker from the medium-voltage device types when it writes GDS.
 
+Both devices have a finger and a dummy at each of the eight lengths of the device tables, so the tiler can draw every length that the sizer picks. For one device the cells differ only in the gate's length. The tiler's tests place every pair in a small block that passes Magic's full rules and the ring check. `nial-sizer size` refuses a design whose longest length of a role has no finger and dummy cell of the role's device.
+
 | cells | device | L | used in opamp10 by |
 |---|---|---|---|
+| pfet_finger_w5_l0p5, pfet_dummy_w5_l0p5 | pfet_g5v0d10v5 | 0.5 um | none |
+| pfet_finger_w5_l0p6, pfet_dummy_w5_l0p6 | pfet_g5v0d10v5 | 0.6 um | none |
+| pfet_finger_w5_l0p8, pfet_dummy_w5_l0p8 | pfet_g5v0d10v5 | 0.8 um | none |
+| pfet_finger_w5_l1, pfet_dummy_w5_l1 | pfet_g5v0d10v5 | 1 um | none |
 | pfet_finger_w5_l1p5, pfet_dummy_w5_l1p5 | pfet_g5v0d10v5 | 1.5 um | M1, M2, M5, M7, M8 |
+| pfet_finger_w5_l2, pfet_dummy_w5_l2 | pfet_g5v0d10v5 | 2 um | none |
+| pfet_finger_w5_l3, pfet_dummy_w5_l3 | pfet_g5v0d10v5 | 3 um | none |
+| pfet_finger_w5_l4, pfet_dummy_w5_l4 | pfet_g5v0d10v5 | 4 um | none |
+| nfet_finger_w5_l0p5, nfet_dummy_w5_l0p5 | nfet_g5v0d10v5 | 0.5 um | none |
+| nfet_finger_w5_l0p6, nfet_dummy_w5_l0p6 | nfet_g5v0d10v5 | 0.6 um | M6 |
+| nfet_finger_w5_l0p8, nfet_dummy_w5_l0p8 | nfet_g5v0d10v5 | 0.8 um | MR |
 | nfet_finger_w5_l1, nfet_dummy_w5_l1 | nfet_g5v0d10v5 | 1 um | M3, M4 |
-| nfet_finger_w5_l0p6, nfet_dummy_w5_l0p6 | nfet_g5v0d10v5 | 0.6 um | M6, MR |
-| pfet_finger_w5_l1, pfet_dummy_w5_l1 | pfet_g5v0d10v5 | 1 um | none, the first pair array |
-| nfet_finger_w5_l2, nfet_dummy_w5_l2 | nfet_g5v0d10v5 | 2 um | none, the first load array |
+| nfet_finger_w5_l1p5, nfet_dummy_w5_l1p5 | nfet_g5v0d10v5 | 1.5 um | none |
+| nfet_finger_w5_l2, nfet_dummy_w5_l2 | nfet_g5v0d10v5 | 2 um | none |
+| nfet_finger_w5_l3, nfet_dummy_w5_l3 | nfet_g5v0d10v5 | 3 um | none |
+| nfet_finger_w5_l4, nfet_dummy_w5_l4 | nfet_g5v0d10v5 | 4 um | none |
 | mim_w10_l10 | cap_mim_m3_1 | 10 um | CC, bottom plate on metal3, top plate through via3 to metal4 |
 
 ## Layout
