@@ -420,7 +420,7 @@ proc ::nialsizer::characterize::run {out jobs {pairs {}}} {
 }
 
 # Every table is read back as the sizer reads it, so that a plane left out
-# fails here. The sweep files are some 20 MB a pair, so only the deck and
+# fails here. The sweep files are some 60 MB a pair, so only the deck and
 # its log stay.
 proc ::nialsizer::characterize::pair_done {out name folder} {
     variable lengths

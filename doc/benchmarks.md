@@ -21,6 +21,15 @@ The baseline loads the library 8 times as often and takes 7.64 times the wall ti
 
 In the CI run of commit d34b551 on a clean clone held to 2 cores, `make characterize` of the seven pairs and the three MIM corners took 34.4 s by the command's last progress line, which includes writing and reading back every table. The whole CI run took 47 s. The grid has since gained two VDS planes and five columns. In the CI run of commit 04f37dd, also on a clean clone held to 2 cores, the same step took 57.4 s, and the whole CI run, which now sizes opamp10 twice, once in `make size` and once in the unit tests, took 178 s.
 
+At commit f7b75f2 each plane is swept three times, at its VDS and 5 mV below and above it, for the terminal gds, and the nfet has seven VSB planes in place of four. We ran the script again at that commit, on cores 2 to 7 of the same machine while the CI run of the same commit held cores 0 and 1.
+
+| run | processes | library loads | wall | peak memory |
+|---|---|---|---|---|
+| as built, one process | 1 | 1 | 15.1 s | 78 MB |
+| one process per L | 8 | 8 | 41.4 s | 78 MB |
+
+The library is still loaded once per pair. The sweeps now take most of the process's time, so the baseline with eight loads takes only 2.75 times as long. In that CI run, on a clean clone held to 2 cores, `make characterize` took 106.5 s by its last progress line, and the whole CI run 548 s. Writing a pair's tables from its sweep files takes some 10 s of one core, and the pairs are written one after another as they finish.
+
 ## Yield samples per minute
 
 `tclsh bench/yield-rate.tcl` runs the same 8 samples from seed 1 twice in one call, with -j 1 and then -j 4, each in its own copy of the sized netlist under build/bench/yield/. A sample is one ngspice process with the loop, slew and supply benches.

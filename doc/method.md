@@ -39,7 +39,7 @@ The specification is signoff/opamp10.limits.toml, read by the sizer's own TOML r
 | ibias | 20 uA | reference current at ibias_scale 1 |
 | finger_um | 5 | unit finger, which must be the tables' finger |
 | gmid | input 12, load 9, cs 10, source 8, tail 8 | operating points by role |
-| longest | input 1.5, load 4, cs 1, source 4 um | the longest length the gain step may take |
+| longest | input 1.5, load 4, cs 1, source 1.5 um | the longest length the gain step may take, which must have cells |
 | cc_ratio | 0.2 | Cc over CL |
 | cc_units | not set | Cc in whole MIM units by hand, in place of cc_ratio, and even |
 | node1_wiring | 50 fF | wiring allowance on node 1 |
@@ -67,6 +67,8 @@ Every condition is checked at every corner of the specification with that corner
 
 Each current is solved down as well as up with the other held, and the two take turns, the output current first, until neither moves. A round costs a few sizings of the block at every corner.
 
+Neither edge rises steadily with M7, since M6 and C1 grow with it, so the rounds can settle on a pair of counts above a smaller pair that also holds every rule. Once the rounds settle, the sizer tries the tail one step smaller with its own least M7. Where that pair meets GBW and both edges, the rounds go on from it, and otherwise the settled pair is kept. Each such descent takes two fingers off M5, so it ends by count.
+
 - A probe sizes the block at one finger count and gives the worst corner's ratio of need to reach, with the corner and rule that bind. The next probe jumps to where that ratio would reach one, the ratio taken to fall as a power of the count fitted to the last two probes, and lands 1 % past it when it goes up.
 - The search ends when the least count known to meet the rule is one step of two fingers above the greatest known to miss it. report.md gives both with their figures.
 - A probe that raises a count by 10 % or more and brings its ratio less than 1 % closer has met a ceiling. For p2 this is C1 growing with M6 as fast as gm6, so p2 cannot be held at that L6.
@@ -90,7 +92,7 @@ The DC gain row is split evenly, half its dB to each stage and half of each stag
 
 The row is stretch for opamp10, so the shortfall is reported and does not stop the sizer. Where L6 could not meet its share and a binding row is missed, L6 then steps down one length at a time, which trades gain for a smaller C1 and so for less output current. Where no shorter L6 meets every binding row, the sizing that misses fewest rows, then draws least current, is kept.
 
-The gain step, the trade and MR take only lengths for which layout/cells holds both a finger and a dummy cell of the device, so that the tiler can draw what the sizer keeps. A device with no such length, as in the netlist-only nmos-input variant, takes every drawn length.
+The gain step, the trade and MR take only lengths for which layout/cells holds both a finger and a dummy cell of the device, so that the tiler can draw what the sizer keeps (review R24). layout/cells holds both cells of both devices at every length of the tables, and `size` refuses a design whose longest length of a role has no such cells, naming the rule.
 
 ## Small-signal model
 
@@ -125,11 +127,11 @@ The sizer counts a wiring capacitance on node 1, on the tail, on OUT, on the bia
 | bias node to OUT | 80 fF | none |
 
 - The sign-off's slew bench on the extracted block reads the rising edge slower than the row at slow_hot_low and sf_cold_low, so the slew row is missed and stands in signoff/pending with the figures of the last run. A probe of that deck at slow_hot_low on an earlier extraction of the block, run with one net's wiring removed at a time, read the edge 0.74 V/us faster without the tail's, 0.69 without OUT's, 0.52 without the bias node's and 0.22 without node 1's.
-- Given the whole extracted wiring, the sizer of commit cd5892e takes M5 from 14 to 18 fingers for the rising edge at sf_cold_low, and M7 from 162 to 244 fingers, since the larger tail raises gm1 and p2 must follow it. It then predicts 1129 uA at fs_hot_high against the current row's 800 (tests/size.test, size-wiring-tail). At 3cefe74 a scratch sizing with the same wiring but 128 fF on node 1 had raised M7 to 222 fingers for the edge, with L6 at 0.5 um, and asked for 1036 uA.
+- Given the whole extracted wiring, the sizer of commit cd5892e takes M5 from 14 to 18 fingers for the rising edge at sf_cold_low, and M7 from 162 to 244 fingers, since the larger tail raises gm1 and p2 must follow it. It then predicts 1129 uA at fs_hot_high against the current row's 800 (tests/size.test, size-wiring-tail). The sizer of commit f7b75f2, with terminal values in the tables and cells at every length, takes M5 to 18, M7 to 230 and L6 down to 0.5 um, and predicts 1074 uA. At 3cefe74 a scratch sizing with the same wiring but 128 fF on node 1 had raised M7 to 222 fingers for the edge, with L6 at 0.5 um, and asked for 1036 uA.
 
 ## opamp10 as sized
 
-The sizes and figures below come from `make size` at commit cd5892e. Against 3cefe74 only M7 differs, 162 fingers against 164, since M7 is now the least count that holds p2 and the rising edge no longer raises it.
+The sizes and figures below come from `make size` at commit f7b75f2. Against cd5892e only MR differs, 4 fingers at 0.8 um against 3 at 0.6 um, since MR now chooses among every length, and 3 fingers at 0.6 um no longer lie within 5 % of the best centring in its window.
 
 | device | type | L (um) | fingers |
 |---|---|---|---|
@@ -139,20 +141,22 @@ The sizes and figures below come from `make size` at commit cd5892e. Against 3ce
 | M6 | nfet | 0.6 | 30 |
 | M7 | pfet | 1.5 | 162 |
 | M8 | pfet | 1.5 | 6 |
-| MR | nfet | 0.6 | 3 |
+| MR | nfet | 0.8 | 4 |
 | CC | 10 by 10 um MIM | | 10 units |
 
 | row | limit | predicted worst | corner |
 |---|---|---|---|
 | gbw | at least 10 MHz | 12.64 MHz | slow_hot_low |
-| phase_margin | at least 60 deg | 71.0 deg | fs_hot_high |
-| slew | at least 10 V/us | 11.06 V/us | sf_cold_low |
-| current | at most 800 uA | 765.8 uA | fs_hot_high |
-| dc_gain, stretch | at least 80 dB | 57.1 dB | fs_hot_high |
+| phase_margin | at least 60 deg | 71.2 deg | fs_hot_high |
+| slew | at least 10 V/us | 11.05 V/us | sf_cold_low |
+| current | at most 800 uA | 768.7 uA | fs_hot_high |
+| dc_gain, stretch | at least 80 dB | 56.7 dB | fs_hot_high |
 
-- M5 binds on the rising edge at sf_cold_low, 1.005 of its need with 14 fingers, and 12 fingers would give 0.888. M7 binds on p2 at fs_hot_high, 1.010 of its need with 162 fingers, and 160 would give 0.997.
-- The DC gain row is missed by 22.9 dB. L6 of 1 um predicted 67.7 dB but 1442 uA at fs_hot_high, so the trade took L6 to 0.6 um, the next length with cells. At fs_hot_high the pair has only 0.3 V across it at vcm.
-- With Cc halved the predicted phase margin is 52.7 to 63.6 degrees, under the row at tt, fast_cold_high and fs_hot_high, which the half_cc fault needs.
+- M5 binds on the rising edge at sf_cold_low, 1.004 of its need with 14 fingers, and 12 fingers would give 0.887. M7 binds on p2 at fs_hot_high, 1.012 of its need with 162 fingers, and 160 would give 0.999.
+- At L6 0.6 um the rounds first settled at M5 16 and M7 196, which hold every rule. The descent then found M5 14 with its least M7 of 162 holding every rule too (tests/size.test, size-descent). The larger pair draws 921 uA at fs_hot_high. In an uncommitted run of this change before the descent was written, the trade kept it as missing the current row, stepped on to L6 0.5 um and still missed two binding rows there, with 887 uA at fs_hot_high.
+- The DC gain row is missed by 23.3 dB. L6 of 1 um predicted 66.6 dB but 1430 uA at fs_hot_high, and 0.8 um 59.5 dB and 1040 uA, so the trade took L6 to 0.6 um. At fs_hot_high the pair has only 0.3 V across it at vcm.
+- The source lengths stop at 1.5 um in the design file. With 4 um allowed the gain step takes 3 um, whose share it meets, and M7 then needs 344 fingers for 1.0 dB more DC gain and 21 uA more current at fs_hot_high.
+- With Cc halved the predicted phase margin is 52.8 to 63.6 degrees, under the row at tt, fast_cold_high and fs_hot_high, which the half_cc fault needs.
 - With the input at 0.2 V at fs_hot_high, M1 and M2 are predicted out of saturation, and the buffer's output above its input. The method holds only M5 at the ends, so this stands in signoff/pending as a weakness of the design.
 
 ## Worked figures of the write-ups
@@ -234,30 +238,30 @@ designs/opamp10_nmos.tcl sizes the same topology with an NMOS input pair, for it
 
 ## Against ngspice
 
-`make check` runs the three benches on the sized netlist at every corner of the specification and writes build/opamp10/check.md. It compares gm, ID, gds, VDS and VDSAT of every device, node 1, the mirror node, the tail, Rz, node 1 at the rising edge's 50 % point, GBW, phase margin, DC gain, both edges and the supply current with the sizer's prediction, and VDS and VDSAT of every device with the input at both ends of its range. At tt it also reads the phase margin again from an open-loop AC run and with half the MIM units, and sets the falling edge, the supply current and GBW against hand figures from ngspice's own operating point. The tables below are from build/opamp10/check.md of the CI run of commit cd5892e on a clean clone.
+`make check` runs the three benches on the sized netlist at every corner of the specification and writes build/opamp10/check.md. It compares gm, ID, gds, VDS and VDSAT of every device, node 1, the mirror node, the tail, Rz, node 1 at the rising edge's 50 % point, GBW, phase margin, DC gain, both edges and the supply current with the sizer's prediction, and VDS and VDSAT of every device with the input at both ends of its range. At tt it also reads the phase margin again from an open-loop AC run and with half the MIM units, and sets the falling edge, the supply current and GBW against hand figures from ngspice's own operating point. The tables below are from build/opamp10/check.md of the CI run of commit f7b75f2 on a clean clone. ID, gm and gds of ngspice are the values that each device's terminals see, read from one finger at the bias that the supply bench gave it (our note "Characterization", section "Terminal values"). Before that commit the tables and the check both read the model's own values. At fs_hot_high M7's own gds is 23.3 uS against 37.3 uS at its terminals, but beside M6's 296 uS that moved the predicted DC gain by only 0.4 dB.
 
 | figure | tolerance | worst error | corner |
 |---|---|---|---|
-| ID, gm | 3 % | -0.5 % (M6) | fast_cold_high |
-| gds | 10 % | +1.8 % (M1) | fs_hot_high |
+| ID, gm | 3 % | +0.6 % (gm of M6) | fast_cold_high |
+| gds | 10 % | +1.9 % (M1) | fs_hot_high |
 | VDS | 10 mV | 1 mV | tt |
 | VDSAT | 10 % | +0.4 % (M2) | fast_cold_high |
-| node 1, mirror node, tail | 10 mV | 1 mV | fs_hot_high |
-| Rz | 5 % | +3.3 % | tt_low |
-| node 1 at the rising edge's 50 % point | 20 mV | 3 mV | fast_cold_high |
-| GBW | 10 % | +5.0 % | fs_hot_high |
+| node 1, mirror node, tail | 10 mV | under 1 mV | tt |
+| Rz | 5 % | +2.1 % | tt_low |
+| node 1 at the rising edge's 50 % point | 20 mV | 5 mV | fs_hot_high |
+| GBW | 10 % | +4.8 % | fs_hot_high |
 | phase margin | 5 deg | +0.7 deg | slow_hot_low |
-| DC gain | 3 dB | +0.4 dB | fast_cold_high |
-| rising edge | 10 % | -8.0 % | fast_cold_high |
-| falling edge | 10 % | +11.8 %, listed | fs_hot_high |
-| supply current | 3 % | -0.5 % | fast_cold_high |
+| DC gain | 3 dB | -0.3 dB | fs_hot_high |
+| rising edge | 10 % | -8.2 % | fast_cold_high |
+| falling edge | 10 % | +11.7 %, listed | fs_hot_high |
+| supply current | 3 % | 0.0 % | tt |
 
 | second reading at tt | tolerance | error |
 |---|---|---|
 | phase margin, loop probe against the open-loop run | 2 deg | 0.0 deg |
-| phase margin with half the MIM units, predicted against the loop probe | 5 deg | -1.4 deg |
+| phase margin with half the MIM units, predicted against the loop probe | 5 deg | -1.3 deg |
 | falling edge against Itail/Cc | 15 % | -11.6 % |
-| supply current against the currents of M8, M5 and M7 | 1 % | +0.1 % |
+| supply current against the currents of M8, M5 and M7 | 1 % | +0.2 % |
 | GBW against gm1/(2π Cc) | 25 % | -14.9 % |
 
 The figures are from `make check` at commit 4f63549, on the same sizes as above. p1, the zero, C1 and the load on OUT are compared only through the loop figures.

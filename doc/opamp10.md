@@ -1,20 +1,20 @@
 # opamp10
 
-opamp10 is a PMOS-input two-stage Miller op-amp for 2.5 V, a 10 pF load and 10 MHz, sized by nial-sizer from designs/opamp10.tcl and tiled from its sizes by layout/tile.tcl. The rows below come from `signoff run signoff/opamp10.toml` in the CI run of commit cd5892e on a clean clone, on the netlist that the sign-off extracts from the layout, at the six corners of the specification and in 30 mismatch samples at tt_low. The schematic column comes from `signoff sim` of the three benches with `--schematic` in that clone.
+opamp10 is a PMOS-input two-stage Miller op-amp for 2.5 V, a 10 pF load and 10 MHz, sized by nial-sizer from designs/opamp10.tcl and tiled from its sizes by layout/tile.tcl. The rows below come from `signoff run signoff/opamp10.toml` in the CI run of commit f7b75f2 on a clean clone, on the netlist that the sign-off extracts from the layout, at the six corners of the specification and in 30 mismatch samples at tt_low. The schematic column comes from `signoff sim` of the three benches with `--schematic` in that clone.
 
 | Row | Limit | After extraction | Where | On the schematic | Where | Status |
 |---|---|---|---|---|---|---|
-| unity-gain frequency of the loop gain | at least 10 MHz | 11.331 | slow_hot_low | 12.090 | slow_hot_low | met |
-| phase margin from the loop-gain probe | at least 60 deg | 69.640 | fs_hot_high | 71.331 | fs_hot_high | met |
-| slower of the rising and falling edges | at least 10 V/us | 9.9414 | slow_hot_low | 11.474 | slow_hot_low | missed |
+| unity-gain frequency of the loop gain | at least 10 MHz | 11.320 | slow_hot_low | 12.084 | slow_hot_low | met |
+| phase margin from the loop-gain probe | at least 60 deg | 69.621 | fs_hot_high | 71.336 | fs_hot_high | met |
+| slower of the rising and falling edges | at least 10 V/us | 9.9234 | slow_hot_low | 11.456 | slow_hot_low | missed |
 | total supply current, reference branch included | at most 800 uA | 768.71 | fs_hot_high | 768.71 | fs_hot_high | met |
 | open-loop DC gain | at least 80 dB | 56.965 | fs_hot_high | 56.965 | fs_hot_high | missed (stretch) |
-| gbw_mismatch | at least 10 MHz | 17.296 | tt_low sample 11 | 18.224 | tt_low sample 15 | met |
-| phase_margin_mismatch | at least 60 deg | 74.519 | tt_low sample 7 | 76.367 | tt_low sample 21 | met |
-| slew_mismatch | at least 10 V/us | 13.159 | tt_low sample 12 | 15.308 | tt_low sample 15 | met |
-| current_mismatch | at most 800 uA | 641.32 | tt_low sample 16 | 635.95 | tt_low sample 23 | met |
+| gbw_mismatch | at least 10 MHz | 17.173 | tt_low sample 2 | 18.207 | tt_low sample 15 | met |
+| phase_margin_mismatch | at least 60 deg | 74.826 | tt_low sample 13 | 76.533 | tt_low sample 21 | met |
+| slew_mismatch | at least 10 V/us | 13.216 | tt_low sample 25 | 15.281 | tt_low sample 15 | met |
+| current_mismatch | at most 800 uA | 641.95 | tt_low sample 6 | 635.95 | tt_low sample 23 | met |
 
-Extraction takes 6 % off GBW and 1.7 degrees off the phase margin at their worst corners, and 13 % off the rising edge at slow_hot_low. That edge misses the slew row, at slow_hot_low and at sf_cold_low (9.99 V/us). Our note "Sizing method" in doc/ gives the wiring that the extraction finds on each node and what the sizer asks for when it is told of it. The miss stands in signoff/pending, and so does the stretch DC gain row, 23.0 dB short at fs_hot_high where the sizer had to shorten M6 to hold the current row.
+Extraction takes 6 % off GBW and 1.7 degrees off the phase margin at their worst corners, and 13 % off the rising edge at slow_hot_low. That edge misses the slew row, at slow_hot_low and at sf_cold_low (9.98 V/us). Our note "Sizing method" in doc/ gives the wiring that the extraction finds on each node and what the sizer asks for when it is told of it. The miss stands in signoff/pending, and so does the stretch DC gain row, 23.0 dB short at fs_hot_high where the sizer had to shorten M6 to hold the current row.
 
 ## Ports
 
@@ -38,14 +38,14 @@ Every transistor is sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5
 | M6 | second stage | nfet | 0.6 | 30 |
 | M7 | output source | pfet | 1.5 | 162 |
 | M8 | bias diode on IBIAS | pfet | 1.5 | 6 |
-| MR | nulling resistor, gate on VDD, body on node 1 | nfet | 0.6 | 3 |
+| MR | nulling resistor, gate on VDD, body on node 1 | nfet | 0.8 | 4 |
 | CC | Miller capacitor | MIM | | 10 units |
 
 Every row of fingers ends on a dummy at both sides, and the netlist holds the same dummies, on the potential of the well or substrate that holds them. Our note "Sizing method" in doc/ gives the sizer's predictions for these sizes and how they compare with ngspice.
 
 ## Layout
 
-The block measures 244.1 by 94.8 um, 23148 um² by the sign-off's area figure, in the CI run of commit cd5892e. DRC in the kit's KLayout deck and in Magic's full rules, whose LU.2 and LU.3 hold every diffusion within 15 um of a tap, finds no violation, and LVS matches 285 devices and 6 ports, with the dummies in.
+The block measures 244.1 by 94.8 um, 23148 um² by the sign-off's area figure, in the CI run of commit f7b75f2. DRC in the kit's KLayout deck and in Magic's full rules, whose LU.2 and LU.3 hold every diffusion within 15 um of a tap, finds no violation, and LVS matches 286 devices and 6 ports, with the dummies in.
 
 ![opamp10 as built, drawn by layout/render.py from build/opamp10/opamp10.gds](opamp10.png)
 
