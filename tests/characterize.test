@@ -89,6 +89,22 @@ test runner-nan {a value that ngspice wrote as nan fails} -body {
     refused {::nialsizer::ngspice::read_vectors $folder out.txt v(middle) 3}
 } -match glob -result {ngspice run in */nan_output failed: row 2 of out.txt holds 'nan' for v(middle)}
 
+test runner-garbled-row {a row that does not read as numbers fails, naming the row} -body {
+    set folder [makeDirectory garbled_output]
+    set channel [open [file join $folder out.txt] w]
+    puts $channel " v-sweep          v(middle)\n 0.0 0.0\n 0.5 \{0.25\n 1.0 0.5"
+    close $channel
+    refused {::nialsizer::ngspice::read_vectors $folder out.txt v(middle) 3}
+} -match glob -result {ngspice run in */garbled_output failed: row 2 of out.txt is no row of numbers}
+
+test runner-short-row {a row with a cell missing fails, naming the row} -body {
+    set folder [makeDirectory short_output]
+    set channel [open [file join $folder out.txt] w]
+    puts $channel " v-sweep          v(middle)\n 0.0 0.0\n 0.5\n 1.0 0.5"
+    close $channel
+    refused {::nialsizer::ngspice::read_vectors $folder out.txt v(middle) 3}
+} -match glob -result {ngspice run in */short_output failed: row 2 of out.txt holds 1 cells, not 2}
+
 test runner-parallel {parallel runs finish each folder once and collect every failure} -body {
     set finished {}
     set message [refused {

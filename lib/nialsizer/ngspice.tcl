@@ -121,8 +121,10 @@ proc ::nialsizer::ngspice::read_vectors {folder file names rows} {
     foreach line [split $text \n] {
         if {[string trim $line] eq ""} continue
         incr count
-        if {[catch {llength $line} cells] || $cells != $width} {
-            set cells [llength [regexp -all -inline {\S+} $line]]
+        if {[catch {llength $line} cells]} {
+            error "ngspice run in $folder failed: row $count of $file is no row of numbers"
+        }
+        if {$cells != $width} {
             error "ngspice run in $folder failed: row $count of $file holds $cells cells, not $width"
         }
         foreach index $indices {
@@ -130,13 +132,12 @@ proc ::nialsizer::ngspice::read_vectors {folder file names rows} {
         }
     }
 
-    # Numbers only, since Tcl takes nan and inf for doubles
     set values [dict create]
     foreach name $names index $indices {
         set row 0
         foreach cell $found($index) {
             incr row
-            if {![string is double -strict $cell] || $cell != $cell || abs($cell) >= 1e308} {
+            if {![::nialsizer::finite $cell]} {
                 error "ngspice run in $folder failed: row $row of $file holds '$cell' for $name"
             }
         }
