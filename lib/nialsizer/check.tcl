@@ -272,20 +272,20 @@ proc ::nialsizer::check::run {folder tables jobs} {
     # at the bias that the supply bench gave it, and an AC run reads what
     # its terminals see.
     set runs {}
+    set biases {}
     foreach corner [dict get $spec corners] {
         set name [dict get $corner name]
-        set biases [terminal_biases $devices [dict get $simulated $name supply]]
+        dict set biases $name [terminal_biases $devices [dict get $simulated $name supply]]
         set run [file join $runs_folder ${name}_terminal]
         ::nialsizer::ngspice::prepare $run [::nialsizer::characterize::terminal_deck "terminal values at $name" \
-            [dict get $corner pair] $biases \
+            [dict get $corner pair] [dict get $biases $name] \
             [::nialsizer::kit::model_lines [dict get $corner process] [dict get $corner res] [dict get $corner cap]]]
         lappend runs [list $run [list [namespace current]::done $name terminal]]
     }
     ::nialsizer::ngspice::run_all $jobs $runs
     foreach corner [dict get $spec corners] {
         set name [dict get $corner name]
-        set biases [terminal_biases $devices [dict get $simulated $name supply]]
-        set values [::nialsizer::characterize::read_terminal [file join $runs_folder ${name}_terminal] $biases]
+        set values [::nialsizer::characterize::read_terminal [file join $runs_folder ${name}_terminal] [dict get $biases $name]]
         foreach device [dict keys $devices] terminal $values {
             foreach column {id gm gds} {
                 dict set simulated $name supply [string tolower ${column}_$device] [dict get $terminal $column]
