@@ -9,21 +9,23 @@ set input_range {0.2 0.65}
 set ibias 20e-6
 set finger_um 5
 
-# OPERATING POINTS
-set gmid {input 12 load 9 cs 10 source 8 tail 8}
-
-# The gain step takes no length above these. L6 stops at 1 um, where the
-# study of this topology found that more length cost more phase margin
-# than it gained. The pair stops at 1.5 um, where its fT at gm/ID 12 is
-# 134 MHz at ss_125, four times the GBW of the fastest corner. At 4 um it
-# is 16 MHz, below GBW, and its gate charge alone costs phase margin.
+# SEARCH
+# The search sizes every point of this grid and keeps the one of least
+# current that holds every binding row by the spec margin. L6 stops at
+# 1 um, where the study of this topology found that more length cost more
+# phase margin than it gained. The pair stops at 1.5 um, where its fT at
+# gm/ID 12 is 134 MHz at ss_125, four times the GBW of the fastest corner.
 # The sources stop at 1.5 um. With 4 um allowed the gain step took 3 um,
-# whose share it meets, and M7 grew from 162 to 344 fingers for 1.0 dB
-# more DC gain and 21 uA more current at fs_hot_high.
-set longest {input 1.5 load 4 cs 1 source 1.5}
+# and M7 grew from 162 to 344 fingers for 1.0 dB more DC gain.
+set search {
+    cc_units {6 8 10 12}
+    gmid {input {6 8 10 12} load {6 9 12} cs {10 13 16} source {6 8 10}}
+    longest {input {1 1.5} load {2} cs {0.5 0.8 1} source {1.5}}
+}
+set objective current
+set point designs/opamp10.point.tcl
 
 # COMPENSATION
-set cc_ratio 0.2
 set node1_wiring 50e-15
 
 # Predicted GBW and slew are held this far beyond their rows.

@@ -2,6 +2,8 @@ namespace eval ::nialsizer::cli {
     variable usage {usage:
   nial-sizer characterize [-j JOBS] [--out DIR]
   nial-sizer size DESIGN [--tables DIR] [--out DIR]
+  nial-sizer search DESIGN [-j JOBS] [--sample COUNT] [--seed S] [--tables DIR]
+  nial-sizer search-worker DESIGN --folder DIR [--tables DIR], started by search
   nial-sizer check FOLDER [-j JOBS] [--tables DIR] [--pending FILE]
   nial-sizer yield DESIGN --runs N [--seed S] [-j JOBS] [--sshloginfile FILE]
   nial-sizer worked [--references FILE] [--block FOLDER] [--tables DIR]
@@ -18,6 +20,8 @@ proc ::nialsizer::main {argv} {
             characterize { ::nialsizer::cli::characterize $words }
             lookup       { ::nialsizer::cli::lookup $words }
             size         { ::nialsizer::cli::size $words }
+            search       { ::nialsizer::cli::search $words }
+            search-worker { ::nialsizer::cli::search_worker $words }
             check        { ::nialsizer::cli::check $words }
             yield        { ::nialsizer::cli::yield $words }
             worked       { ::nialsizer::cli::worked $words }
@@ -115,7 +119,12 @@ proc ::nialsizer::cli::size {words} {
         puts "size: $text"
         flush stdout
     }}]
+    set before $::nialsizer::method::candidates
     set result [::nialsizer::method::size $design $spec [dict get $settings tables]]
+    set candidates [expr {$::nialsizer::method::candidates - $before}]
+    if {[dict exists $design point]} {
+        puts "size: $candidates candidate sized, the point of [dict get $design point]"
+    }
 
     set generator "bin/nial-sizer size $path"
     set sizes [::nialsizer::netlist::sizes $design $result $generator]
@@ -126,6 +135,9 @@ proc ::nialsizer::cli::size {words} {
     write [file join $out design.spice] [::nialsizer::netlist::parameters $design $generator]
     ::nialsizer::netlist::write_benches [file join $out benches] [dict get $design block] $generator
     ::nialsizer::netlist::write_sizes [file join $out predictions.tcl] [::nialsizer::report::predictions $design $result]
+    if {[dict exists $design chosen]} {
+        write [file join $out front.dat] [::nialsizer::report::front_data $design]
+    }
 
     set missed {}
     foreach miss [::nialsizer::method::misses $spec [dict get $result predictions] 1] {
@@ -150,6 +162,60 @@ proc ::nialsizer::cli::write {path text} {
     fconfigure $channel -encoding utf-8
     puts -nonewline $channel $text
     close $channel
+}
+
+# SEARCH
+
+# The search writes the point file that the design names, and keeps every
+# candidate's figures in the search folder beside the workers' run
+# folders.
+proc ::nialsizer::cli::search {words} {
+    set words [lassign $words path]
+    if {$path eq "" || [string match -* $path]} {
+        return -code error -errorcode USAGE "search needs a design file"
+    }
+    set settings [options $words {j 1 sample all seed 1 tables build/lut}]
+    set jobs [dict get $settings j]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        return -code error -errorcode USAGE "-j '$jobs' is not a positive whole number of workers"
+    }
+    set design [::nialsizer::design::read $path 0]
+    foreach name {point objective} {
+        if {![dict exists $design $name]} {
+            error "design file $path has no $name key, which nial-sizer search needs"
+        }
+    }
+    set grid [::nialsizer::search::grid $design]
+    set sample [dict get $settings sample]
+    set seed [dict get $settings seed]
+    set indices [::nialsizer::search::visited $grid $sample $seed]
+    set spec [::nialsizer::design::specification [dict get $design spec]]
+    set folder [file join build [dict get $design block] search]
+    file mkdir $folder
+    set objective [dict get $design objective]
+    puts "search: [llength $indices] of [::nialsizer::search::size_of $grid] grid points to visit on $jobs workers, objective $objective"
+    set reporter [list apply {{text} {
+        puts "search: $text"
+        flush stdout
+    }}]
+    set results [::nialsizer::search::run $path $design $spec [dict get $settings tables] $grid $indices $folder $jobs $reporter]
+    write [file join $folder candidates.tsv] [::nialsizer::search::table $results]
+    foreach refusal [::nialsizer::search::refusals $results] {
+        puts "search: [lindex $refusal 1] refused by [lindex $refusal 0]"
+    }
+    set kept [::nialsizer::search::keep $objective $results]
+    set other [::nialsizer::search::keep [expr {$objective eq "current" ? "gain" : "current"}] $results]
+    ::nialsizer::search::point_file [dict get $design point] $design $grid $sample \
+        [expr {$sample eq "all" ? "none" : $seed}] [::nialsizer::search::commit] $jobs $results $kept $other
+    puts [format "search: kept grid point %d, %.1f uA and %.1f dB at the worst corners, in %s" \
+        [dict get $kept index] [dict get $kept current] [dict get $kept dc_gain] [dict get $design point]]
+}
+
+proc ::nialsizer::cli::search_worker {words} {
+    set words [lassign $words path]
+    set settings [options $words {folder {} tables build/lut}]
+    require $settings folder
+    ::nialsizer::search::worker $path [dict get $settings tables] [dict get $settings folder]
 }
 
 # CHECK

@@ -1,9 +1,13 @@
 namespace eval ::nialsizer::design {
-    variable keys {block spec input vcm input_range ibias finger_um gmid longest cc_ratio node1_wiring spec_margin}
+    variable keys {block spec input vcm input_range ibias finger_um node1_wiring spec_margin}
 
-    # Cc in whole MIM units, given by hand in place of the count that
-    # cc_ratio gives
-    variable optional {cc_units}
+    # The choices of one sizing, which the design file gives by hand or
+    # names a point file of the search to give. Cc is cc_ratio of the load,
+    # or a count of whole MIM units.
+    variable choices {gmid longest}
+    variable cc_keys {cc_ratio cc_units}
+    variable optional {search objective point}
+    variable point_keys {cc_units gmid longest chosen}
     variable roles {input load cs source tail}
     variable length_roles {input load cs source}
 
@@ -22,12 +26,64 @@ namespace eval ::nialsizer::design {
 # DESIGN FILE
 
 # The design file is a Tcl script of set commands, read in a safe
-# interpreter so that it can set values and nothing else.
-proc ::nialsizer::design::read {path} {
+# interpreter so that it can set values and nothing else. Where it names a
+# point file, the point's choices are read from it too, unless with_point
+# is unset, as for the search that writes it.
+proc ::nialsizer::design::read {path {with_point 1}} {
     variable keys
+    variable choices
+    variable cc_keys
     variable optional
-    if {![file readable $path]} {
-        error "design file $path does not exist or cannot be read"
+    variable point_keys
+    set design [dict merge [dict create path $path] \
+        [settings "design file $path" $path [concat $keys $choices $cc_keys $optional]]]
+    foreach name $keys {
+        if {![dict exists $design $name]} {
+            error "design file $path: key '$name' is missing"
+        }
+    }
+    if {[dict exists $design objective] && [dict get $design objective] ni {current gain}} {
+        error "design file $path: objective '[dict get $design objective]' is neither current nor gain"
+    }
+    if {[dict exists $design point]} {
+        foreach name [concat $choices $cc_keys] {
+            if {[dict exists $design $name]} {
+                error "design file $path: $name is given beside the point file [dict get $design point], which holds the choices of the sizing"
+            }
+        }
+        if {!$with_point} {
+            check $design 0
+            return [with_wiring $design]
+        }
+        set point [dict get $design point]
+        if {![file exists $point]} {
+            error "design file $path: the point file $point does not exist, and nial-sizer search writes it"
+        }
+        set values [settings "point file $point" $point $point_keys]
+        foreach name $point_keys {
+            if {![dict exists $values $name]} {
+                error "point file $point: key '$name' is missing"
+            }
+        }
+        set design [dict merge $design $values]
+    } elseif {$with_point} {
+        foreach name $choices {
+            if {![dict exists $design $name]} {
+                error "design file $path: key '$name' is missing"
+            }
+        }
+        if {![dict exists $design cc_ratio] && ![dict exists $design cc_units]} {
+            error "design file $path: key 'cc_ratio' is missing, and no cc_units stands in its place"
+        }
+    }
+    check $design $with_point
+    return [with_wiring $design]
+}
+
+# The variables that a script of set commands sets, each one of names
+proc ::nialsizer::design::settings {what path names} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$what does not exist or cannot be read"
     }
     set channel [open $path]
     set script [::read $channel]
@@ -36,26 +92,20 @@ proc ::nialsizer::design::read {path} {
     try {
         set own [$reader eval {info vars}]
         if {[catch {$reader eval $script} message]} {
-            error "design file $path: $message"
+            error "$what: $message"
         }
-        set design [dict create path $path]
+        set result {}
         foreach name [$reader eval {info vars}] {
             if {$name in $own} continue
-            if {$name ni $keys && $name ni $optional} {
-                error "design file $path: unknown key '$name', expected [join [concat $keys $optional] {, }]"
+            if {$name ni $names} {
+                error "$what: unknown key '$name', expected [join $names {, }]"
             }
-            dict set design $name [$reader eval [list set $name]]
+            dict set result $name [$reader eval [list set $name]]
         }
     } finally {
         interp delete $reader
     }
-    foreach name $keys {
-        if {![dict exists $design $name]} {
-            error "design file $path: key '$name' is missing"
-        }
-    }
-    check $design
-    return [with_wiring $design]
+    return $result
 }
 
 # The wiring capacitance of each net that the method counts. The design
@@ -66,15 +116,20 @@ proc ::nialsizer::design::with_wiring {design} {
         tail 0.0 out 0.0 bias 0.0 bias_out 0.0]]
 }
 
-proc ::nialsizer::design::check {design} {
+# The keys of a design. Those of the sizing's choices are checked where
+# they are given, and all of them where a sizing is to follow.
+proc ::nialsizer::design::check {design {sizing 1}} {
     variable roles
     variable length_roles
     set path [dict get $design path]
     if {[dict get $design input] ni {pmos nmos}} {
         error "design file $path: input '[dict get $design input]' is neither pmos nor nmos"
     }
-    foreach name {vcm ibias finger_um cc_ratio spec_margin} {
+    foreach name {vcm ibias finger_um spec_margin} {
         positive $path $name [dict get $design $name]
+    }
+    if {[dict exists $design cc_ratio]} {
+        positive $path cc_ratio [dict get $design cc_ratio]
     }
     if {![::nialsizer::finite [dict get $design node1_wiring]] || [dict get $design node1_wiring] < 0} {
         error "design file $path: node1_wiring '[dict get $design node1_wiring]' is not a capacitance of zero or more"
@@ -94,6 +149,7 @@ proc ::nialsizer::design::check {design} {
         error "design file $path: vcm [dict get $design vcm] V is not inside input_range $low to $high V"
     }
     foreach {name names} [list gmid $roles longest $length_roles] {
+        if {!$sizing && ![dict exists $design $name]} continue
         set values [dict get $design $name]
         if {[catch {dict size $values}] || [lsort [dict keys $values]] ne [lsort $names]} {
             error "design file $path: $name needs a value for each of [join $names {, }]"
@@ -111,7 +167,7 @@ proc ::nialsizer::design::check {design} {
             error "design file $path: cc_units $units is odd, and the half_cc fault must halve Cc exactly"
         }
     }
-    if {[dict get $design gmid tail] != [dict get $design gmid source]} {
+    if {[dict exists $design gmid] && [dict get $design gmid tail] != [dict get $design gmid source]} {
         error "design file $path: gmid tail and source differ, but M5 shares its gate and length with M7 and M8"
     }
 }

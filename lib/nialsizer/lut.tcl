@@ -235,9 +235,11 @@ proc ::nialsizer::lut::bracket {grid value axis unit context} {
     set high [lindex $grid end]
     if {$value < $low - $epsilon || $value > $high + $epsilon} {
         if {$low == $high} {
-            error [format "%s: %s %s %s is outside the table, which holds %s %g %s only" $context $axis $value $unit $axis $low $unit]
+            return -code error -errorcode {NIALSIZER GRID} \
+                [format "%s: %s %s %s is outside the table, which holds %s %g %s only" $context $axis $value $unit $axis $low $unit]
         }
-        error [format "%s: %s %s %s is outside the table's %g to %g %s" $context $axis $value $unit $low $high $unit]
+        return -code error -errorcode {NIALSIZER GRID} \
+            [format "%s: %s %s %s is outside the table's %g to %g %s" $context $axis $value $unit $low $high $unit]
     }
     set last [expr {[llength $grid] - 1}]
     if {$last == 0} {

@@ -226,6 +226,11 @@ proc ::nialsizer::report::markdown {design spec result sizes generator} {
     }
     lappend out [table {{L6 (um)} {worst current (uA)} corner {worst gain (dB)} corner {binding misses}} $rows] ""
 
+    # SEARCH
+    if {[dict exists $design chosen]} {
+        lappend out {*}[search_section $design]
+    }
+
     # OPERATING POINTS
     lappend out "## Operating points" ""
     lappend out "Headroom is VDS less the model's VDSAT, with the input at vcm and at both ends of the input range. The method requires it at vcm for every device and at both ends for M5. For a pfet the voltages are VSG and VSD." ""
@@ -248,6 +253,69 @@ proc ::nialsizer::report::markdown {design spec result sizes generator} {
             {headroom at vcm (V)} "at $low V (V)" "at $high V (V)"] $rows] ""
     }
     return "[join $out \n]"
+}
+
+# SEARCH
+
+# The search that chose the point, from the record in the point file
+proc ::nialsizer::report::search_section {design} {
+    set chosen [dict get $design chosen]
+    dict with chosen {}
+    set sample [expr {$count eq "all" ? "every grid point" : "a sample of $count points drawn with seed $seed"}]
+    set out {}
+    lappend out "## Search" ""
+    lappend out "The point sized here is the one that objective $objective kept, read from the point file [dict get $design point]. The search ran at commit $commit on $jobs workers and visited $sample. Each candidate was sized by the whole method, and it met the search's condition where every binding row held by the spec margin at every corner." ""
+    set rows [list [list {Cc (MIM units)} [join [dict get $grid cc_units] {, }]]]
+    foreach name {gmid longest} caption {gm/ID {longest L (um)}} {
+        dict for {role values} [dict get $grid $name] {
+            lappend rows [list "$caption of $role" [join $values {, }]]
+        }
+    }
+    lappend out [table {choice {values of the grid}} $rows] ""
+    lappend out "The tail takes the gm/ID of the sources." ""
+    set rows [list [list visited $visited] [list sized $sized] [list {met every row} $met]]
+    foreach refusal $refused {
+        lappend rows [list "refused, [lindex $refusal 0]" [lindex $refusal 1]]
+    }
+    lappend out [table {candidates count} $rows] ""
+    set rows {}
+    foreach {what point} [list "kept, objective $objective" $kept "best by the other objective" $other] {
+        lappend rows [point_row $what $point]
+    }
+    lappend out [table {point {Cc units} gm/ID {longest L (um)} {worst current (uA)} {worst DC gain (dB)} {worst phase margin (deg)}} $rows] ""
+    lappend out "### Front of current against DC gain" ""
+    lappend out "Of the candidates that met every row, these are the ones that no other beats on both worst current and worst DC gain. The picture front.png beside this report plots them." ""
+    set rows {}
+    foreach point $front {
+        lappend rows [point_row [dict get $point index] $point]
+    }
+    lappend out [table {{grid point} {Cc units} gm/ID {longest L (um)} {worst current (uA)} {worst DC gain (dB)} {worst phase margin (deg)}} $rows] ""
+    return $out
+}
+
+proc ::nialsizer::report::point_row {what point} {
+    set choices [dict get $point choices]
+    set gmid [dict get $choices gmid]
+    return [list $what [dict get $choices cc_units] \
+        [join [lmap role {input load cs source} {format "%s %g" $role [dict get $gmid $role]}] {, }] \
+        [join [lmap {role l} [dict get $choices longest] {format "%s %g" $role $l}] {, }] \
+        [format %.1f [dict get $point current]] [format %.1f [dict get $point dc_gain]] \
+        [format %.1f [dict get $point phase_margin]]]
+}
+
+# The front and both kept points as columns of current and DC gain, for
+# the picture
+proc ::nialsizer::report::front_data {design} {
+    set chosen [dict get $design chosen]
+    set lines [list "# current_ua dc_gain_db, written by nial-sizer size from [dict get $design point]" "# front"]
+    foreach point [dict get $chosen front] {
+        lappend lines [format "%.2f %.3f" [dict get $point current] [dict get $point dc_gain]]
+    }
+    foreach name {kept other} caption [list "kept, objective [dict get $chosen objective]" "best by the other objective"] {
+        set point [dict get $chosen $name]
+        lappend lines "" "" "# $caption" [format "%.2f %.3f" [dict get $point current] [dict get $point dc_gain]]
+    }
+    return "[join $lines \n]\n"
 }
 
 # PREDICTIONS FOR THE CHECK

@@ -32,14 +32,14 @@ proc ::nialsizer::method::check {design corners result_name} {
 
 proc ::nialsizer::method::overdrive_check {corner end device values} {
     if {[dict get $values headroom] < 0} {
-        error [format "corner %s: %s leaves saturation with the input at %s, VDS %.3f V against VDSAT %.3f V" \
+        return -code error -errorcode {NIALSIZER SATURATION} [format "corner %s: %s leaves saturation with the input at %s, VDS %.3f V against VDSAT %.3f V" \
             $corner $device $end [dict get $values vds] [dict get $values vdsat]]
     }
 }
 
 proc ::nialsizer::method::resistor_check {corner end resistor least} {
     if {[dict get $resistor overdrive] < $least} {
-        error [format "corner %s: MR has %.3f V of overdrive with the input at %s, under the method's %g V" \
+        return -code error -errorcode {NIALSIZER OVERDRIVE} [format "corner %s: MR has %.3f V of overdrive with the input at %s, under the method's %g V" \
             $corner [dict get $resistor overdrive] $end $least]
     }
 }

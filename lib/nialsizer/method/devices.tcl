@@ -127,7 +127,7 @@ proc ::nialsizer::method::solve_vgs {corner device l current vds {vsb 0} {diode 
     }
     set reach [finger_current $corner $device $l $high [expr {$diode ? $high : $vds}] $vsb]
     if {$current > $reach} {
-        error [format "%s at L %g um needs more than the table's VGS of %g V to carry %.3g uA a finger" \
+        return -code error -errorcode {NIALSIZER REACH} [format "%s at L %g um needs more than the table's VGS of %g V to carry %.3g uA a finger" \
             $device $l $high [expr {$current * 1e6}]]
     }
     set excess [list [namespace current]::log_excess $table $l $current $vds $vsb $diode]

@@ -56,7 +56,7 @@ proc ::nialsizer::method::gain_step {design spec corners vds_by_role} {
             if {[dict get $values $worst] >= [dict get $shares $role]} break
         }
         if {$chosen eq ""} {
-            error "no drawn length up to $longest um reaches gm/ID $gmid for the $role role at every corner"
+            return -code error -errorcode {NIALSIZER LENGTH} "no drawn length up to $longest um reaches gm/ID $gmid for the $role role at every corner"
         }
         dict set chosen met [expr {[dict get $chosen gmro] >= [dict get $shares $role]}]
         dict set result $role $chosen
@@ -113,4 +113,19 @@ proc ::nialsizer::method::check_cells {design} {
                 "design file [dict get $design path]: longest $role [format %g $l] um has no finger and dummy cell of the $device in layout/cells, and the sizer takes only lengths that the tiler can draw (review R24)"
         }
     }
+}
+
+# The lengths of the gain step at the first estimate of VDS, which tell
+# the search's candidates apart before any is sized
+proc ::nialsizer::method::first_lengths {design spec tables} {
+    variable root
+    variable mirrored
+    set root $tables
+    set mirrored [expr {[dict get $design input] eq "nmos"}]
+    set corners [dict get $spec corners]
+    set result {}
+    dict for {role chosen} [gain_step $design $spec $corners [estimated_vds $design $corners]] {
+        dict set result $role [dict get $chosen l]
+    }
+    return $result
 }

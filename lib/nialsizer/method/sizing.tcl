@@ -7,6 +7,9 @@ namespace eval ::nialsizer::method {
     variable sized_blocks {}
     variable reporter {}
 
+    # Candidates sized by the whole method in this process
+    variable candidates 0
+
     # Limits by count
     variable sizing_rounds 8
     variable count_probes 30
@@ -168,7 +171,7 @@ proc ::nialsizer::method::size_at {design spec corners lengths {start {}}} {
                 slew_target $slew_target binding [dict create tail $tail output $output]]]
         }
     }
-    error "the tail and output currents do not settle in $sizing_rounds rounds"
+    return -code error -errorcode {NIALSIZER SETTLE} "the tail and output currents do not settle in $sizing_rounds rounds"
 }
 
 # A tail one step smaller with its own least M7, where that pair holds the
@@ -323,7 +326,7 @@ proc ::nialsizer::method::least_count {measure count step what} {
     set previous ""
     for {set probe 1} {$met eq "" || $met - $missed > $step} {incr probe} {
         if {$probe > $count_probes} {
-            error [format "%s finds no least count in %d probes, the last at %d fingers missing the %s at %s" \
+            return -code error -errorcode {NIALSIZER SETTLE} [format "%s finds no least count in %d probes, the last at %d fingers missing the %s at %s" \
                 $what $count_probes $previous_count [dict get $result rule] [dict get $result corner]]
         }
         set result [{*}$measure $count]
@@ -436,6 +439,8 @@ proc ::nialsizer::method::progress {text} {
 proc ::nialsizer::method::size {design spec tables} {
     variable root
     variable mirrored
+    variable candidates
+    incr candidates
     set root $tables
     set mirrored [expr {[dict get $design input] eq "nmos"}]
     check_cells $design
@@ -457,7 +462,8 @@ proc ::nialsizer::method::size {design spec tables} {
             }
         }
         if {$next eq ""} {
-            error "no L6 down to the shortest drawn length can be sized: [join $tried {; }]"
+            return -code error -errorcode {NIALSIZER P2} \
+                "no L6 down to the shortest drawn length can be sized: [join $tried {; }]"
         }
         progress [format "L6 steps down to %g um, since %s" $next $outcome]
         dict set design longest cs $next
@@ -523,7 +529,7 @@ proc ::nialsizer::method::sized_lengths {design spec corners} {
         set start [start_counts $sized]
         set vds [role_vds [dict get $sized points]]
     }
-    error "the gain step's lengths do not hold after $length_passes passes"
+    return -code error -errorcode {NIALSIZER LENGTH} "the gain step's lengths do not hold after $length_passes passes"
 }
 
 # Fingers of M5 and M7 of a sizing, where the next one starts
