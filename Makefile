@@ -3,7 +3,7 @@ $(error PDK_ROOT is not set. It names the folder that holds sky130A)
 endif
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DEBIAN_PACKAGES := tcl tcllib make parallel
+DEBIAN_PACKAGES := tcl tcllib make parallel gnuplot-nox
 BENCH_PACKAGES := strace time
 JOBS ?= $(shell nproc)
 RUNS ?= 30
@@ -17,7 +17,7 @@ OPAMP10_GDS := build/opamp10/opamp10.gds
 
 .DELETE_ON_ERROR:
 
-.PHONY: all setup characterize size netlist check worked layout check-rings yield unit signoff test bench
+.PHONY: all setup characterize size search netlist check worked layout check-rings yield unit signoff test bench
 
 all: characterize size layout
 
@@ -39,8 +39,15 @@ build/lut/mim.tsv: $(CHARACTERIZER) | setup
 # SIZING
 size: $(OPAMP10)
 
-$(OPAMP10): designs/opamp10.tcl signoff/opamp10.limits.toml $(wildcard benches/*.sp) build/lut/mim.tsv $(SIZER)
+$(OPAMP10): designs/opamp10.tcl designs/opamp10.point.tcl signoff/opamp10.limits.toml $(wildcard benches/*.sp) \
+    build/lut/mim.tsv $(SIZER) plot/front.gp | setup
 	bin/nial-sizer size designs/opamp10.tcl
+	gnuplot -e "data='build/opamp10/front.dat'; picture='build/opamp10/front.png'" plot/front.gp
+
+# SEARCH, NOT RUN IN CI
+# The search rewrites the committed point file, which size then sizes.
+search: build/lut/mim.tsv | setup
+	bin/nial-sizer search designs/opamp10.tcl -j $(JOBS)
 
 # The committed netlist is refreshed by hand after a change to the sizer
 # or the design, and the sign-off's rebuilt check holds it to the build.
@@ -89,7 +96,17 @@ unit: $(OPAMP10_GDS) | setup
 signoff: layout size
 	signoff run signoff/opamp10.toml
 
-test: characterize size check worked unit check-rings yield signoff
+# Each stage runs on after one fails, as make -k does, and prints its time.
+STAGES := characterize size check worked unit check-rings yield signoff
+
+test:
+	@failed=0; \
+	for stage in $(STAGES); do \
+	  start=$$(date +%s); \
+	  $(MAKE) --no-print-directory -k $$stage || failed=1; \
+	  echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
+	done; \
+	exit $$failed
 
 # BENCHMARKS, NOT RUN IN CI
 bench: characterize $(OPAMP10)

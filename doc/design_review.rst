@@ -178,7 +178,7 @@ The same round found that cap_mim_m3_1 ignores ``mult=``, so four units written 
 Search and wiring
 -----------------
 
-R21 to R25 come from section "Third review: the search and the wiring loop" of the same document. Before it the sizer of 3cefe74 was measured in scratch clones, and one reviewer read the changed plan, ran one sizer script on the landed tables and one ngspice deck at slow_hot_low. R22 and R23 belong to the search and the wiring loop, which are not built, and stand in signoff/pending. R24 is built.
+R21 to R25 come from section "Third review: the search and the wiring loop" of the same document. Before it the sizer of 3cefe74 was measured in scratch clones, and one reviewer read the changed plan, ran one sizer script on the landed tables and one ngspice deck at slow_hot_low. R22 and R24 are built. R23 belongs to the wiring loop, which is not built, and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -197,8 +197,8 @@ R21 to R25 come from section "Third review: the search and the wiring loop" of t
    * - R22
      - A search key in the design file puts the search inside ``nial-sizer size``, which ``make``, every fault build and CI run, and a grid of a few thousand points takes hours.
      - high
-     - ``nial-sizer search`` writes a committed point file, and ``size`` sizes that one point.
-     - Not built. The search is the next issue, and the row stands in signoff/pending.
+     - ``nial-sizer search`` writes a committed point file with its grid, sample, seed, commit and counts, and ``size`` sizes that one point. CI runs the search only on small grids in the unit tests.
+     - Written. tests/search.test runs ``nial-sizer size`` on opamp10 and fails unless it sizes exactly one candidate, the point of its point file (search-size-one-candidate), and asks that the sizing of that point predicts the worst current, DC gain and phase margin that the search recorded (search-opamp10-reproduced). The search itself runs on a four-point grid with two workers (search-run-case). ``make test`` prints the time of each stage, which ``.ci/run`` shows.
    * - R23
      - A wiring loop that searches again in each round can jump to other discrete choices, take its wiring from another layout, and cycle.
      - medium

@@ -258,7 +258,7 @@ test size-gain-step-off-grid {a VDS off the grid fails the gain step, it is not 
 
 test size-design-missing-key {a design file without a key fails, naming it} -body {
     refused {::nialsizer::design::read [file join $cases missing_key.tcl]}
-} -match glob -result {design file */missing_key.tcl: key 'cc_ratio' is missing}
+} -match glob -result {design file */missing_key.tcl: key 'cc_ratio' is missing, and no cc_units stands in its place}
 
 test size-design-garbled {a design file that is no Tcl fails} -body {
     refused {::nialsizer::design::read [file join $cases garbled.tcl]}
@@ -268,10 +268,10 @@ test size-design-missing {a missing design file fails} -body {
     refused {::nialsizer::design::read [file join $cases no_design.tcl]}
 } -match glob -result {design file */no_design.tcl does not exist or cannot be read}
 
-# A copy of the opamp10 design file with one line changed
+# A copy of the hand-chosen design of opamp10 with one line changed
 proc changed_design {name pattern replacement} {
-    global root
-    set channel [open [file join $root designs opamp10.tcl]]
+    global cases
+    set channel [open [file join $cases hand.tcl]]
     set text [read $channel]
     close $channel
     return [makeFile [regsub -line $pattern $text $replacement] $name.tcl]

@@ -197,17 +197,22 @@ proc ::nialsizer::search::groups {design spec tables grid indices} {
 # records: worst-corner figures and the margin of each binding row, or
 # the rule that refused it.
 proc ::nialsizer::search::size_candidate {design spec tables choices} {
-    variable rules
     set candidate [candidate_design $design $choices]
     if {[catch {::nialsizer::method::size $candidate $spec $tables} result options]} {
-        set code [dict get $options -errorcode]
-        set rule "unclassified error"
-        if {[lindex $code 0] eq "NIALSIZER" && [dict exists $rules [lindex $code 1]]} {
-            set rule [dict get $rules [lindex $code 1]]
-        }
-        return [dict create status refused rule $rule message [string map {\n { }} $result]]
+        return [dict create status refused rule [rule_of [dict get $options -errorcode]] \
+            message [string map {\n { }} $result]]
     }
     return [judged $candidate $spec [dict get $result predictions]]
+}
+
+# The rule that an error code of the method names. Any other error, a
+# fault of the sizer or its tables, is counted apart and never as a rule.
+proc ::nialsizer::search::rule_of {code} {
+    variable rules
+    if {[lindex $code 0] eq "NIALSIZER" && [dict exists $rules [lindex $code 1]]} {
+        return [dict get $rules [lindex $code 1]]
+    }
+    return "unclassified error"
 }
 
 # Worst-corner figures of a sizing and its margins. A candidate meets the
@@ -266,7 +271,7 @@ proc ::nialsizer::search::margins {spec predictions} {
                 if {$limit == 0} {
                     error "row $name has a $bound of zero, which gives no margin as a fraction of it"
                 }
-                set fraction [expr {$bound eq "min" ? ($value - $limit) / abs($limit) : ($limit - $value) / abs($limit)}]
+                set fraction [expr {($bound eq "min" ? $value - $limit : $limit - $value) / abs(double($limit))}]
                 lappend values $fraction
             }
         }

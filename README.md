@@ -13,7 +13,7 @@ make         # the main job, opamp10: the device tables, its sizing and netlist,
 make test    # the device tables, the sizing, the check against ngspice, the worked figures, the unit tests, the ring check, 30 yield samples and the whole sign-off run of opamp10
 ```
 
-Both first run the Makefile's set-up, which installs the Debian packages tcl, tcllib, make and parallel when any of them is missing. make itself has to be there to start, so `.ci/run` installs the same packages before it calls make. It then checks the tools below, runs `make test`, prints signoff/pending and ends with a line of passed and failed counts.
+Both first run the Makefile's set-up, which installs the Debian packages tcl, tcllib, make, parallel and gnuplot-nox when any of them is missing. make itself has to be there to start, so `.ci/run` installs the same packages before it calls make. It then checks the tools below, runs `make test`, prints signoff/pending and ends with a line of passed and failed counts. `make test` runs its stages one after another, goes on past a stage that fails, and prints each stage's time.
 
 ## Tools
 
@@ -31,13 +31,30 @@ Our note "Characterization" in doc/ describes the grid, the runner, the lookup a
 
 ## Sizing
 
-`make size` sizes opamp10 from the tables, its specification in signoff/opamp10.limits.toml and its design file designs/opamp10.tcl.
+`make size` sizes opamp10 from the tables, its specification in signoff/opamp10.limits.toml, its design file designs/opamp10.tcl and the point file that the design file names.
 
 ```
 bin/nial-sizer size designs/opamp10.tcl
 ```
 
-It writes sizes.tcl, report.md and opamp10.spice into build/opamp10/, and prints a line for each sizing of the block that it tries, so that a user sees it work. The tail current is the least that meets GBW and both slew edges at every corner, and the output current the least that holds p2 at 2.3 times gm1/Cc, each solved down as well as up with the other held. Once neither moves, a tail one step smaller is tried with its own least output current, and the rounds go on from there if that pair holds every rule. Where p2 or MR's window cannot be held at a long L6, L6 steps down before the sizer fails, and each refusal names its rule, corner and figure. report.md holds every predicted figure at every corner and the rows that the prediction meets or misses. netlist/opamp10.spice is the committed netlist, which `make netlist` copies from the build after a change, and the sign-off fails when the two differ. Our note "Sizing method" in doc/ describes the steps, the models behind the predictions and how they compare with ngspice.
+It writes sizes.tcl, report.md, predictions.tcl, design.spice, the benches and opamp10.spice into build/opamp10/, with front.dat and its picture front.png where the point came from a search, and prints a line for each sizing of the block that it tries, so that a user sees it work. The tail current is the least that meets GBW and both slew edges at every corner, and the output current the least that holds p2 at 2.3 times gm1/Cc, each solved down as well as up with the other held. Once neither moves, a tail one step smaller is tried with its own least output current, and the rounds go on from there if that pair holds every rule. Where p2 or MR's window cannot be held at a long L6, L6 steps down before the sizer fails, and each refusal names its rule, corner and figure. report.md holds every predicted figure at every corner and the rows that the prediction meets or misses. netlist/opamp10.spice is the committed netlist, which `make netlist` copies from the build after a change, and the sign-off fails when the two differ. Our note "Sizing method" in doc/ describes the steps, the models behind the predictions and how they compare with ngspice.
+
+## Search
+
+The method leaves Cc, the gm/ID of each role and the longest length of each role to the designer. The design file's search key gives a list of each, and `bin/nial-sizer search` sizes every point of that grid by the whole method. `make search` runs it for opamp10 on all cores. CI never runs it, and `make` and `make test` size the committed point alone.
+
+```
+bin/nial-sizer search designs/opamp10.tcl -j 8
+bin/nial-sizer search designs/opamp10.tcl -j 8 --sample 500 --seed 3
+```
+
+- Each worker process sizes one candidate at a time and keeps its log in build/opamp10/search/worker_N. The tables stay loaded from one candidate to the next.
+- Candidates of the same Cc and gm/ID whose gain step at the first VDS estimate gives the same lengths are sized once.
+- A progress line gives the candidates done, sized and meeting every row.
+- A candidate meets the search's condition when every binding row holds by the design's spec_margin at every corner. For opamp10 that is 11 MHz, 66 degrees, 11 V/us and 720 uA.
+- `objective current` keeps the least worst-corner current of those, and `objective gain` the highest worst-corner DC gain. Ties go to the other figure, then to the lower grid index.
+
+The search writes every candidate into build/opamp10/search/candidates.tsv and the kept point into the point file, designs/opamp10.point.tcl. That file is generated and committed. It holds the kept choices, then the grid, sample, seed, commit, counts, refusals by rule, the best point by the other objective and the front of current against DC gain. `size` reads it, and report.md gains a section on the search from it. plot/front.gp draws the front with gnuplot.
 
 ## Worked figures
 
