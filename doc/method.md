@@ -1,12 +1,15 @@
 # Sizing method
 
-`bin/nial-sizer size designs/opamp10.tcl` sizes opamp10 from the device tables, the specification and the design file, and writes three files into build/opamp10/.
+`bin/nial-sizer size designs/opamp10.tcl` sizes opamp10 from the device tables, the specification, the design file and the point that the search kept, and writes these files into build/opamp10/.
 
 | file | holds |
 |---|---|
 | sizes.tcl | a Tcl dict of every device with its type, length, finger count and nets, the layout groups with their dummies, and the Cc units, for the layout and the netlist writer |
-| report.md | every predicted figure at every corner, the rows met and missed, the headroom of every device, Rz and its overdrive, the gain step and the trade of L6 |
+| report.md | every predicted figure at every corner, the rows met and missed, the headroom of every device, Rz and its overdrive, the gain step, the trade of L6 and the search that chose the point |
 | opamp10.spice | the block as a subcircuit of kit devices, one instance per finger and per MIM unit |
+| predictions.tcl | every corner's predicted figures and device values, which the check reads |
+| design.spice, benches/ | the parameters and the benches of the block, which the check and the sign-off run |
+| front.dat | the front of the search, which plot/front.gp draws into front.png |
 
 netlist/opamp10.spice is the committed copy of the netlist. `make netlist` refreshes it, and the sign-off's rebuilt check fails CI when it differs from the one just built.
 
@@ -33,15 +36,18 @@ The specification is signoff/opamp10.limits.toml, read by the sizer's own TOML r
 | key | opamp10 | meaning |
 |---|---|---|
 | spec | signoff/opamp10.limits.toml | rows and corners |
-| input | pmos | input pair polarity, nmos is refused until it is built |
+| input | pmos | input pair polarity, pmos or nmos |
 | vcm | 0.45 V | input common mode of the benches |
 | input_range | 0.2 and 0.65 V | the slew bench's levels, where step 13 checks headroom |
 | ibias | 20 uA | reference current at ibias_scale 1 |
 | finger_um | 5 | unit finger, which must be the tables' finger |
-| gmid | input 12, load 9, cs 10, source 8, tail 8 | operating points by role |
-| longest | input 1.5, load 4, cs 1, source 1.5 um | the longest length the gain step may take, which must have cells |
-| cc_ratio | 0.2 | Cc over CL |
-| cc_units | not set | Cc in whole MIM units by hand, in place of cc_ratio, and even |
+| search | a list of Cc units, of the gm/ID of each role and of the longest length of each role | the grid of the search, below |
+| objective | current | which candidate the search keeps |
+| point | designs/opamp10.point.tcl | the point file that the search writes, which gives gmid, longest and cc_units |
+| gmid | from the point file | operating points by role, the tail's equal to the sources' |
+| longest | from the point file | the longest length the gain step may take, which must have cells |
+| cc_ratio | not set | Cc over CL, for a design file without a point |
+| cc_units | from the point file | Cc in whole MIM units, even, in place of cc_ratio |
 | node1_wiring | 50 fF | wiring allowance on node 1 |
 | spec_margin | 0.1 | how far predicted GBW and slew are held beyond their rows |
 
