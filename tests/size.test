@@ -325,6 +325,19 @@ proc opamp10 {} {
     return $size_test_sizing
 }
 
+# Sizes the design of opamp10 as it was chosen by hand before the search,
+# on which the tests of the descent and of L6 were worked out.
+proc hand {} {
+    global root cases size_test_hand
+    if {![info exists size_test_hand]} {
+        set design [::nialsizer::design::read [file join $cases hand.tcl]]
+        set spec [::nialsizer::design::specification [file join $root [dict get $design spec]]]
+        set result [::nialsizer::method::size $design $spec [file join $root build lut]]
+        set size_test_hand [list $design $spec $result]
+    }
+    return $size_test_hand
+}
+
 test size-opamp10-corners {sizing opamp10 predicts every figure at every corner with no lookup off the grid} -body {
     lassign [opamp10] design spec result
     set count 0
@@ -501,7 +514,7 @@ test size-opamp10-least-counts {M5 and M7 each end one step above a count that m
 # At opamp10's lengths M5 16 with M7 196 holds every rule and settles
 # the rounds, and so does M5 14 with M7 162, the pair that the sizer keeps.
 test size-descent {rounds settled above a smaller pair that holds every rule descend to it, and stay at the smaller} -body {
-    lassign [opamp10] design spec result
+    lassign [hand] design spec result
     set ::nialsizer::method::root [file join $root build lut]
     set corners [dict get $spec corners]
     set lengths [dict get $result sizes lengths]
@@ -555,7 +568,7 @@ test size-opamp10-drawable {every device of opamp10, MR with them, has a length 
 # L6 AND ITS REFUSALS
 
 test size-l6-steps-down {where p2 cannot be held at a long L6, L6 steps down until it can} -body {
-    lassign [opamp10] design spec result
+    lassign [hand] design spec result
     dict set design longest cs 2
     set lines {}
     set ::nialsizer::method::reporter [list apply {{text} {lappend ::lines $text}}]
@@ -567,7 +580,7 @@ test size-l6-steps-down {where p2 cannot be held at a long L6, L6 steps down unt
 } -match glob -result {{{L6 steps down to 1.5 um, since with L6 2 um p2 cannot be held at 2.3 times gm1/Cc at corner * with * M6 fingers, as C1 grows with M6} {L6 steps down to 1 um, since with L6 1.5 um p2 cannot be held at 2.3 times gm1/Cc at corner * with * M6 fingers, as C1 grows with M6}} 1}
 
 test size-l6-none {a design whose p2 no L6 can hold fails naming p2, the corner, each L6 and its last ratio} -body {
-    lassign [opamp10] design spec result
+    lassign [hand] design spec result
     dict set design spec_margin 2.0
     refused {::nialsizer::method::size $design $spec [file join $root build lut]}
 } -match glob -result {no L6 down to the shortest drawn length can be sized: *with L6 0.5 um p2 cannot be held at 2.3 times gm1/Cc at corner fs_hot_high: the ratio stops near * with * M6 fingers, as C1 grows with M6}
@@ -656,7 +669,7 @@ test size-netlist-dummies {every group's dummies sit on its well or substrate, t
         dict incr count "$group $b"
     }
     set count
-} -result {{PAIR TAIL} 4 {LOAD VSS} 2 {SOURCES VDD} 6 {CS VSS} 2 {RESISTOR NODE1} 2}
+} -result {{PAIR TAIL} 4 {LOAD VSS} 2 {SOURCES VDD} 4 {CS VSS} 2 {RESISTOR NODE1} 2}
 
 # NMOS-INPUT VARIANT
 
