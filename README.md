@@ -110,14 +110,14 @@ Both devices have a finger and a dummy at each of the eight lengths of the devic
 | pfet_finger_w5_l0p5, pfet_dummy_w5_l0p5 | pfet_g5v0d10v5 | 0.5 um | none |
 | pfet_finger_w5_l0p6, pfet_dummy_w5_l0p6 | pfet_g5v0d10v5 | 0.6 um | none |
 | pfet_finger_w5_l0p8, pfet_dummy_w5_l0p8 | pfet_g5v0d10v5 | 0.8 um | none |
-| pfet_finger_w5_l1, pfet_dummy_w5_l1 | pfet_g5v0d10v5 | 1 um | none |
-| pfet_finger_w5_l1p5, pfet_dummy_w5_l1p5 | pfet_g5v0d10v5 | 1.5 um | M1, M2, M5, M7, M8 |
+| pfet_finger_w5_l1, pfet_dummy_w5_l1 | pfet_g5v0d10v5 | 1 um | M1, M2, M5, M7, M8 |
+| pfet_finger_w5_l1p5, pfet_dummy_w5_l1p5 | pfet_g5v0d10v5 | 1.5 um | none |
 | pfet_finger_w5_l2, pfet_dummy_w5_l2 | pfet_g5v0d10v5 | 2 um | none |
 | pfet_finger_w5_l3, pfet_dummy_w5_l3 | pfet_g5v0d10v5 | 3 um | none |
 | pfet_finger_w5_l4, pfet_dummy_w5_l4 | pfet_g5v0d10v5 | 4 um | none |
-| nfet_finger_w5_l0p5, nfet_dummy_w5_l0p5 | nfet_g5v0d10v5 | 0.5 um | none |
-| nfet_finger_w5_l0p6, nfet_dummy_w5_l0p6 | nfet_g5v0d10v5 | 0.6 um | M6 |
-| nfet_finger_w5_l0p8, nfet_dummy_w5_l0p8 | nfet_g5v0d10v5 | 0.8 um | MR |
+| nfet_finger_w5_l0p5, nfet_dummy_w5_l0p5 | nfet_g5v0d10v5 | 0.5 um | M6 |
+| nfet_finger_w5_l0p6, nfet_dummy_w5_l0p6 | nfet_g5v0d10v5 | 0.6 um | MR |
+| nfet_finger_w5_l0p8, nfet_dummy_w5_l0p8 | nfet_g5v0d10v5 | 0.8 um | none |
 | nfet_finger_w5_l1, nfet_dummy_w5_l1 | nfet_g5v0d10v5 | 1 um | M3, M4 |
 | nfet_finger_w5_l1p5, nfet_dummy_w5_l1p5 | nfet_g5v0d10v5 | 1.5 um | none |
 | nfet_finger_w5_l2, nfet_dummy_w5_l2 | nfet_g5v0d10v5 | 2 um | none |
@@ -133,17 +133,17 @@ The groups stand in one column, their right sides on a routing channel.
 
 | group | devices | pattern | rings, from the inside out |
 |---|---|---|---|
-| sources | M5, M7, M8 | three rows, M5 and M8 spread among M7's fingers | n-tap on VDD |
+| sources | M5, M7, M8 | rows as the sizes give them, M5 and M8 spread among M7's fingers | n-tap on VDD |
 | pair | M1, M2 | ABBA over BAAB | n-tap on TAIL in the pair's own n-well, p-tap on VSS |
 | load | M3, M4 | D ABBA D | p-tap on VSS |
 | cs | M6 | one row | p-tap on VSS |
 | resistor | MR | one row | p-tap on NODE1 in the isolated p-well, n-tap on VDD over the deep n-well's edge, p-tap on VSS |
 
-Every row ends on a dummy at both sides, tied to the potential of its well or substrate (TAIL in the pair, NODE1 in MR's p-well). Source, drain and gate buses run on metal2 along the rows and on across the channel to one metal3 trunk per net, and each ring joins its trunk along the middle of its bottom side. The port labels sit on the trunks. CC's ten units stand in two rows beside the channel. Their bottom plates join the OUT trunk on metal3, and one metal4 strap over each row of units drops to MR's nz bus at the edge of the channel.
+Every row ends on a dummy at both sides, tied to the potential of its well or substrate (TAIL in the pair, NODE1 in MR's p-well). Source, drain and gate buses run on metal2 along the rows and on across the channel to one metal3 trunk per net, and each ring joins its trunk along the middle of its bottom side. The port labels sit on the trunks. CC's units stand in two rows beside the channel. Their bottom plates join the OUT trunk on metal3, and one metal4 strap over each row of units drops to MR's nz bus at the edge of the channel.
 
 A group of more than three rows has a strip of its innermost ring's tap, contacts, li and metal1 across its whole width after every third row, joined to the ring at both ends. So every diffusion lies within 15 um of a tap, as the latch-up rules LU.2 and LU.3 of Magic's full DRC style ask.
 
-We set the widths for the currents with the kit's average limits of 2.8 mA per um on metal2 and 6.8 mA per um on metal3. The buses are 0.6 um wide and the VDD, VSS and OUT trunks 2 um, so the heaviest buses, M6's drain and source on its one row with 0.69 mA at fs_hot_high in the sizer's prediction, run at 1.2 mA per um. Each bus meets its trunk through a row of via2 cuts across the trunk's width.
+We set the widths for the currents with the kit's average limits of 2.8 mA per um on metal2 and 6.8 mA per um on metal3. The buses are 0.6 um wide and the VDD, VSS and OUT trunks 2 um, so the heaviest buses, M6's drain and source on its one row with 0.39 mA at fs_hot_high in the sizer's prediction of commit 9886d5e, run at 0.65 mA per um. Each bus meets its trunk through a row of via2 cuts across the trunk's width.
 
 `layout/render.py`, run with $PYTHON_EXE, draws a picture of the built GDS with the kit's KLayout layer colours.
 

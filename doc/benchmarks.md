@@ -66,3 +66,14 @@ The figures below are from `tclsh bench/size-speed.tcl 2` with the working tree 
 By the least time of each, the working tree sizes opamp10 20.0 times as fast by the wall clock and 17.2 times as fast by user time.
 
 Both sizings give the same lengths, the same fingers on every device but M7, and 10 units of Cc. 3cefe74 raised M7 to 164 fingers for a short rising edge, while the working tree solves M7 to its p2 bound alone and gives it 162.
+
+## The search of opamp10
+
+The plan asks that a candidate cost seconds, so that `make search` can size a grid of a few thousand points outside CI. The figures below are the wall times that GNU time gave for `bin/nial-sizer search designs/opamp10.tcl -j 8` on a clean clone at each commit, on a machine with 8 cores, with the tables of build/lut. During the run at 76b1aa7 we ran tests/search.test four times beside it, each with two workers of its own for some seconds. No other run of ours used the machine during the run at 413a016.
+
+| commit | grid points | sized | workers | wall | wall a sized candidate on one worker |
+|---|---|---|---|---|---|
+| 76b1aa7 | 2592 | 2592 | 8 | 11 min 45 s | 2.2 s |
+| 413a016 | 1080 | 990 | 8 | 2 min 31 s | 1.2 s |
+
+A `bin/nial-sizer size designs/opamp10.tcl` took 10.5 s of wall time at 79de5a0 on the same machine. A worker costs less a candidate, since it loads the tables once and writes no files for a candidate. We did not measure how the cost of a candidate spreads between refusals and whole sizings.

@@ -135,35 +135,94 @@ The sizer counts a wiring capacitance on node 1, on the tail, on OUT, on the bia
 - The sign-off's slew bench on the extracted block reads the rising edge slower than the row at slow_hot_low and sf_cold_low, so the slew row is missed and stands in signoff/pending with the figures of the last run. A probe of that deck at slow_hot_low on an earlier extraction of the block, run with one net's wiring removed at a time, read the edge 0.74 V/us faster without the tail's, 0.69 without OUT's, 0.52 without the bias node's and 0.22 without node 1's.
 - Given the whole extracted wiring, the sizer of commit cd5892e takes M5 from 14 to 18 fingers for the rising edge at sf_cold_low, and M7 from 162 to 244 fingers, since the larger tail raises gm1 and p2 must follow it. It then predicts 1129 uA at fs_hot_high against the current row's 800 (tests/size.test, size-wiring-tail). The sizer of commit f7b75f2, with terminal values in the tables and cells at every length, takes M5 to 18, M7 to 230 and L6 down to 0.5 um, and predicts 1074 uA. At 3cefe74 a scratch sizing with the same wiring but 128 fF on node 1 had raised M7 to 222 fingers for the edge, with L6 at 0.5 um, and asked for 1036 uA.
 
+## Search
+
+The steps fix how a candidate is sized, and leave Cc, the gm/ID of each role and the longest length of each role to the designer. `bin/nial-sizer search` sizes every point of the design file's grid by steps 1 to 13, with p2 held at 2.3 times gm1/Cc at every corner as before, and keeps one of those that hold every binding row by spec_margin at every corner. For opamp10 that asks at least 11 MHz, 66 degrees and 11 V/us and at most 720 uA at every corner. opamp10 takes objective current, as the plan's section "Specification and design files" gives it, so its point is the least worst-corner current. The best point by DC gain is reported beside it.
+
+- Worker processes share the cores, each with its own run folder and log, and keep the tables loaded from one candidate to the next.
+- Points of the same Cc and gm/ID whose gain step at the first estimate of VDS gives the same lengths are sized once, as the first of them. With rising lists that one has the least longest length of each role.
+- A candidate that the method refuses is counted by the rule that stopped it, from the error code of its step. A sized candidate that misses a row by the margin is counted by that row.
+- The point file designs/opamp10.point.tcl holds the kept choices and the search's record, and `size` sizes that point alone (review R22).
+
+The search of opamp10 ran at commit 413a016 on 8 workers. Its grid is the design file's.
+
+| choice | values |
+|---|---|
+| Cc | 8, 10, 12, 14 and 16 MIM units |
+| gm/ID of the pair | 6, 8 and 10 |
+| gm/ID of the load | 9 |
+| gm/ID of M6 | 12, 13, 14 and 15 |
+| gm/ID of the sources and the tail | 6, 8 and 10 |
+| longest L of the pair | 1 and 1.5 um |
+| longest L of the load | 2 um |
+| longest L of M6 | 0.5, 0.8 and 1 um |
+| longest L of the sources | 1.5 um |
+
+| candidates | count |
+|---|---|
+| visited | 1080 |
+| sized | 990 |
+| met every row by the margin | 315 |
+| refused, step 6, no length reaches the gm/ID at every corner | 360 |
+| refused, step 3, an edge or GBW that the tail cannot reach | 214 |
+| refused, the current row short of the margin | 142 |
+| refused, a bias outside the tables | 29 |
+| refused, step 13, a device out of saturation | 16 |
+| refused, steps 2 to 5, currents that do not settle | 4 |
+
+All 360 refusals of step 6 are of M6. At gm/ID 15 no drawn length up to 1 um reaches it at every corner, and at 14 none up to 0.5 um does. 172 of the 214 refusals of step 3 have Cc of 14 or 16 units. The picture shows the front of current against DC gain, from the point file, drawn by plot/front.gp in `make size` at commit 9886d5e.
+
+![front of the search](search_front.png)
+
+A first grid at commit 76b1aa7 held 2592 points, with the load at gm/ID 6, 9 and 12, Cc up to 12 units and M6 up to gm/ID 16. It kept the same point. The load's gm/ID changed no result, since step 8 sizes the load to hold node 1 at VGS6, no length reached gm/ID 16 for M6 at every corner, and the kept Cc sat on the grid's edge. The grid above follows from that.
+
+### Points compared
+
+| point | under the method | worst current (uA) | worst DC gain (dB) | worst phase margin (deg) | worst GBW (MHz) | worst slew (V/us) | from |
+|---|---|---|---|---|---|---|---|
+| opamp10 at 3cefe74 | yes | 777 | 56.8 | | | | the review of 3cefe74 |
+| opamp10 at f7b75f2, the last design file by hand | yes | 768.7 | 56.7 | 71.2 | 12.64 | 11.05 | predicted, `make size` at f7b75f2 |
+| the review's choice by hand, pair at gm/ID 8, M6 at 13, L6 0.5 um | yes | 580.5 | 57.2 | 71.5 | 12.29 | 13.65 | ngspice, the plan's section "Budgets" |
+| search, objective current, opamp10 now | yes | 489.3 | 53.2 | 73.7 | 10.91 | 11.58 | ngspice, `make check` at 9886d5e |
+| search, objective gain | yes | 715.6 | 72.0 | 70.5 | 11.47 | 12.58 | ngspice, `nial-sizer check` at 9886d5e |
+| free study, least current, sources at 4 um | no | 346 | 76.4 | 69.6 | | | the plan's section "Budgets" |
+| free study, highest DC gain | no | 410 | 80.8 | 63.0 | 11.6 | 14.4 | the plan's section "Budgets" |
+
+- The plan's budget of at most 500 uA for the least-current point under the method is met. The check reads 489.3 uA at fs_hot_high, against 489.4 uA predicted.
+- The gain point has Cc 16 units, the pair at gm/ID 10 and 1.5 um, M6 at 13 and 1 um, the sources at 6. Its Cc is the grid's largest, and it draws 715.6 uA against the 720 uA that the margin leaves, so the current row bounds it.
+- Both search points were checked at six corners. The gain point's check.md holds 503 of 503 comparisons inside their tolerances. opamp10's holds 502, and the one outside, node 1 at the rising edge's 50 % point at fs_hot_high, stands in signoff/pending.
+- The plan's section "Search" names the p2 rule as what separates the method from the free study's points. At opamp10's point p2 binds at fs_hot_high with 1.002 of its need.
+
+Each worst figure of the search point is a prediction of the sizer, and the sign-off does not simulate the point file. tests/search.test asks that `size` of the committed point predicts the worst current, DC gain and phase margin that the point file records (search-opamp10-reproduced), and the check compares those predictions with ngspice at every corner, 489.4 against 489.3 uA, 53.08 against 53.18 dB and 74.15 against 73.7 degrees at their worst corners.
+
 ## opamp10 as sized
 
-The sizes and figures below come from `make size` at commit f7b75f2. Against cd5892e only MR differs, 4 fingers at 0.8 um against 3 at 0.6 um, since MR now chooses among every length, and 3 fingers at 0.6 um no longer lie within 5 % of the best centring in its window.
+The sizes and figures below come from `make size` at commit 9886d5e, the search's point of least current.
 
 | device | type | L (um) | fingers |
 |---|---|---|---|
-| M1, M2 | pfet | 1.5 | 20 each |
-| M3, M4 | nfet | 1 | 2 each |
-| M5 | pfet | 1.5 | 14 |
-| M6 | nfet | 0.6 | 30 |
-| M7 | pfet | 1.5 | 162 |
-| M8 | pfet | 1.5 | 6 |
-| MR | nfet | 0.8 | 4 |
-| CC | 10 by 10 um MIM | | 10 units |
+| M1, M2 | pfet | 1 | 8 each |
+| M3, M4 | nfet | 1 | 6 each |
+| M5 | pfet | 1 | 12 |
+| M6 | nfet | 0.5 | 26 |
+| M7 | pfet | 1 | 60 |
+| M8 | pfet | 1 | 4 |
+| MR | nfet | 0.6 | 2 |
+| CC | 10 by 10 um MIM | | 12 units |
 
 | row | limit | predicted worst | corner |
 |---|---|---|---|
-| gbw | at least 10 MHz | 12.64 MHz | slow_hot_low |
-| phase_margin | at least 60 deg | 71.2 deg | fs_hot_high |
-| slew | at least 10 V/us | 11.05 V/us | sf_cold_low |
-| current | at most 800 uA | 768.7 uA | fs_hot_high |
-| dc_gain, stretch | at least 80 dB | 56.7 dB | fs_hot_high |
+| gbw | at least 10 MHz | 11.04 MHz | slow_hot_low |
+| phase_margin | at least 60 deg | 74.2 deg | fast_cold_high |
+| slew | at least 10 V/us | 11.78 V/us | slow_hot_low |
+| current | at most 800 uA | 489.4 uA | fs_hot_high |
+| dc_gain, stretch | at least 80 dB | 53.1 dB | fs_hot_high |
 
-- M5 binds on the rising edge at sf_cold_low, 1.004 of its need with 14 fingers, and 12 fingers would give 0.887. M7 binds on p2 at fs_hot_high, 1.012 of its need with 162 fingers, and 160 would give 0.999.
-- At L6 0.6 um the rounds first settled at M5 16 and M7 196, which hold every rule. The descent then found M5 14 with its least M7 of 162 holding every rule too (tests/size.test, size-descent). The larger pair draws 921 uA at fs_hot_high. In an uncommitted run of this change before the descent was written, the trade kept it as missing the current row, stepped on to L6 0.5 um and still missed two binding rows there, with 887 uA at fs_hot_high.
-- The DC gain row is missed by 23.3 dB. L6 of 1 um predicted 66.6 dB but 1430 uA at fs_hot_high, and 0.8 um 59.5 dB and 1040 uA, so the trade took L6 to 0.6 um. At fs_hot_high the pair has only 0.3 V across it at vcm.
-- The source lengths stop at 1.5 um in the design file. With 4 um allowed the gain step takes 3 um, whose share it meets, and M7 then needs 344 fingers for 1.0 dB more DC gain and 21 uA more current at fs_hot_high.
-- With Cc halved the predicted phase margin is 52.8 to 63.6 degrees, under the row at tt, fast_cold_high and fs_hot_high, which the half_cc fault needs.
-- With the input at 0.2 V at fs_hot_high, M1 and M2 are predicted out of saturation, and the buffer's output above its input. The method holds only M5 at the ends, so this stands in signoff/pending as a weakness of the design.
+- M5 binds on GBW at slow_hot_low, 1.003 of its need with 12 fingers, and 10 fingers would give 0.690. M7 binds on p2 at fs_hot_high, 1.002 of its need with 60 fingers, and 58 would give 0.936.
+- The pair's design gm/ID is 8, but its fingers round up to a multiple of four, so it runs at 10.4 at tt.
+- The DC gain row is missed by 26.9 dB. At fs_hot_high the gain step finds gm·ro of 36 for the pair at 1 um and 18 for M6 at 0.5 um, against shares of 200.
+- With Cc halved the predicted phase margin is 58.2 to 65.3 degrees, under the row at fast_cold_high and fs_hot_high, which the half_cc fault needs.
+- With the input at 0.2 V at fs_hot_high, M2 is predicted 0.048 V out of saturation. The method holds only M5 at the ends, so this stands in signoff/pending as a weakness of the design.
 
 ## Worked figures of the write-ups
 
