@@ -213,4 +213,4 @@ R21 to R25 come from section "Third review: the search and the wiring loop" of t
      - With an odd Cc count the half_cc patch halves by integer division (5 units to 2), while step 11 predicts at exactly Cc/2.
      - low
      - Step 1 rounds Cc to an even number of units.
-     - Written. tests/size.test rounds 7.28 and 6.79 units to 8 and 6 (size-cc-even), refuses an odd count given by hand in the design file (size-cc-odd-by-hand) and asks for an even count in opamp10 (size-opamp10-cc-units). report.md states the unit count of the half_cc run.
+     - Written. tests/size.test rounds 7.28 and 6.79 units to 8 and 6 (size-cc-even), refuses an odd count given by hand in the design file (size-cc-odd-by-hand) and asks for an even count in opamp10 (size-opamp10-cc-units). tests/search.test refuses a grid with an odd count (search-grid-odd-units). report.md states the unit count of the half_cc run.

@@ -250,8 +250,9 @@ test search-keep-hand-grid {on a grid judged by hand, each objective keeps its o
         [dict get [::nialsizer::search::keep gain $results] index] \
         [dict get [::nialsizer::search::keep current [lreverse $results]] index] \
         [dict get [::nialsizer::search::keep gain [lreverse $results]] index] \
-        [lmap point [::nialsizer::search::front $results] {dict get $point index}]
-} -result {2 4 2 4 {2 3 4}}
+        [lmap point [::nialsizer::search::front $results] {dict get $point index}] \
+        [lmap point [::nialsizer::search::front [lreverse $results]] {dict get $point index}]
+} -result {2 4 2 4 {2 3 4} {2 3 4}}
 
 test search-none-meets {a grid where no candidate meets the rows fails, naming the rule that refused most, in either order} -body {
     set results {}
@@ -298,7 +299,37 @@ test search-run-worker-ends {a worker that ends before it answers fails the sear
     set grid [::nialsizer::search::grid $design]
     refused {::nialsizer::search::run [file join $scratch no_design.tcl] $design $spec [file join $root build lut] \
         $grid {0 2} [file join $scratch ends] 1}
-} -match glob -result {a search worker ended while it sized grid point 0}
+} -match glob -result {a search worker ended while it sized grid point 0, and its errors are in */ends/worker_1/errors.txt}
+
+# A stand-in worker that runs a script, which prints an answer or not,
+# and ends, so that each answer can be given to the reader of answers
+proc answered {script index} {
+    set channel [open |[list [info nameofexecutable] << $script] r]
+    set ::nialsizer::search::pending($channel) $index
+    set ::nialsizer::search::answers {}
+    while {[info exists ::nialsizer::search::pending($channel)]} {
+        ::nialsizer::search::answer $channel
+    }
+    close $channel
+    return [lmap answer $::nialsizer::search::answers {lrange $answer 1 end}]
+}
+
+test search-answer-right {an answer for the point given is taken with its result} -body {
+    answered {puts {3 {status met current 500}}} 3
+} -result {{3 {status met current 500}}}
+
+test search-answer-wrong-point {an answer for another point fails the worker} -body {
+    answered {puts {7 {status met}}} 3
+} -result {{ended {a search worker answered '7 {status met}', not the point it was given}}}
+
+test search-answer-garbled {an answer that is no list fails the worker} -body {
+    lassign [lindex [answered {puts "3 \{status"} 3] 0] what message
+    return "$what: $message"
+} -match glob -result {ended: a search worker answered '3 ?status', not the point it was given}
+
+test search-answer-none {a worker that ends without an answer fails the search} -body {
+    answered exit 3
+} -result {{ended {a search worker ended while it sized grid point 3}}}
 
 test search-run-jobs {a count of workers that is no positive whole number fails} -body {
     refused {::nialsizer::search::run x {} {} {} {} {} {} 0}

@@ -367,6 +367,7 @@ proc ::nialsizer::search::run {design_path design spec tables grid indices folde
     variable root
     variable pending
     variable answers
+    variable folders
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "-j '$jobs' is not a positive whole number of workers"
     }
@@ -375,6 +376,7 @@ proc ::nialsizer::search::run {design_path design spec tables grid indices folde
     set workers {}
     set answers {}
     array unset pending
+    array unset folders
     set sized {}
     set done 0
     set met 0
@@ -388,7 +390,8 @@ proc ::nialsizer::search::run {design_path design spec tables grid indices folde
         file delete -force $run
         file mkdir $run
         set channel [open |[list [info nameofexecutable] [file join $root bin nial-sizer] search-worker \
-            $design_path --tables $tables --folder $run 2>@stderr] r+]
+            $design_path --tables $tables --folder $run 2> [file join $run errors.txt]] r+]
+        set folders($channel) $run
         fconfigure $channel -buffering line -encoding utf-8
         lappend workers $channel
     }
@@ -422,6 +425,7 @@ proc ::nialsizer::search::run {design_path design spec tables grid indices folde
     foreach channel $workers {
         close $channel
     }
+    array unset folders
 
     # EVERY VISITED POINT
     set results {}
@@ -450,13 +454,15 @@ proc ::nialsizer::search::send {channel queue_name grid} {
 proc ::nialsizer::search::answer {channel} {
     variable pending
     variable answers
+    variable folders
     if {[gets $channel line] < 0} {
         if {[eof $channel]} {
             fileevent $channel readable {}
             if {[info exists pending($channel)]} {
                 set index $pending($channel)
                 unset pending($channel)
-                lappend answers [list $channel ended "a search worker ended while it sized grid point $index"]
+                set where [expr {[info exists folders($channel)] ? ", and its errors are in [file join $folders($channel) errors.txt]" : ""}]
+                lappend answers [list $channel ended "a search worker ended while it sized grid point $index$where"]
             }
         }
         return

@@ -2,7 +2,7 @@
 
 nial-sizer sizes two-stage Miller op-amps on SKY130 from gm/ID tables and proves its method on blocks that it sizes, lays out and signs off. The first proof block is opamp10, a PMOS-input op-amp for 2.5 V, 10 pF and 10 MHz. We follow the plan in the nial-sizer architecture, and our review table in doc/ keeps the findings that the plan was fixed for.
 
-So far the project holds the device tables, the sizer with opamp10's design file and netlist, the benches and the check against ngspice, the hand-drawn unit cells, and the layout of opamp10 tiled from its sizes with its sign-off after extraction. Everything else of the plan is listed in signoff/pending with its reason.
+So far the project holds the device tables, the sizer and its search with opamp10's design file, point file and netlist, the benches and the check against ngspice, the hand-drawn unit cells, and the layout of opamp10 tiled from its sizes with its sign-off after extraction. Everything else of the plan is listed in signoff/pending with its reason.
 
 ## Commands
 
@@ -173,10 +173,10 @@ signoff/opamp10.toml lists three faults, each a patch in tests/faults/ that the 
 
 ## Results
 
-`signoff run signoff/opamp10.toml` on the block that `make layout` builds passes DRC, LVS and extraction, and holds every row on the extracted netlist but the slew row. The table is from the CI run of commit cd5892e on a clean clone.
+`signoff run signoff/opamp10.toml` on the block that `make layout` builds ends SIGNOFF PASS in the work tree at commit 6999844, with the lock compared. It passes DRC, LVS and extraction, and holds every binding row on the extracted netlist at every corner and in 30 mismatch samples.
 
 | cell | DRC | LVS | extraction | area | wiring |
 |---|---|---|---|---|---|
-| opamp10 | no violation | 285 devices and 6 ports match | passed | 23148 um² | 1708 fF |
+| opamp10 | no violation | 158 devices and 6 ports match | passed | 15535 um² | 883 fF |
 
-The verdict is SIGNOFF OPEN. The slew row is missed after extraction at slow_hot_low and sf_cold_low, and it stands in signoff/pending with the other open items. Our datasheet "opamp10" in doc/ gives the table of that run beside the schematic's.
+The stretch DC gain row is missed, 53.2 dB at fs_hot_high against 80 dB, and stands in signoff/pending with the other open items. Our datasheet "opamp10" in doc/ gives the table of that run beside the schematic's and the prediction.

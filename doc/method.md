@@ -267,31 +267,31 @@ Four figures do not follow from their inputs. The 10 MHz write-up computes gm1 o
 
 ## opamp10 beside the 10 MHz write-up
 
-The same command sets each worked figure with a counterpart in opamp10 beside the sizer's value from report.md and the ngspice value from check.md, at tt. The table below is build/worked.md of the CI run of commit cd5892e on a clean clone. The write-up's M8 and M7 are our M6 and M7, and its M5 is our M5. Widths are sizes, so each comes with its current density, which the check measures. Cc's ngspice value is ten MIM units of the characterization's 206.05 fF. p2 is not simulated alone, and the check holds it through the phase margin.
+The same command sets each worked figure with a counterpart in opamp10 beside the sizer's value from report.md and the ngspice value from check.md, at tt. The table below is build/worked.md of `make worked` at commit 9886d5e in the work tree. The write-up's M8 and M7 are our M6 and M7, and its M5 is our M5. Widths are sizes, so each comes with its current density, which the check measures. Cc's ngspice value is twelve MIM units of the characterization's 206.05 fF. p2 is not simulated alone, and the check holds it through the phase margin.
 
 | figure | in opamp10 | write-up | sizer | ngspice | unit |
 | --- | --- | --- | --- | --- | --- |
-| gm1 | gm of M1 | 226.2 | 289.3 | 289.7 | uS |
-| id1 | id of M1 | 60 | 22.97 | 22.97 | uA |
-| gm8 | gm of M6 | 7.2 | 5.659 | 5.669 | mS |
-| id8 | id of M6 | 600 | 561.4 | 562.2 | uA |
-| w1 | W of M1, 20 fingers | 10.9 | 100 |  | um |
-|  | ID/W of M1 |  | 0.2297 | 0.2297 | uA/um |
-| w3 | W of M3, 2 fingers | 65.64 | 10 |  | um |
-|  | ID/W of M3 |  | 2.297 | 2.297 | uA/um |
-| w5 | W of M5, 14 fingers | 32.43 | 70 |  | um |
-|  | ID/W of M5 |  | 0.6562 | 0.6561 | uA/um |
-| w8 | W of M6, 30 fingers | 155.8 | 150 |  | um |
-|  | ID/W of M6 |  | 3.742 | 3.748 | uA/um |
-| w7 | W of M7, 162 fingers | 162.1 | 810 |  | um |
-|  | ID/W of M7 |  | 0.693 | 0.693 | uA/um |
-| cc | Cc, 10 MIM units | 3.6 | 2.06 | 2.06 | pF |
-|  | p2 over gm1/Cc | 2.3 | 3.17 |  |  |
-|  | phase margin that p2 gives | 60 | 74.61 | 74.4 | deg |
-| slew | slew rate, the rising edge | min 10 | 15.63 | 16.6 | V/us |
-| total | supply current | max 800 | 627.3 | 628.1 | uA |
+| gm1 | gm of M1 | 226.2 | 303 | 302.4 | uS |
+| id1 | id of M1 | 60 | 29.17 | 29.1 | uA |
+| gm8 | gm of M6 | 7.2 | 4.139 | 4.126 | mS |
+| id8 | id of M6 | 600 | 316.8 | 316 | uA |
+| w1 | W of M1, 8 fingers | 10.9 | 40 |  | um |
+|  | ID/W of M1 |  | 0.7292 | 0.7275 | uA/um |
+| w3 | W of M3, 6 fingers | 65.64 | 30 |  | um |
+|  | ID/W of M3 |  | 0.9722 | 0.9713 | uA/um |
+| w5 | W of M5, 12 fingers | 32.43 | 60 |  | um |
+|  | ID/W of M5 |  | 0.9722 | 0.9697 | uA/um |
+| w8 | W of M6, 26 fingers | 155.8 | 130 |  | um |
+|  | ID/W of M6 |  | 2.437 | 2.43 | uA/um |
+| w7 | W of M7, 60 fingers | 162.1 | 300 |  | um |
+|  | ID/W of M7 |  | 1.056 | 1.053 | uA/um |
+| cc | Cc, 12 MIM units | 3.6 | 2.473 | 2.473 | pF |
+|  | p2 over gm1/Cc | 2.3 | 2.93 |  |  |
+|  | phase margin that p2 gives | 60 | 76.8 | 76.14 | deg |
+| slew | slew rate, the rising edge | min 10 | 16.64 | 16.59 | V/us |
+| total | supply current | max 800 | 395.2 | 395.2 | uA |
 
-opamp10's pair is wider and its currents lower than the write-up's, since its gm1 follows from its own 2.06 pF of Cc and GBW, and its second stage runs at gm/ID 10 with p2 at 3.2 GBW at tt. Here gm, ID, their densities and the supply current stand within 0.2 % of ngspice, the phase margin within 0.3 degrees, and the slew rate 5.8 % under it.
+opamp10's pair is wider and its currents lower than the write-up's, since its gm1 follows from its own 2.47 pF of Cc and GBW, and its second stage runs at gm/ID 13 with p2 at 2.9 times gm1/Cc at tt. Here gm, ID and their densities stand within 0.3 % of ngspice, the phase margin within 0.7 degrees, and the slew rate and supply current within 0.3 %.
 
 ## NMOS-input variant
 
@@ -303,32 +303,33 @@ designs/opamp10_nmos.tcl sizes the same topology with an NMOS input pair, for it
 
 ## Against ngspice
 
-`make check` runs the three benches on the sized netlist at every corner of the specification and writes build/opamp10/check.md. It compares gm, ID, gds, VDS and VDSAT of every device, node 1, the mirror node, the tail, Rz, node 1 at the rising edge's 50 % point, GBW, phase margin, DC gain, both edges and the supply current with the sizer's prediction, and VDS and VDSAT of every device with the input at both ends of its range. At tt it also reads the phase margin again from an open-loop AC run and with half the MIM units, and sets the falling edge, the supply current and GBW against hand figures from ngspice's own operating point. The tables below are from build/opamp10/check.md of the CI run of commit f7b75f2 on a clean clone. ID, gm and gds of ngspice are the values that each device's terminals see, read from one finger at the bias that the supply bench gave it (our note "Characterization", section "Terminal values"). Before that commit the tables and the check both read the model's own values. At fs_hot_high M7's own gds is 23.3 uS against 37.3 uS at its terminals, but beside M6's 296 uS that moved the predicted DC gain by only 0.4 dB.
+`make check` runs the three benches on the sized netlist at every corner of the specification and writes build/opamp10/check.md. It compares gm, ID, gds, VDS and VDSAT of every device, node 1, the mirror node, the tail, Rz, node 1 at the rising edge's 50 % point, GBW, phase margin, DC gain, both edges and the supply current with the sizer's prediction, and VDS and VDSAT of every device with the input at both ends of its range. At tt it also reads the phase margin again from an open-loop AC run and with half the MIM units, and sets the falling edge, the supply current and GBW against hand figures from ngspice's own operating point. The tables below are from build/opamp10/check.md of `make check` at commit 9886d5e in the work tree, on the sizes of the search's point, and `.ci/run` on a clean clone of that commit also found 502 of 503 comparisons inside their tolerances. ID, gm and gds of ngspice are the values that each device's terminals see, read from one finger at the bias that the supply bench gave it (our note "Characterization", section "Terminal values"). Before commit f7b75f2 the tables and the check both read the model's own values. At fs_hot_high at that commit M7's own gds was 23.3 uS against 37.3 uS at its terminals, but beside M6's 296 uS that moved the predicted DC gain by only 0.4 dB.
 
 | figure | tolerance | worst error | corner |
 |---|---|---|---|
-| ID, gm | 3 % | +0.6 % (gm of M6) | fast_cold_high |
-| gds | 10 % | +1.9 % (M1) | fs_hot_high |
-| VDS | 10 mV | 1 mV | tt |
-| VDSAT | 10 % | +0.4 % (M2) | fast_cold_high |
-| node 1, mirror node, tail | 10 mV | under 1 mV | tt |
-| Rz | 5 % | +2.1 % | tt_low |
-| node 1 at the rising edge's 50 % point | 20 mV | 5 mV | fs_hot_high |
-| GBW | 10 % | +4.8 % | fs_hot_high |
-| phase margin | 5 deg | +0.7 deg | slow_hot_low |
-| DC gain | 3 dB | -0.3 dB | fs_hot_high |
-| rising edge | 10 % | -8.2 % | fast_cold_high |
-| falling edge | 10 % | +11.7 %, listed | fs_hot_high |
+| ID, gm | 3 % | +0.7 % (ID of M2) | sf_cold_low |
+| gds | 10 % | +0.7 % (M1) | fs_hot_high |
+| VDS | 10 mV | 2 mV (M7) | fs_hot_high |
+| VDSAT | 10 % | +0.4 % (M2) | sf_cold_low |
+| node 1, mirror node, tail | 10 mV | 1 mV | fast_cold_high |
+| Rz | 5 % | -2.0 % | fast_cold_high |
+| node 1 at the rising edge's 50 % point | 20 mV | -23 mV, listed | fs_hot_high |
+| GBW | 10 % | +1.7 % | fast_cold_high |
+| phase margin | 5 deg | +0.9 deg | slow_hot_low |
+| DC gain | 3 dB | -0.1 dB | fs_hot_high |
+| rising edge | 10 % | +4.5 % | fs_hot_high |
+| falling edge | 10 % | +7.8 % | fs_hot_high |
 | supply current | 3 % | 0.0 % | tt |
+| VDS and VDSAT at the ends of the input range | 10 mV and 10 % | 1 mV, +0.3 % | tt, sf_cold_low |
 
 | second reading at tt | tolerance | error |
 |---|---|---|
-| phase margin, loop probe against the open-loop run | 2 deg | 0.0 deg |
-| phase margin with half the MIM units, predicted against the loop probe | 5 deg | -1.3 deg |
-| falling edge against Itail/Cc | 15 % | -11.6 % |
-| supply current against the currents of M8, M5 and M7 | 1 % | +0.2 % |
-| GBW against gm1/(2π Cc) | 25 % | -14.9 % |
+| phase margin, loop probe against the open-loop run | 2 deg | +0.1 deg |
+| phase margin with half the MIM units, predicted against the loop probe | 5 deg | -0.2 deg |
+| falling edge against Itail/Cc | 15 % | -7.8 % |
+| supply current against the currents of M8, M5 and M7 | 1 % | +0.3 % |
+| GBW against gm1/(2π Cc) | 25 % | -12.4 % |
 
-The figures are from `make check` at commit 4f63549, on the same sizes as above. p1, the zero, C1 and the load on OUT are compared only through the loop figures.
+These come from the same run. p1, the zero, C1 and the load on OUT are compared only through the loop figures.
 
-The comparison at both ends of the input range came after that commit. Its first run took OUT equal to the input at the ends, and at fs_hot_high with the input at 0.2 V five VDS readings missed, since the buffer in ngspice stopped 27 mV above its input. With OUT solved as in step 13 every reading at the ends is inside its tolerance.
+The comparison at both ends of the input range came after commit 4f63549. Its first run took OUT equal to the input at the ends, and at fs_hot_high with the input at 0.2 V five VDS readings missed, since the buffer in ngspice stopped 27 mV above its input. With OUT solved as in step 13 every reading at the ends is inside its tolerance.

@@ -1,20 +1,22 @@
 # opamp10
 
-opamp10 is a PMOS-input two-stage Miller op-amp for 2.5 V, a 10 pF load and 10 MHz, sized by nial-sizer from designs/opamp10.tcl and tiled from its sizes by layout/tile.tcl. The rows below come from `signoff run signoff/opamp10.toml` in the CI run of commit f7b75f2 on a clean clone, on the netlist that the sign-off extracts from the layout, at the six corners of the specification and in 30 mismatch samples at tt_low. The schematic column comes from `signoff sim` of the three benches with `--schematic` in that clone.
+opamp10 is a PMOS-input two-stage Miller op-amp for 2.5 V, a 10 pF load and 10 MHz, sized by nial-sizer at the point of designs/opamp10.point.tcl, which its search kept as the point of least current, and tiled from its sizes by layout/tile.tcl. It is signed off. `signoff run signoff/opamp10.toml` in the work tree at commit 6999844, with the lock compared, ends SIGNOFF PASS.
 
-| Row | Limit | After extraction | Where | On the schematic | Where | Status |
-|---|---|---|---|---|---|---|
-| unity-gain frequency of the loop gain | at least 10 MHz | 11.320 | slow_hot_low | 12.084 | slow_hot_low | met |
-| phase margin from the loop-gain probe | at least 60 deg | 69.621 | fs_hot_high | 71.336 | fs_hot_high | met |
-| slower of the rising and falling edges | at least 10 V/us | 9.9234 | slow_hot_low | 11.456 | slow_hot_low | missed |
-| total supply current, reference branch included | at most 800 uA | 768.71 | fs_hot_high | 768.71 | fs_hot_high | met |
-| open-loop DC gain | at least 80 dB | 56.965 | fs_hot_high | 56.965 | fs_hot_high | missed (stretch) |
-| gbw_mismatch | at least 10 MHz | 17.173 | tt_low sample 2 | 18.207 | tt_low sample 15 | met |
-| phase_margin_mismatch | at least 60 deg | 74.826 | tt_low sample 13 | 76.533 | tt_low sample 21 | met |
-| slew_mismatch | at least 10 V/us | 13.216 | tt_low sample 25 | 15.281 | tt_low sample 15 | met |
-| current_mismatch | at most 800 uA | 641.95 | tt_low sample 6 | 635.95 | tt_low sample 23 | met |
+The rows below come from that run, on the netlist that the sign-off extracts from the layout, at the six corners of the specification and in 30 mismatch samples at tt_low. The schematic column comes from `signoff sim` of the three benches with `--schematic` at the same commit, and the predicted column from report.md of `make size` at that commit.
 
-Extraction takes 6 % off GBW and 1.7 degrees off the phase margin at their worst corners, and 13 % off the rising edge at slow_hot_low. That edge misses the slew row, at slow_hot_low and at sf_cold_low (9.98 V/us). Our note "Sizing method" in doc/ gives the wiring that the extraction finds on each node and what the sizer asks for when it is told of it. The miss stands in signoff/pending, and so does the stretch DC gain row, 23.0 dB short at fs_hot_high where the sizer had to shorten M6 to hold the current row.
+| Row | Limit | After extraction | Where | On the schematic | Where | Predicted | Status |
+|---|---|---|---|---|---|---|---|
+| unity-gain frequency of the loop gain | at least 10 MHz | 10.364 | slow_hot_low | 10.910 | slow_hot_low | 11.04 | met |
+| phase margin from the loop-gain probe | at least 60 deg | 73.067 | fast_cold_high | 73.704 | fast_cold_high | 74.15 | met |
+| slower of the rising and falling edges | at least 10 V/us | 10.673 | slow_hot_low | 11.575 | slow_hot_low | 11.78 | met |
+| total supply current, reference branch included | at most 800 uA | 489.34 | fs_hot_high | 489.34 | fs_hot_high | 489.4 | met |
+| open-loop DC gain | at least 80 dB | 53.183 | fs_hot_high | 53.183 | fs_hot_high | 53.08 | missed (stretch) |
+| gbw_mismatch | at least 10 MHz | 15.288 | tt_low sample 24 | 16.410 | tt_low sample 4 | | met |
+| phase_margin_mismatch | at least 60 deg | 77.843 | tt_low sample 17 | 78.804 | tt_low sample 4 | | met |
+| slew_mismatch | at least 10 V/us | 14.019 | tt_low sample 24 | 15.640 | tt_low sample 4 | | met |
+| current_mismatch | at most 800 uA | 399.76 | tt_low sample 25 | 409.17 | tt_low sample 28 | | met |
+
+Extraction takes 5.0 % off GBW, 0.6 degrees off the phase margin and 7.8 % off the slower edge at their worst corners. The sizer counts 50 fF of wiring on node 1 and none elsewhere, while the extraction finds 883 fF of wiring in all, so the plan's budget of at least 11 V/us after extraction is not met, and stands in signoff/pending with the wiring loop. The stretch DC gain row is 26.8 dB short at fs_hot_high, since the search kept the point of least current.
 
 ## Ports
 
@@ -32,39 +34,39 @@ Every transistor is sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5
 
 | device | role | type | L (um) | fingers |
 |---|---|---|---|---|
-| M1, M2 | input pair, own well on the tail | pfet | 1.5 | 20 each |
-| M3, M4 | mirror load | nfet | 1 | 2 each |
-| M5 | tail source | pfet | 1.5 | 14 |
-| M6 | second stage | nfet | 0.6 | 30 |
-| M7 | output source | pfet | 1.5 | 162 |
-| M8 | bias diode on IBIAS | pfet | 1.5 | 6 |
-| MR | nulling resistor, gate on VDD, body on node 1 | nfet | 0.8 | 4 |
-| CC | Miller capacitor | MIM | | 10 units |
+| M1, M2 | input pair, own well on the tail | pfet | 1 | 8 each |
+| M3, M4 | mirror load | nfet | 1 | 6 each |
+| M5 | tail source | pfet | 1 | 12 |
+| M6 | second stage | nfet | 0.5 | 26 |
+| M7 | output source | pfet | 1 | 60 |
+| M8 | bias diode on IBIAS | pfet | 1 | 4 |
+| MR | nulling resistor, gate on VDD, body on node 1 | nfet | 0.6 | 2 |
+| CC | Miller capacitor | MIM | | 12 units |
 
 Every row of fingers ends on a dummy at both sides, and the netlist holds the same dummies, on the potential of the well or substrate that holds them. Our note "Sizing method" in doc/ gives the sizer's predictions for these sizes and how they compare with ngspice.
 
 ## Layout
 
-The block measures 244.1 by 94.8 um, 23148 um² by the sign-off's area figure, in the CI run of commit f7b75f2. DRC in the kit's KLayout deck and in Magic's full rules, whose LU.2 and LU.3 hold every diffusion within 15 um of a tap, finds no violation, and LVS matches 286 devices and 6 ports, with the dummies in.
+The block measures 178.1 by 87.2 um, 15535 um² by the sign-off's area figure, in the sign-off run above. DRC in the kit's KLayout deck and in Magic's full rules, whose LU.2 and LU.3 hold every diffusion within 15 um of a tap, finds no violation, and LVS matches 158 devices and 6 ports, with the dummies in.
 
 ![opamp10 as built, drawn by layout/render.py from build/opamp10/opamp10.gds](opamp10.png)
 
-From the bottom up the column holds the PMOS sources (M5, M7 and M8 in three rows on VDD), the input pair in its own n-well on TAIL, the mirror load, M6, and MR in its isolated p-well over a deep n-well. The routing channel runs up their right sides, and the ten MIM units of CC stand in two rows beside it at the top, next to MR. The README's section "Layout" describes the tiler, the rings and the wire widths.
+From the bottom up the column holds the PMOS sources (M5, M7 and M8 in two rows on VDD), the input pair in its own n-well on TAIL, the mirror load, M6, and MR in its isolated p-well over a deep n-well. The routing channel runs up their right sides, and the twelve MIM units of CC stand in two rows beside it at the top, next to MR. The README's section "Layout" describes the tiler, the rings and the wire widths.
 
 ## Guard rings and Cc halved
 
-`make check-rings` passes on the block with 5 device groups, 2 wells and 7 rings checked. The sign-off's faults check plants the three faults of the README's section "Planted faults" and finds each one.
+`make check-rings` passes on the block with 5 device groups, 2 wells and 7 rings checked, in `.ci/run` on a clean clone of commit 9886d5e. The sign-off's faults check plants the three faults of the README's section "Planted faults" and finds each one.
 
-With half the MIM units the extracted block misses the phase margin row at four corners, in the faults check of `signoff run` at commit 73ff98f. The sizer's prediction, made on the schematic with the wiring allowance of node 1 only, stands 0.8 to 2.0 degrees above the fault run.
+With half the MIM units the extracted block misses the phase margin row at two corners, in the faults check of the sign-off run above, with 57.42 degrees at fs_hot_high and 6 values from 57.42 to 63.92. The sign-off reports the worst corner and the spread only. The sizer's prediction at fs_hot_high, made on the schematic with the wiring allowance of node 1 only, stands 0.8 degrees above the fault run.
 
-| corner | predicted by report.md (deg) | fault run, extracted (deg) |
-|---|---|---|
-| tt | 58.2 | 56.7 |
-| tt_low | 60.5 | 58.6 |
-| slow_hot_low | 62.1 | 60.5 |
-| fast_cold_high | 54.3 | 53.0 |
-| sf_cold_low | 63.7 | 61.7 |
-| fs_hot_high | 52.9 | 52.1 |
+| corner | predicted by report.md (deg) |
+|---|---|
+| tt | 61.5 |
+| tt_low | 64.4 |
+| slow_hot_low | 64.7 |
+| fast_cold_high | 58.7 |
+| sf_cold_low | 65.3 |
+| fs_hot_high | 58.2 |
 
 ## Yield at 2.25 V
 
