@@ -51,21 +51,19 @@ proc ::nialsizer::design::read {path {with_point 1}} {
                 error "design file $path: $name is given beside the point file [dict get $design point], which holds the choices of the sizing"
             }
         }
-        if {!$with_point} {
-            check $design 0
-            return [with_wiring $design]
-        }
         set point [dict get $design point]
-        if {![file exists $point]} {
+        if {$with_point && ![file exists $point]} {
             error "design file $path: the point file $point does not exist, and nial-sizer search writes it"
         }
-        set values [settings "point file $point" $point $point_keys]
-        foreach name $point_keys {
-            if {![dict exists $values $name]} {
-                error "point file $point: key '$name' is missing"
+        if {$with_point} {
+            set values [settings "point file $point" $point $point_keys]
+            foreach name $point_keys {
+                if {![dict exists $values $name]} {
+                    error "point file $point: key '$name' is missing"
+                }
             }
+            set design [dict merge $design $values]
         }
-        set design [dict merge $design $values]
     } elseif {$with_point} {
         foreach name $choices {
             if {![dict exists $design $name]} {

@@ -135,7 +135,7 @@ proc ::nialsizer::search::ordered {values names} {
 
 # The indices that the search visits, every point or a sample of count
 # drawn with the seed, in rising order. The draw is Tcl's own rand(),
-# which gives the same sequence for the same seed on every machine.
+# whose sequence follows from the seed alone.
 proc ::nialsizer::search::visited {grid count seed} {
     set total [size_of $grid]
     if {$count eq "all"} {
@@ -205,8 +205,8 @@ proc ::nialsizer::search::size_candidate {design spec tables choices} {
     return [judged $candidate $spec [dict get $result predictions]]
 }
 
-# The rule that an error code of the method names. Any other error, a
-# fault of the sizer or its tables, is counted apart and never as a rule.
+# The rule that an error code of the method names. Any other error is a
+# fault of the sizer or its tables, and is counted under its own name.
 proc ::nialsizer::search::rule_of {code} {
     variable rules
     if {[lindex $code 0] eq "NIALSIZER" && [dict exists $rules [lindex $code 1]]} {
@@ -250,7 +250,7 @@ proc ::nialsizer::search::worst_figure {predictions figure sense} {
 }
 
 # The worst margin of each binding row over the corners, as a fraction of
-# its limit: above a min by value/min - 1, below a max by 1 - value/max
+# its limit, value/min - 1 above a min and 1 - value/max below a max
 proc ::nialsizer::search::margins {spec predictions} {
     set result {}
     foreach row [dict get $spec rows] {
@@ -439,7 +439,7 @@ proc ::nialsizer::search::run {design_path design spec tables grid indices folde
     return [lsort -command [list apply {{a b} {expr {[dict get $a index] - [dict get $b index]}}}] $results]
 }
 
-# Gives the worker its next point, or closes its input when none is left.
+# Gives the worker its next point, where one is left
 proc ::nialsizer::search::send {channel queue_name grid} {
     variable pending
     upvar 1 $queue_name queue

@@ -56,7 +56,7 @@ The specification is signoff/opamp10.limits.toml, read by the sizer's own TOML r
 Every condition is checked at every corner of the specification with that corner's table, capacitor corner, supply and ibias_scale. Widths are set at the first corner, tt.
 
 1. Cc is cc_ratio times the greatest CL in whole 10 by 10 um MIM units, rounded to an even count, so that the half_cc fault halves it exactly. One cap_mim_m3_1 instance is written per unit with its top plate on nz.
-2. The tail current is the least whole count of M5 fingers at which GBW meets its row with the margin at every corner. gm1 = 2π · GBW · Cc at gm/ID 12 gives the first count.
+2. The tail current is the least whole count of M5 fingers at which GBW meets its row with the margin at every corner. gm1 = 2π · GBW · Cc at the pair's gm/ID gives the first count.
 3. It is also the least at which both edges of step 12 meet the slew row with the margin at every corner. The rising edge follows the tail, not I7, so the tail is the largest of the three needs.
 4. The output current is the least whole count of M7 fingers at which p2 = gm6 · Cc / (C1·CL + C1·Cc + CL·Cc) holds 2.3 times gm1/Cc at every corner. The corner where it is closest is the fastest.
 5. Nothing else raises it. More I7 does not speed the rising edge, since it enlarges M6 and C1, and M6 and M7 keep their VDSAT as their widths follow the current, so their headroom does not call for it either.

@@ -70,16 +70,16 @@ With half the MIM units the extracted block misses the phase margin row at two c
 
 ## Yield at 2.25 V
 
-`make yield RUNS=1000` at commit 67c9dbd ran seeds 1 to 1000 on the sized netlist at tt_low, 2.25 V and 27 C, with the kit's mismatch on. All 1000 samples meet every mismatch row, and the awk count agrees at 1000/1000. The run took 17 min on 8 jobs while other work shared the machine.
+`make yield RUNS=1000 JOBS=5` at commit 6999844 ran seeds 1 to 1000 on the sized netlist at tt_low, 2.25 V and 27 C, with the kit's mismatch on. All 1000 samples meet every mismatch row, and the awk count agrees at 1000/1000. The run took 12 min on 5 jobs while other work shared the machine.
 
 | row | figure | mean | sigma | worst |
 |---|---|---|---|---|
-| gbw_mismatch | GBW | 18.91 MHz | 0.289 MHz | 18.04 MHz |
-| phase_margin_mismatch | phase margin | 77.03 deg | 0.194 deg | 76.43 deg |
-| slew_mismatch | slower edge | 16.30 V/us | 0.476 V/us | 14.96 V/us |
-| current_mismatch | supply current | 628.0 uA | 9.57 uA | 660.2 uA |
+| gbw_mismatch | GBW | 16.89 MHz | 0.307 MHz | 15.80 MHz |
+| phase_margin_mismatch | phase margin | 79.37 deg | 0.299 deg | 78.56 deg |
+| slew_mismatch | slower edge | 16.26 V/us | 0.427 V/us | 14.97 V/us |
+| current_mismatch | supply current | 389.8 uA | 9.44 uA | 419.3 uA |
 
-These are schematic figures. The sign-off's 30 samples at tt_low run on the extracted netlist and stand in the table at the top. Seed 1 gave the same four figures as the sign-off's first schematic sample at tt_low, to the printed digits, although our run holds the three benches in one circuit.
+These are schematic figures. The sign-off's 30 samples at tt_low run on the extracted netlist and stand in the table at the top.
 
 ## Not yet measured
 
