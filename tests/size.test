@@ -58,7 +58,7 @@ test size-worst-predictions {the slowest corner for GBW and slew and the fastest
     set result {}
     foreach predictions [list $forward $backward] {
         foreach figure {gbw slew p2_ratio} {
-            lappend result [::nialsizer::method::least $predictions $figure]
+            lappend result [::nialsizer::method::worst_figure $predictions $figure least]
         }
     }
     set result

@@ -176,9 +176,6 @@ proc ::nialsizer::cli::search {words} {
     }
     set settings [options $words {j 1 sample all seed 1 tables build/lut}]
     set jobs [dict get $settings j]
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        return -code error -errorcode USAGE "-j '$jobs' is not a positive whole number of workers"
-    }
     set design [::nialsizer::design::read $path 0]
     foreach name {point objective} {
         if {![dict exists $design $name]} {

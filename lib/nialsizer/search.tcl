@@ -222,9 +222,9 @@ proc ::nialsizer::search::judged {design spec predictions} {
     set margin [dict get $design spec_margin]
     set margins [margins $spec $predictions]
     set result [dict create status sized \
-        current [worst_figure $predictions current greatest] \
-        dc_gain [worst_figure $predictions dc_gain least] \
-        phase_margin [worst_figure $predictions phase_margin least] \
+        current [::nialsizer::method::worst_figure $predictions current greatest] \
+        dc_gain [::nialsizer::method::worst_figure $predictions dc_gain least] \
+        phase_margin [::nialsizer::method::worst_figure $predictions phase_margin least] \
         margins $margins]
     set missed {}
     dict for {row value} $margins {
@@ -239,14 +239,6 @@ proc ::nialsizer::search::judged {design spec predictions} {
     }
     dict set result status met
     return $result
-}
-
-proc ::nialsizer::search::worst_figure {predictions figure sense} {
-    set values {}
-    dict for {corner figures} $predictions {
-        dict set values $corner [dict get $figures $figure]
-    }
-    return [dict get $values [::nialsizer::method::worst $values $sense]]
 }
 
 # The worst margin of each binding row over the corners, as a fraction of

@@ -397,12 +397,13 @@ proc ::nialsizer::method::ceiling_message {what count result} {
         $what $rule $corner $value $target $count]
 }
 
-proc ::nialsizer::method::least {predictions figure} {
+# The worst corner's value of a figure, its least or its greatest
+proc ::nialsizer::method::worst_figure {predictions figure sense} {
     set values {}
     dict for {name figures} $predictions {
         dict set values $name [dict get $figures $figure]
     }
-    return [dict get $values [worst $values least]]
+    return [dict get $values [worst $values $sense]]
 }
 
 # Rows that a prediction misses, as row, corner and value. Stretch rows
