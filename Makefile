@@ -17,7 +17,7 @@ OPAMP10_GDS := build/opamp10/opamp10.gds
 
 .DELETE_ON_ERROR:
 
-.PHONY: all setup characterize size search netlist check worked layout check-rings yield unit signoff test bench
+.PHONY: all setup characterize size search netlist check worked layout extract check-rings yield unit signoff test bench
 
 all: characterize size layout
 
@@ -76,6 +76,14 @@ $(OPAMP10_GDS): $(OPAMP10) layout/tile.tcl layout/pattern.tcl $(wildcard layout/
 	  magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/tile.tcl </dev/null >build/opamp10/tile.log 2>&1 || \
 	  { cat build/opamp10/tile.log; exit 1; }
 	test -s $@ || { echo "tile: $@ was not written"; exit 1; }
+
+# EXTRACTION
+# The sign-off's own extraction of the block, as its checks simulate it
+extract: build/extracted/opamp10.spice
+
+build/extracted/opamp10.spice: $(OPAMP10_GDS) $(OPAMP10) signoff/opamp10.toml
+	signoff extract signoff/opamp10.toml opamp10
+	test -s $@ || { echo "extract: $@ was not written"; exit 1; }
 
 # YIELD AT THE LOW SUPPLY
 # The awk count shares no code with the tool, and the two must agree.
