@@ -98,7 +98,7 @@ check-rings: $(OPAMP10_GDS)
 	$(PYTHON_EXE) layout/rings.py $(OPAMP10_GDS)
 
 # TESTS AND SIGN-OFF
-unit: $(OPAMP10_GDS) | setup
+unit: $(OPAMP10_GDS) build/extracted/opamp10.spice | setup
 	tclsh tests/all.tcl
 
 signoff: layout size
