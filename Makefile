@@ -17,7 +17,7 @@ OPAMP10_GDS := build/opamp10/opamp10.gds
 
 .DELETE_ON_ERROR:
 
-.PHONY: all setup characterize size search netlist check worked layout extract check-rings yield unit signoff test bench
+.PHONY: all setup characterize size search netlist check worked layout extract wiring wiring-loop check-rings yield unit signoff extracted test bench
 
 all: characterize size layout
 
@@ -39,7 +39,7 @@ build/lut/mim.tsv: $(CHARACTERIZER) | setup
 # SIZING
 size: $(OPAMP10)
 
-$(OPAMP10): designs/opamp10.tcl designs/opamp10.point.tcl signoff/opamp10.limits.toml $(wildcard benches/*.sp) \
+$(OPAMP10): designs/opamp10.tcl designs/opamp10.point.tcl designs/opamp10.wiring.tcl signoff/opamp10.limits.toml $(wildcard benches/*.sp) \
     build/lut/mim.tsv $(SIZER) plot/front.gp | setup
 	bin/nial-sizer size designs/opamp10.tcl
 	gnuplot -e "data='build/opamp10/front.dat'; picture='build/opamp10/front.png'" plot/front.gp
@@ -85,6 +85,25 @@ build/extracted/opamp10.spice: $(OPAMP10_GDS) $(OPAMP10) signoff/opamp10.toml
 	signoff extract signoff/opamp10.toml opamp10
 	test -s $@ || { echo "extract: $@ was not written"; exit 1; }
 
+# WIRING AFTER LAYOUT
+# CI fails where the fresh extraction lies beyond 10 % of the committed
+# wiring file.
+wiring: build/extracted/opamp10.spice | setup
+	bin/nial-sizer wiring compare designs/opamp10.tcl
+
+# The loop, not run in CI. Each round sizes with the wiring file, lays out,
+# extracts and records the round in the file, with the search's point
+# held. It stops at the first round within 10 % of the file.
+wiring-loop: build/lut/mim.tsv | setup
+	@for round in 1 2 3; do \
+	  $(MAKE) --no-print-directory extract || exit 1; \
+	  if bin/nial-sizer wiring compare designs/opamp10.tcl; then converged=1; else converged=0; fi; \
+	  bin/nial-sizer wiring write designs/opamp10.tcl --round $$round --run "make wiring-loop" || exit 1; \
+	  if [ $$converged = 1 ]; then $(MAKE) --no-print-directory size; exit 0; fi; \
+	done; \
+	echo "wiring-loop: the extraction is not within 10 % of the wiring file after three rounds"; \
+	exit 1
+
 # YIELD AT THE LOW SUPPLY
 # The awk count shares no code with the tool, and the two must agree.
 yield: $(OPAMP10) | setup
@@ -104,8 +123,12 @@ unit: $(OPAMP10_GDS) build/extracted/opamp10.spice | setup
 signoff: layout size
 	signoff run signoff/opamp10.toml
 
+# The sizer's predictions against the sign-off's extracted figures
+extracted: | setup
+	bin/nial-sizer extracted build/opamp10 --runs build/signoff/opamp10/spec --pending signoff/pending
+
 # Each stage runs on after one fails, as make -k does, and prints its time.
-STAGES := characterize size check worked unit check-rings yield signoff
+STAGES := characterize size check worked unit wiring check-rings yield signoff extracted
 
 test:
 	@failed=0; \

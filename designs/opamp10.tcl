@@ -32,7 +32,7 @@ set objective current
 set point designs/opamp10.point.tcl
 
 # COMPENSATION
-set node1_wiring 50e-15
+set wiring designs/opamp10.wiring.tcl
 
 # Predicted GBW and slew are held this far beyond their rows.
 set spec_margin 0.1

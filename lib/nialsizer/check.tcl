@@ -35,6 +35,23 @@ namespace eval ::nialsizer::check {
         half_cc_margin   {phase margin with half the MIM units, predicted against the loop probe}
     }
 
+    # Figures of the sign-off's benches on the extracted block, each with
+    # the bench and the name that it prints
+    variable extracted_figures {
+        gbw          {loop gbw_mhz}
+        phase_margin {loop pm_deg}
+        slew_rise    {slew sr_rise_vus}
+        slew_fall    {slew sr_fall_vus}
+        current      {supply idd_ua}
+    }
+
+    # The plan's budget for the prediction against the extraction
+    variable budgets {
+        gbw       {relative 0.03}
+        slew_rise {relative 0.05}
+        slew_fall {relative 0.05}
+    }
+
     # What the supply bench prints of each device's first finger
     variable device_columns {id gm gds vds vdsat vgs vbs}
 
@@ -209,8 +226,17 @@ proc ::nialsizer::check::run {folder tables jobs} {
     file delete -force $runs_folder
     set devices [dict get $sizes devices]
 
-    # DECKS OF EVERY CORNER
+    # The predictions count the wiring of the design's wiring file, so the
+    # check simulates the netlist with the same capacitors.
     file mkdir $runs_folder
+    if {![dict exists $predictions wiring]} {
+        error "$folder/predictions.tcl holds no wiring, run nial-sizer size again"
+    }
+    set wired [file join $runs_folder wired.spice]
+    write_wired $netlist $wired $block [dict get $predictions wiring]
+    set netlist $wired
+
+    # DECKS OF EVERY CORNER
     set end_parameters {}
     foreach end {low high} {
         set path [file join $runs_folder design_$end.spice]
@@ -511,7 +537,7 @@ proc ::nialsizer::check::markdown {block spec result} {
 # LISTED MISSES
 
 # Keys of the pending list's rows for the check, check:BLOCK:CORNER:FIGURE
-proc ::nialsizer::check::listed {path} {
+proc ::nialsizer::check::listed {path {prefix check}} {
     if {![file readable $path]} {
         error "no pending list at $path"
     }
@@ -521,28 +547,28 @@ proc ::nialsizer::check::listed {path} {
     set keys {}
     foreach line $lines {
         set key [lindex [split [string trim $line]] 0]
-        if {[string match check:* $key]} {
+        if {[string match $prefix:* $key]} {
             lappend keys $key
         }
     }
     return $keys
 }
 
-proc ::nialsizer::check::key {block corner figure} {
-    return "check:$block:$corner:[string map {{ } _} $figure]"
+proc ::nialsizer::check::key {block corner figure {prefix check}} {
+    return "$prefix:$block:$corner:[string map {{ } _} $figure]"
 }
 
 # The lines to print and the errors of a check. A miss fails unless the
 # pending list names it, and a listed row fails once its comparison is
 # inside its tolerance or names none of the comparisons.
-proc ::nialsizer::check::verdict {result block listed} {
+proc ::nialsizer::check::verdict {result block listed {prefix check}} {
     set lines {}
     set errors {}
     set all [concat [dict get $result rows] [dict get $result hand]]
     set keys {}
     foreach row $all {
         lassign $row corner figure predicted simulated error kind limit passed
-        set key [key $block $corner $figure]
+        set key [key $block $corner $figure $prefix]
         lappend keys $key
         if {$passed} {
             if {$key in $listed} {
@@ -565,6 +591,84 @@ proc ::nialsizer::check::verdict {result block listed} {
     set inside [llength [lsearch -all -exact -index end $all 1]]
     lappend lines "$inside of [llength $all] comparisons inside their tolerance"
     return [dict create lines $lines errors $errors]
+}
+
+# AFTER EXTRACTION
+
+# The sizer's predictions against the figures of the sign-off's benches
+# on the extracted block, at every corner that the predictions hold, with
+# the check's tolerances, and again with the plan's budget for GBW and the
+# edges.
+proc ::nialsizer::check::extracted {folder runs} {
+    variable tolerances
+    variable budgets
+    variable extracted_figures
+    set predictions [read_dict [file join $folder predictions.tcl]]
+    if {![dict exists $predictions corners] || [dict size [dict get $predictions corners]] == 0} {
+        error "$folder/predictions.tcl holds no corners"
+    }
+    set rows {}
+    set budget_rows {}
+    dict for {corner predicted} [dict get $predictions corners] {
+        set simulated {}
+        dict for {figure place} $extracted_figures {
+            lassign $place bench name
+            set log [file join $runs $bench $corner run.log]
+            set value [dict get [figures $log [list $name]] $name]
+            set prediction [dict get $predicted figures $figure]
+            lassign [compare {*}[tolerance $tolerances $figure] $prediction $value] error passed
+            lappend rows [list $corner $figure $prediction $value $error {*}[tolerance $tolerances $figure] $passed]
+            if {[dict exists $budgets $figure]} {
+                lassign [compare {*}[dict get $budgets $figure] $prediction $value] error passed
+                lappend budget_rows [list $corner "$figure budget" $prediction $value $error {*}[dict get $budgets $figure] $passed]
+            }
+        }
+    }
+    return [dict create rows $rows hand $budget_rows]
+}
+
+proc ::nialsizer::check::extracted_markdown {block runs result} {
+    set out [list "# $block after extraction" ""]
+    lappend out "Generated by bin/nial-sizer extracted. The sizer's predictions, made with the wiring file that the design names, are compared with the figures that the sign-off's benches printed on the extracted block in $runs, at every corner, with the check's tolerances. Errors are predicted less extracted, relative ones on the extracted value. Units are those of the rows, MHz, deg, V/us and uA." ""
+    foreach {part title} {rows {## Check's tolerances} hand {## The plan's budget}} {
+        lappend out $title ""
+        set rows {}
+        foreach row [dict get $result $part] {
+            lassign $row corner figure predicted simulated error kind limit passed
+            lappend rows [list $corner $figure [shown $figure $predicted] [shown $figure $simulated] \
+                [shown_error $kind $error] [shown_limit $kind $limit] [expr {$passed ? "inside" : "missed"}]]
+        }
+        lappend out [::nialsizer::report::table {corner figure predicted extracted error tolerance verdict} $rows] ""
+    }
+    return [join $out \n]
+}
+
+# The netlist with a capacitor for each net's wiring and each coupling of
+# a wiring file. Wiring to either rail goes to VSS, which every bench
+# holds as still as VDD.
+proc ::nialsizer::check::write_wired {netlist path block wiring} {
+    set channel [open $netlist]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set end [lsearch -exact $lines ".ends $block"]
+    if {$end < 0} {
+        error "$netlist has no line .ends $block"
+    }
+    set added [list "" "* WIRING OF [dict get $wiring file]"]
+    set index 0
+    dict for {net value} [dict get $wiring ground] {
+        if {$value > 0} {
+            lappend added "CWIRING_[incr index] $net VSS [format %.4e $value]"
+        }
+    }
+    dict for {pair value} [dict get $wiring coupling] {
+        if {$value > 0} {
+            lappend added "CWIRING_[incr index] [join $pair] [format %.4e $value]"
+        }
+    }
+    set channel [open $path w]
+    puts $channel [join [linsert $lines $end {*}$added ""] \n]
+    close $channel
 }
 
 # The netlist with half its MIM units, for the second reading of the

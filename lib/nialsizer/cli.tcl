@@ -5,6 +5,9 @@ namespace eval ::nialsizer::cli {
   nial-sizer search DESIGN [-j JOBS] [--sample COUNT] [--seed S] [--tables DIR]
   nial-sizer search-worker DESIGN --folder DIR [--tables DIR], started by search
   nial-sizer check FOLDER [-j JOBS] [--tables DIR] [--pending FILE]
+  nial-sizer wiring compare DESIGN [--netlist FILE]
+  nial-sizer wiring write DESIGN --round N --run TEXT [--netlist FILE] [--sizes FILE]
+  nial-sizer extracted FOLDER --runs DIR [--pending FILE]
   nial-sizer yield DESIGN --runs N [--seed S] [-j JOBS] [--sshloginfile FILE]
   nial-sizer worked [--references FILE] [--block FOLDER] [--tables DIR]
   nial-sizer lookup nfet|pfet --corner PAIR --l L --vds V (--gmid G | --vgs V) [--vsb V] [--tables DIR]}
@@ -23,6 +26,8 @@ proc ::nialsizer::main {argv} {
             search       { ::nialsizer::cli::search $words }
             search-worker { ::nialsizer::cli::search_worker $words }
             check        { ::nialsizer::cli::check $words }
+            wiring       { ::nialsizer::cli::wiring $words }
+            extracted    { ::nialsizer::cli::extracted $words }
             yield        { ::nialsizer::cli::yield $words }
             worked       { ::nialsizer::cli::worked $words }
             default      { return -code error -errorcode USAGE "unknown command '$command'" }
@@ -232,6 +237,86 @@ proc ::nialsizer::cli::check {words} {
     set verdict [::nialsizer::check::verdict $result $block $listed]
     foreach line [dict get $verdict lines] {
         puts "check: $line"
+    }
+    if {[llength [dict get $verdict errors]] > 0} {
+        error [join [dict get $verdict errors] "\n"]
+    }
+}
+
+# WIRING
+
+# The extraction of the block beside the design's wiring file. compare
+# fails where a figure lies beyond the tolerance, and write records the
+# extraction as a round of the loop, which replaces the file's wiring only
+# where the round has not converged.
+proc ::nialsizer::cli::wiring {words} {
+    set words [lassign $words action path]
+    if {$action ni {compare write}} {
+        return -code error -errorcode USAGE "wiring needs compare or write"
+    }
+    if {$path eq "" || [string match -* $path]} {
+        return -code error -errorcode USAGE "wiring $action needs a design file"
+    }
+    set defaults [expr {$action eq "write" ? {netlist {} round {} run {} sizes {}} : {netlist {}}}]
+    set settings [options $words $defaults]
+    if {$action eq "write"} {
+        require $settings {round run}
+        set round [dict get $settings round]
+        if {![string is integer -strict $round] || $round < 1} {
+            return -code error -errorcode USAGE "--round '$round' is not a round number from 1"
+        }
+    }
+    set design [::nialsizer::design::read $path]
+    set block [dict get $design block]
+    set netlist [dict get $settings netlist]
+    if {$netlist eq ""} {
+        set netlist [file join build extracted $block.spice]
+    }
+    set file [dict get $design wiring_read]
+    set raw [::nialsizer::wiring::extracted $netlist $block]
+    set fresh [::nialsizer::wiring::floored $raw [dict keys [dict get $file coupling]]]
+    set rows [::nialsizer::wiring::compare $file $fresh]
+    puts [::nialsizer::wiring::table $rows]
+    set converged [::nialsizer::wiring::converged $rows]
+    set target [dict get $design wiring_file]
+    if {$action eq "compare"} {
+        if {!$converged} {
+            error "the extraction $netlist lies beyond 10 % of the wiring file $target in [llength [lsearch -all -exact -index 4 $rows 0]] figures, and make wiring-loop writes it again"
+        }
+        puts "wiring: the extraction $netlist lies within 10 % of $target"
+        return
+    }
+
+    set sizes_path [dict get $settings sizes]
+    if {$sizes_path eq ""} {
+        set sizes_path [file join build $block sizes.tcl]
+    }
+    set sizes [::nialsizer::check::read_dict $sizes_path]
+    set next [::nialsizer::wiring::next $file $fresh $sizes $round [dict get $settings run] \
+        [::nialsizer::wiring::commit $target]]
+    write $target [::nialsizer::wiring::text $next "bin/nial-sizer wiring write"]
+    puts "wiring: round $round [expr {$converged ? "converged, the wiring of $target stays" : "has not converged, $target now holds its extraction"}]"
+}
+
+# AFTER EXTRACTION
+
+proc ::nialsizer::cli::extracted {words} {
+    set words [lassign $words folder]
+    if {$folder eq "" || [string match -* $folder]} {
+        return -code error -errorcode USAGE "extracted needs the folder that nial-sizer size wrote"
+    }
+    set settings [options $words {runs {} pending {}}]
+    require $settings runs
+    set listed {}
+    if {[dict get $settings pending] ne ""} {
+        set listed [::nialsizer::check::listed [dict get $settings pending] extracted]
+    }
+    set result [::nialsizer::check::extracted $folder [dict get $settings runs]]
+    set block [dict get [::nialsizer::check::read_dict [file join $folder sizes.tcl]] block]
+    write [file join $folder extracted.md] [::nialsizer::check::extracted_markdown $block [dict get $settings runs] $result]
+    set verdict [::nialsizer::check::verdict $result $block $listed extracted]
+    foreach line [dict get $verdict lines] {
+        puts "extracted: $line"
     }
     if {[llength [dict get $verdict errors]] > 0} {
         error [join [dict get $verdict errors] "\n"]

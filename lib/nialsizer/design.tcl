@@ -1,5 +1,5 @@
 namespace eval ::nialsizer::design {
-    variable keys {block spec input vcm input_range ibias finger_um node1_wiring spec_margin}
+    variable keys {block spec input vcm input_range ibias finger_um wiring spec_margin}
 
     # The choices of one sizing, which the design file gives by hand or
     # names a point file of the search to give. Cc is cc_ratio of the load,
@@ -106,12 +106,15 @@ proc ::nialsizer::design::settings {what path names} {
     return $result
 }
 
-# The wiring capacitance of each net that the method counts. The design
-# file gives node 1's, and the other nets carry none until an extraction
-# gives them theirs.
+# The wiring that the method counts on each of its nodes, from the wiring
+# file that the design names
 proc ::nialsizer::design::with_wiring {design} {
-    return [dict replace $design wiring [dict create node1 [dict get $design node1_wiring] \
-        tail 0.0 out 0.0 bias 0.0 bias_out 0.0]]
+    set path [dict get $design wiring]
+    if {[catch {::nialsizer::wiring::read $path} wiring]} {
+        error "design file [dict get $design path]: $wiring"
+    }
+    return [dict replace $design wiring_file $path wiring_read $wiring \
+        wiring [::nialsizer::wiring::counted $wiring]]
 }
 
 # The keys of a design. Those of the sizing's choices are checked where
@@ -128,9 +131,6 @@ proc ::nialsizer::design::check {design {sizing 1}} {
     }
     if {[dict exists $design cc_ratio]} {
         positive $path cc_ratio [dict get $design cc_ratio]
-    }
-    if {![::nialsizer::finite [dict get $design node1_wiring]] || [dict get $design node1_wiring] < 0} {
-        error "design file $path: node1_wiring '[dict get $design node1_wiring]' is not a capacitance of zero or more"
     }
     set finger [dict get $::nialsizer::kit::finger w]
     if {[dict get $design finger_um] != $finger} {

@@ -22,12 +22,24 @@ namespace eval ::nialsizer::report {
         node1_rise_start {{node 1 before the rising step} V %.3f}
         node1_rise_half {{node 1 at the rising edge's 50 % point} V %.3f}
         current         {{supply current} uA %.1f}
-        cc              {{Cc} pF %.3f}
+        cc              {{Cc of the MIM array} pF %.3f}
         c1              {{C1, node 1 to ground} pF %.3f}
-        cgd6            {{M6 gate to drain} fF %.1f}
+        cgd6            {{node 1 to OUT, M6 and wiring} fF %.1f}
         cout            {{load on OUT} pF %.2f}
     }
     variable scale {p1 1e3 cc 1e12 c1 1e12 cgd6 1e15 cout 1e12}
+
+    variable wiring_captions {
+        node1     {node 1}
+        tail      {the tail with the pair's n-well}
+        out       {OUT and INN}
+        bias      {the bias node}
+        nz        {nz}
+        mirror    {the mirror node}
+        node1_out {node 1 to OUT}
+        nz_out    {nz to OUT, beside Cc}
+        bias_out  {the bias node to OUT}
+    }
 }
 
 proc ::nialsizer::report::value {key value} {
@@ -202,10 +214,9 @@ proc ::nialsizer::report::markdown {design spec result sizes generator} {
     } else {
         lappend out "- The two currents settled in $rounds at the final lengths, each solved with the other held, after [expr {$descents == 1 ? "one descent" : "$descents descents"}] to a tail two fingers smaller with its own least M7 that held every rule."
     }
-    set wiring [dict get $design wiring]
-    lappend out [format "- Wiring counted on node 1 %.0f fF, on the tail %.0f fF, on OUT %.0f fF, on the bias node %.0f fF and from the bias node to OUT %.0f fF." \
-        {*}[lmap net {node1 tail out bias bias_out} {expr {[dict get $wiring $net] * 1e15}}]]
     lappend out "- The half_cc fault builds [expr {[dict get $cc units] / 2}] of the [dict get $cc units] MIM units, and the phase margin with Cc halved above is its prediction." ""
+
+    lappend out {*}[wiring_section $design]
 
     lappend out "### Gain step" ""
     lappend out "Each stage takes half the gain row in dB and each of its two devices half of its conductance. A role takes the shortest drawn length whose gm·ro at its design gm/ID and worst corner meets its share, up to the design's longest." ""
@@ -320,6 +331,58 @@ proc ::nialsizer::report::front_data {design} {
 
 # PREDICTIONS FOR THE CHECK
 
+# WIRING
+
+# The wiring that each node of the method carries, the file it comes
+# from, and each round of the loop that wrote the file
+proc ::nialsizer::report::wiring_section {design} {
+    variable wiring_captions
+    set out [list "### Wiring" ""]
+    set file [dict get $design wiring_read]
+    set source [dict get $file source]
+    if {[dict exists $source run]} {
+        lappend out "The wiring file [dict get $design wiring_file] holds the extraction of round [dict get $source round] of `[dict get $source run]`, at commit [dict get $source commit]. The method adds these capacitances to its nodes." ""
+    } else {
+        lappend out "The wiring file [dict get $design wiring_file] holds no extraction. It is an allowance, [join [dict values $source] {, }]. The method adds these capacitances to its nodes." ""
+    }
+    set rows {}
+    dict for {name value} [dict get $design wiring] {
+        lappend rows [list [dict get $wiring_captions $name] [format %.1f [expr {$value * 1e15}]]]
+    }
+    lappend out [table {{counted on} {wiring (fF)}} $rows] ""
+    set rounds [dict get $file rounds]
+    if {[llength $rounds] == 0} {
+        return $out
+    }
+    lappend out "Each round lays out the sizes that the file of the round before gave, extracts the block, and sums its wiring. Nets are to the rails, and a pair of nets is their coupling." ""
+    set names {}
+    foreach round $rounds {
+        foreach name [concat [dict keys [dict get $round ground]] [dict keys [dict get $round coupling]]] {
+            if {$name ni $names} {
+                lappend names $name
+            }
+        }
+    }
+    set rows {}
+    foreach round $rounds {
+        set cells [list [dict get $round round] [dict get $round commit] [expr {[dict get $round converged] ? "yes" : "no"}]]
+        foreach name $names {
+            set value [::nialsizer::wiring::value_of [dict get $round ground] $name]
+            if {[llength $name] == 2} {
+                set value [::nialsizer::wiring::value_of [dict get $round coupling] $name]
+            }
+            lappend cells [format %.1f [expr {$value * 1e15}]]
+        }
+        foreach device {M5 M6 M7} {
+            lappend cells [dict get $round fingers $device]
+        }
+        lappend cells [dict get $round cc_units]
+        lappend rows $cells
+    }
+    lappend out [table [concat round commit converged [lmap name $names {expr {"[join $name -] (fF)"}}] {M5 M6 M7 {Cc units}}] $rows] ""
+    return $out
+}
+
 # Every corner's figures, the nodes, Rz, and gm, ID, gds, VDS and VDSAT
 # of each device at vcm, with VDS and VDSAT at both ends of the input
 # range
@@ -342,5 +405,8 @@ proc ::nialsizer::report::predictions {design result} {
             mirror [dict get $op mirror] tail [dict get $op tail] rz [dict get $op resistor rz] \
             resistor_fingers [dict get $op resistor fingers]]
     }
-    return [dict create design [dict get $design path] spec [dict get $design spec] corners $corners]
+    set wiring [dict get $design wiring_read]
+    return [dict create design [dict get $design path] spec [dict get $design spec] \
+        wiring [dict create file [dict get $design wiring_file] ground [dict get $wiring ground] \
+        coupling [dict get $wiring coupling]] corners $corners]
 }

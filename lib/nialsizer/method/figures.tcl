@@ -8,8 +8,9 @@ proc ::nialsizer::method::cc_at {sizes corner} {
 # buffer at vcm
 proc ::nialsizer::method::figures {design sizes corner op {half_cc 1}} {
     set pi [expr {acos(-1)}]
-    set cc [cc_at $sizes $corner]
-    set caps [capacitances $design $corner $cc $op]
+    set mim [cc_at $sizes $corner]
+    set caps [capacitances $design $corner $mim $op]
+    set cc [dict get $caps cc]
     set e [elements $op $caps]
     set loop [loop $e]
     set gm1 [dict get $e gm1]
@@ -44,9 +45,9 @@ proc ::nialsizer::method::figures {design sizes corner op {half_cc 1}} {
         rise_hand [expr {[dict get $op i7] / ($cout + $cc) / 1e6}] \
         node1_rise_start [dict get $rise node1_start] \
         node1_rise_half [dict get $rise node1_half] \
-        cc $cc c1 $c1 cout $cout cgd6 [dict get $caps cgd6]]
+        cc $mim c1 $c1 cout $cout cgd6 [dict get $caps cgd6]]
     if {$half_cc} {
-        dict set result half_cc_margin [dict get [loop [dict replace $e cc [expr {$cc / 2.0}]]] pm]
+        dict set result half_cc_margin [half_cc_margin $design $corner $mim $op]
     }
     return $result
 }
@@ -58,19 +59,23 @@ proc ::nialsizer::method::with_half_cc {design corners sized} {
     foreach corner $corners {
         set name [dict get $corner name]
         set op [dict get $sized points $name]
-        set cc [cc_at $sizes $corner]
-        set e [elements $op [capacitances $design $corner $cc $op]]
-        set margin [at_corner $corner {loop [dict replace $e cc [expr {$cc / 2.0}]]}]
-        dict set sized predictions $name half_cc_margin [dict get $margin pm]
+        set mim [cc_at $sizes $corner]
+        dict set sized predictions $name half_cc_margin [at_corner $corner {half_cc_margin $design $corner $mim $op}]
     }
     return $sized
+}
+
+# The fault halves the MIM units, and the wiring from nz to OUT stays.
+proc ::nialsizer::method::half_cc_margin {design corner mim op} {
+    set e [elements $op [capacitances $design $corner [expr {$mim / 2.0}] $op]]
+    return [dict get [loop $e] pm]
 }
 
 # p2 and what it is set against at one corner, without the loop and the
 # edges, for the output current's rule
 proc ::nialsizer::method::second_pole_figures {design sizes corner op} {
-    set cc [cc_at $sizes $corner]
-    set caps [capacitances $design $corner $cc $op]
+    set caps [capacitances $design $corner [cc_at $sizes $corner] $op]
+    set cc [dict get $caps cc]
     set gm1 [dict get $op devices M1 gm]
     set p2 [second_pole [dict get $op devices M6 gm] [dict get $caps c1] [dict get $caps cout] $cc]
     return [dict create p2_ratio [expr {$p2 * $cc / $gm1}] current [expr {[dict get $op idd] * 1e6}]]

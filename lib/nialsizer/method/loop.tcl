@@ -7,8 +7,10 @@ namespace eval ::nialsizer::method {
 
 # Node 1 to ground: M6's gate, the drains of M2 and M4 with their
 # junctions and overlaps, MR's share of its gate, and the wiring. M6's
-# gate-drain overlap couples node 1 to OUT and is kept apart. Every net
-# carries the design's wiring capacitance for it.
+# gate-drain overlap couples node 1 to OUT and is kept apart, with the
+# wiring between the two. cc is the MIM array's, and the wiring from nz to
+# OUT lies in parallel with it. Every node carries the wiring that the
+# design's wiring file gives it.
 proc ::nialsizer::method::capacitances {design corner cc op} {
     set d [dict get $op devices]
     set wiring [dict get $design wiring]
@@ -16,13 +18,13 @@ proc ::nialsizer::method::capacitances {design corner cc op} {
     foreach name {M2 M4} {
         set c1 [expr {$c1 + [dict get $d $name cdd] + [dict get $d $name capbd] + [dict get $d $name cgdo]}]
     }
+    set nz [dict get $wiring nz]
     if {[dict exists $op resistor]} {
         set c1 [expr {$c1 + [dict get $op resistor node1_c]}]
-        set nz [dict get $op resistor nz_c]
-    } else {
-        set nz 0.0
+        set nz [expr {$nz + [dict get $op resistor nz_c]}]
     }
-    set cgd6 [dict get $d M6 cgdo]
+    set cgd6 [expr {[dict get $d M6 cgdo] + [dict get $wiring node1_out]}]
+    set cc [expr {$cc + [dict get $wiring nz_out]}]
 
     # OUT carries the load, the drains of M6 and M7, and M1's gate. The tail
     # moves half as far as INN in the loop, so half of M1's gate to source
@@ -35,7 +37,7 @@ proc ::nialsizer::method::capacitances {design corner cc op} {
 
     set mirror [expr {[dict get $d M3 cgg] + [dict get $d M3 cgso] + [dict get $d M3 cdd] + [dict get $d M3 capbd]
         + [dict get $d M4 cgg] + [dict get $d M4 cgso]
-        + [dict get $d M1 cdd] + [dict get $d M1 capbd] + [dict get $d M1 cgdo]}]
+        + [dict get $d M1 cdd] + [dict get $d M1 capbd] + [dict get $d M1 cgdo] + [dict get $wiring mirror]}]
 
     # The tail node sees M2's gate, M5's drain and the drain junctions of
     # the pair, whose body is the tail.

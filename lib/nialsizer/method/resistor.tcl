@@ -47,8 +47,8 @@ proc ::nialsizer::method::choose_resistor {design sizes corners points {strict 1
         foreach corner $corners {
             set op [dict get $points [dict get $corner name]]
             set finger [resistor_finger $corner $l [dict get $op node1]]
-            set cc [cc_at $sizes $corner]
-            set caps [capacitances $design $corner $cc [dict remove $op resistor]]
+            set caps [capacitances $design $corner [cc_at $sizes $corner] [dict remove $op resistor]]
+            set cc [dict get $caps cc]
             lappend per_corner [list [dict get $finger rz] [dict get $finger node1_c] [dict get $op devices M6 gm] \
                 [dict get $caps c1] [expr {[dict get $op devices M1 gm] / (2 * $pi * $cc)}]]
         }

@@ -11,5 +11,5 @@ set finger_um 5
 
 
 # COMPENSATION
-set node1_wiring 50e-15
+set wiring tests/cases/allowance.wiring.tcl
 set spec_margin 0.1
