@@ -178,7 +178,7 @@ The same round found that cap_mim_m3_1 ignores ``mult=``, so four units written 
 Search and wiring
 -----------------
 
-R21 to R25 come from section "Third review: the search and the wiring loop" of the same document. Before it the sizer of 3cefe74 was measured in scratch clones, and one reviewer read the changed plan, ran one sizer script on the landed tables and one ngspice deck at slow_hot_low. R22 and R24 are built. R23 belongs to the wiring loop, which is not built, and stands in signoff/pending.
+R21 to R25 come from section "Third review: the search and the wiring loop" of the same document. Before it the sizer of 3cefe74 was measured in scratch clones, and one reviewer read the changed plan, ran one sizer script on the landed tables and one ngspice deck at slow_hot_low. R21 to R25 are built.
 
 .. list-table::
    :header-rows: 1
@@ -203,7 +203,7 @@ R21 to R25 come from section "Third review: the search and the wiring loop" of t
      - A wiring loop that searches again in each round can jump to other discrete choices, take its wiring from another layout, and cycle.
      - medium
      - The discrete choices stay fixed after the search, each round re-solves the currents only, and the loop converges within 10 % of the committed wiring or fails after three rounds.
-     - Not built. The sizer counts a wiring capacitance on node 1, the tail, OUT, the bias node and from the bias node to OUT, but the design file gives node 1's only, and the wiring file and its loop stand in signoff/pending.
+     - Written. ``make wiring-loop`` sizes with the point file held, lays out, extracts, and records each round in the wiring file, which report.md prints. tests/wiring.test takes an extraction just inside and just past 10 % of the file on both sides (wiring-compare-inside, wiring-compare-past), a file just past 10 % below the extraction and one just inside (wiring-compare-file-low), a converged round that keeps the file's wiring (wiring-next-keeps) and a round out of order (wiring-next-order). The ``wiring`` stage of ``make test`` compares the fresh extraction with the committed file and fails beyond 10 %.
    * - R24
      - The search ranges over every drawn length, but layout/cells holds cells for a few lengths only, so a kept point could stop the tiler.
      - medium

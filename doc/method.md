@@ -48,7 +48,7 @@ The specification is signoff/opamp10.limits.toml, read by the sizer's own TOML r
 | longest | from the point file | the longest length the gain step may take, which must have cells |
 | cc_ratio | not set | Cc over CL, for a design file without a point |
 | cc_units | from the point file | Cc in whole MIM units, even, in place of cc_ratio |
-| node1_wiring | 50 fF | wiring allowance on node 1 |
+| wiring | designs/opamp10.wiring.tcl | the wiring file, each net's wiring and coupling from the last extraction |
 | spec_margin | 0.1 | how far predicted GBW and slew are held beyond their rows |
 
 ## Steps
