@@ -10,6 +10,7 @@ namespace eval ::nialsizer::cli {
   nial-sizer extracted FOLDER --runs DIR [--pending FILE]
   nial-sizer yield DESIGN --runs N [--seed S] [-j JOBS] [--sshloginfile FILE]
   nial-sizer worked [--references FILE] [--block FOLDER] [--tables DIR]
+  nial-sizer operating NETLIST [--block NAME] [--limits FILE] [--parameters FILE] [--decks DIR] [--out DIR]
   nial-sizer lookup nfet|pfet --corner PAIR --l L --vds V (--gmid G | --vgs V) [--vsb V] [--tables DIR]}
 }
 
@@ -30,6 +31,7 @@ proc ::nialsizer::main {argv} {
             extracted    { ::nialsizer::cli::extracted $words }
             yield        { ::nialsizer::cli::yield $words }
             worked       { ::nialsizer::cli::worked $words }
+            operating    { ::nialsizer::cli::operating $words }
             default      { return -code error -errorcode USAGE "unknown command '$command'" }
         }
     } message options]} {
@@ -377,4 +379,38 @@ proc ::nialsizer::cli::worked {words} {
     lassign [::nialsizer::worked::counterparts $writeups [dict get $settings block] $unit] corner rows
     puts "\n## opamp10 beside the 10 MHz write-up, at $corner\n"
     puts [::nialsizer::worked::table {figure {in opamp10} {write-up} sizer ngspice unit} $rows]
+}
+
+# OPERATING POINTS
+
+# Both findings run and are written up even when the first fails, and a
+# finding that cannot run fails.
+proc ::nialsizer::cli::operating {words} {
+    set words [lassign $words netlist]
+    if {$netlist eq "" || [string match -* $netlist]} {
+        return -code error -errorcode USAGE "operating needs the extracted netlist of the block"
+    }
+    set settings [options $words {block opamp10 limits signoff/opamp10.limits.toml
+        parameters build/opamp10/design.spice decks tests/cases/operating out build/opamp10}]
+    dict with settings {}
+    file mkdir $out
+    set outcomes {}
+    set failed {}
+    foreach finding [dict keys $::nialsizer::operating::findings] {
+        set folder [file join $out operating $finding]
+        if {[catch {::nialsizer::operating::check $finding $netlist $block $limits $parameters $decks $folder} result]} {
+            dict set outcomes $finding [dict create error $result passed 0]
+            puts "operating: $finding FAIL, $result"
+        } else {
+            dict set outcomes $finding $result
+            puts "operating: [::nialsizer::operating::summary $finding $result]"
+        }
+        if {![dict get $outcomes $finding passed]} {
+            lappend failed $finding
+        }
+    }
+    write [file join $out operating.md] [::nialsizer::operating::markdown $netlist $outcomes]
+    if {[llength $failed] > 0} {
+        error "[join $failed { and }] failed, in [file join $out operating.md]"
+    }
 }
