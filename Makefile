@@ -17,7 +17,7 @@ OPAMP10_GDS := build/opamp10/opamp10.gds
 
 .DELETE_ON_ERROR:
 
-.PHONY: all setup characterize size search netlist check worked layout extract wiring wiring-loop check-rings yield unit signoff extracted test bench
+.PHONY: all setup characterize size search netlist check worked layout extract wiring wiring-loop operating check-rings yield unit signoff extracted test bench
 
 all: characterize size layout
 
@@ -104,6 +104,14 @@ wiring-loop: build/lut/mim.tsv | setup
 	echo "wiring-loop: the extraction is not within 10 % of the wiring file after three rounds"; \
 	exit 1
 
+# OPERATING POINTS OF THE EXTRACTED BLOCK
+# Review findings R10 and R11, from the decks of tests/cases/operating
+operating: build/opamp10/operating.md
+
+build/opamp10/operating.md: build/extracted/opamp10.spice $(OPAMP10) signoff/opamp10.limits.toml \
+    $(wildcard tests/cases/operating/*.sp) $(SIZER) | setup
+	bin/nial-sizer operating build/extracted/opamp10.spice
+
 # YIELD AT THE LOW SUPPLY
 # The awk count shares no code with the tool, and the two must agree.
 yield: $(OPAMP10) | setup
@@ -128,7 +136,7 @@ extracted: | setup
 	bin/nial-sizer extracted build/opamp10 --runs build/signoff/opamp10/spec --pending signoff/pending
 
 # Each stage runs on after one fails, as make -k does, and prints its time.
-STAGES := characterize size check worked unit wiring check-rings yield signoff extracted
+STAGES := characterize size check worked unit wiring operating check-rings yield signoff extracted
 
 test:
 	@failed=0; \
