@@ -76,12 +76,12 @@ R10 and R11 come from section "Second review" of "Design review of the architect
      - The input pair's dummies, with gate, source and drain on the rail, sit in the tail-node well. At fast_cold_high with 2.75 V the tail is near 1.74 V, so each dummy's p+ drain is about 1 V above its well. The junction conducts around M5 and the vertical PNP injects into the substrate, which the MOS model does not show.
      - high
      - Every dummy sits on the potential of the well or substrate that holds it, so the pair's dummies are on TAIL in both layout and netlist.
-     - Half written. The LVS of the opamp10 block in the sign-off run matches the pair's dummies on TAIL, where the tiler and the netlist both put them. The operating point of the block at fast_cold_high, showing no dummy current, is not run yet.
+     - Written. The LVS of the opamp10 block in the sign-off run matches the pair's dummies on TAIL, where the tiler and the netlist both put them. ``make operating`` runs the extracted block at fast_cold_high from tests/cases/operating/dummies.sp and finds no current in any pfet of the tail well with drain, gate and source on one net. In tests/operating.test a copy with one dummy on VDD fails it (operating-run-dummy-on-vdd).
    * - R11
      - With CC's top plate and MR's body both on node 1, MR sits between CC and OUT. At sf_cold_low with OUT at 0.2 V and node 1 near 1.06 V, MR's body is 0.86 V above its diffusion, so node 1 leaks into OUT and the n+, p-well and deep n-well NPN draws from VDD. LVS passes when netlist and layout share the wrong order, and the slew window misses the settled low level.
      - high
      - The branch runs node 1, MR, nz, CC, OUT. CC's top plate is on nz and its bottom plate on OUT, and MR's body stays on node 1.
-     - Half written. The LVS of the opamp10 block in the sign-off run matches nz as its own net, between MR's source and CC's top plate. The operating point at sf_cold_low with OUT held at 0.2 V, showing no body current in MR, is not run yet.
+     - Written. The LVS of the opamp10 block in the sign-off run matches nz as its own net, between MR's source and CC's top plate. ``make operating`` runs the extracted block at sf_cold_low with OUT held at 0.2 V from tests/cases/operating/resistor.sp and finds no body current and no forward-biased junction in any nfet gated by VDD. In tests/operating.test a copy with MR between CC and OUT fails it (operating-run-resistor-after-cc).
 
 Changed parts
 -------------

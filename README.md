@@ -10,7 +10,7 @@ On a fresh machine these two commands do all the set-up and the work.
 
 ```
 make         # the main job, opamp10: the device tables, its sizing and netlist, and its layout
-make test    # the device tables, the sizing, the check against ngspice, the worked figures, the unit tests, the wiring against the fresh extraction, the ring check, 30 yield samples, the whole sign-off run of opamp10 and the prediction against its extracted figures
+make test    # the device tables, the sizing, the check against ngspice, the worked figures, the unit tests, the wiring against the fresh extraction, the operating points of the extracted block, the ring check, 30 yield samples, the whole sign-off run of opamp10 and the prediction against its extracted figures
 ```
 
 Both first run the Makefile's set-up, which installs the Debian packages tcl, tcllib, make, parallel and gnuplot-nox when any of them is missing. make itself has to be there to start, so `.ci/run` installs the same packages before it calls make. It then checks the tools below, runs `make test`, prints signoff/pending and ends with a line of passed and failed counts. `make test` runs its stages one after another, goes on past a stage that fails, and prints each stage's time.
@@ -85,6 +85,23 @@ The sign-off holds the rows on the netlist that it extracts from the layout. `ma
 ```
 bin/nial-sizer check build/opamp10 -j 2 --pending signoff/pending
 ```
+
+## Operating points of the extracted block
+
+Two findings of the design review are judged at an operating point of the block that the sign-off extracts, build/extracted/opamp10.spice. `make operating` runs both and writes build/opamp10/operating.md.
+
+```
+bin/nial-sizer operating build/extracted/opamp10.spice
+```
+
+| finding | deck in tests/cases/operating | corner | held to the limit |
+|---|---|---|---|
+| R10 | dummies.sp, the buffer at vcm | fast_cold_high | channel and junction currents of each of the input pair's dummies |
+| R11 | resistor.sp, INP and OUT held at vlow | sf_cold_low | body current of each MR finger and its body's forward bias to either diffusion |
+
+The tool finds the devices from their nets on every run, since Magic names the instances afresh with each layout. The tail is the well of the pfets gated by INP and INN. The pair's dummies are the pfets in that well with drain, gate and source on one net, which need not be the tail, so a dummy tied to the wrong rail is still judged. MR's fingers are the nfets gated by VDD. The currents are the BSIM4 operating values of the kit's model, read as @m.xdut.NAME.MODEL[id], [ibd], [ibs] and the like.
+
+The limits and the reasons for them are in lib/nialsizer/operating.tcl. A finding whose netlist, deck or log cannot be read fails, and so does one with no device to judge. tests/operating.test runs the committed netlist, which passes, and two fault copies in tests/cases/operating, one with a pair dummy on VDD and one with MR between CC and OUT, which fail R10 and R11 in turn.
 
 ## Yield
 

@@ -81,6 +81,16 @@ With half the MIM units the extracted block misses the phase margin row at two c
 
 These are schematic figures. The sign-off's 30 samples at tt_low run on the extracted netlist and stand in the table at the top.
 
-## Not yet measured
+## Operating points of R10 and R11
 
-- The operating points of reviews R10 and R11 on the block, at fast_cold_high and at sf_cold_low with OUT held at 0.2 V.
+`make operating` at commit 4c55c08 ran the extracted block at the two operating points of review findings R10 and R11, with the devices found from their nets in build/extracted/opamp10.spice. Both pass, far inside the limits that lib/nialsizer/operating.tcl sets.
+
+- At fast_cold_high the buffer sits at vcm with the tail at 1.683 V and 70.8 uA in the pair. The four pair dummies have drain, gate and source on TAIL, and none carries more than 3.0e-28 A in its channel or either junction.
+- At sf_cold_low with INP and OUT held at 0.2 V, the two MR fingers run from node 1 to nz with their body on node 1. Their body current is at most 2.4e-26 A and their body lies at most 2.4e-14 V above either diffusion.
+
+| finding | corner | devices | largest current | largest forward bias |
+|---|---|---|---|---|
+| R10 | fast_cold_high | 4 dummies | 3.0e-28 A | not judged |
+| R11 | sf_cold_low, OUT at 0.2 V | 2 MR fingers | 2.4e-26 A | 2.4e-14 V |
+
+The same runs on the fault copies in tests/cases/operating show what the checks catch. With one dummy on VDD in the tail well, its drain and source junctions each conduct 11.1 uA. With MR between CC and OUT, each finger's body is 0.653 V above both diffusions and draws 57 nA.
