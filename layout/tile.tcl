@@ -381,14 +381,16 @@ proc plan_group {name group devices supply ground} {
 
 # Draws a planned group with the lower left corner of its outermost ring
 # at x_left and y_bottom, and returns its outer box and the metal2 wires
-# that the channel must reach, each a net, a y and the x where it starts.
-proc draw_group {plan x_left y_bottom} {
+# that the channel must reach, each a net, a y and the x of its far end.
+# The channel lies on the group's left or right.
+proc draw_group {plan x_left y_bottom channel} {
     global origin row_pitch bus_slot gate_slot bus_reach ring_width ring_clear rows_between_taps
     dict with plan {}
     set origin [list [expr {$x_left + $outer}] [expr {$y_bottom + $outer}]]
     set row_top [lindex [dict get $gate_slot [expr {[dict size $gate_slot_of] - 1}]] 1]
     set y0 0.0
     set wires {}
+    set far [expr {$channel eq "right" ? $bus_reach : $right - $bus_reach}]
 
     # Rows, with room for a strip after every third
     set strips {}
@@ -401,10 +403,10 @@ proc draw_group {plan x_left y_bottom} {
         }
         row $unit $y0 $letters $roles $source $dummy_net $slot_of $gate_slot_of
         dict for {net slot} $slot_of {
-            lappend wires [list $net [slot_centre $bus_slot $slot $y0] $bus_reach]
+            lappend wires [list $net [slot_centre $bus_slot $slot $y0] $far]
         }
         dict for {net slot} $gate_slot_of {
-            lappend wires [list $net [slot_centre $gate_slot $slot $y0] $bus_reach]
+            lappend wires [list $net [slot_centre $gate_slot $slot $y0] $far]
         }
         set top [expr {$y0 + $row_top}]
         set y0 [expr {$y0 + $row_pitch}]
@@ -420,14 +422,20 @@ proc draw_group {plan x_left y_bottom} {
         }
     }
 
-    # Each ring reaches the channel along the middle of its bottom side.
+    # Each ring reaches the channel from the near end of its bottom side.
     foreach entry $rings {
         lassign $entry kind net inner
         lassign [tap_ring $kind [grow $box $inner]] x1 y1 x2 y2
         set y [expr {$y1 + $ring_width / 2.0}]
-        set x [expr {$x2 - $ring_width - 0.5}]
+        if {$channel eq "right"} {
+            set x [expr {$x2 - $ring_width - 0.5}]
+            set end [expr {$x - 0.13}]
+        } else {
+            set x [expr {$x1 + $ring_width + 0.5}]
+            set end [expr {$x + 0.13}]
+        }
         via1 $x $y
-        lappend wires [list $net $y [expr {$x - 0.13}]]
+        lappend wires [list $net $y $end]
     }
 
     # A tap must lie within 15 um of every diffusion against latch-up, and
@@ -453,21 +461,58 @@ proc draw_group {plan x_left y_bottom} {
 
 # CHANNEL
 
-# Lanes from the groups outwards. The inputs lie farthest out, node 1
-# between the mirror and the supply trunks, and the supply trunks between
-# the signals and the output beside the Cc array.
-set lanes {INN INP IBIAS TAIL MIRROR NODE1 VDD VSS OUT}
+# Lanes from the input side to the output side. Nets that only the input
+# side reaches come first, and TAIL is the last of those that both sides
+# reach, so no wire of the pair or the load crosses one of the sources.
+# nz and OUT come last, OUT beside the Cc array.
+set lanes {INN INP MIRROR NODE1 VSS TAIL VDD IBIAS OUT}
 
 # Each net has a vertical metal3 trunk, and every metal2 wire of its net
 # runs to it and drops through via2. Supply and output trunks are wider.
 set trunk_space 1.0
 set channel_clear 2.0
+set wire_space 0.14
 
 proc lane_width {net} {
     if {$net in {VDD VSS OUT}} {
         return 2.0
     }
     return 1.0
+}
+
+# Nets of a group's buses and rings
+proc plan_nets {plan} {
+    set nets [concat [dict keys [dict get $plan slot_of]] [dict keys [dict get $plan gate_slot_of]]]
+    foreach entry [dict get $plan rings] {
+        lappend nets [lindex $entry 1]
+    }
+    return $nets
+}
+
+# A wire runs from its far end across the whole of its lane.
+proc wire_span {wire lane} {
+    lassign $wire net y end
+    lassign [dict get $lane $net] x1 x2
+    return [list [expr {min($end, $x1)}] [expr {max($end, $x2)}]]
+}
+
+# Both sides' wires lie on metal2, so a wire that passes a lane of the
+# other side at the height of one of its wires would short the two nets.
+# The floorplan keeps them apart, and this stops a floorplan that does not.
+proc check_crossings {input_wires output_wires lane} {
+    global bus_half wire_space
+    foreach a $input_wires {
+        lassign $a net_a y_a
+        lassign [wire_span $a $lane] a1 a2
+        foreach b $output_wires {
+            lassign $b net_b y_b
+            if {$net_a eq $net_b || abs($y_a - $y_b) >= 2 * $bus_half + $wire_space} continue
+            lassign [wire_span $b $lane] b1 b2
+            if {$a2 + $wire_space > $b1 && $b2 + $wire_space > $a1} {
+                error "channel: wires of $net_a and $net_b cross at [format %.2f $y_a] um"
+            }
+        }
+    }
 }
 
 # CC ARRAY
@@ -477,19 +522,52 @@ set mim_strap 2.0
 
 # BLOCK
 
-set stack {sources pair load cs resistor}
+# The channel runs up the middle of the block. On its output side cs
+# stands below the Cc array and the sources above it, so OUT's trunk runs
+# from M6 past the array to M7. The input side begins level with the
+# array with MR, whose wires reach VDD and nz beyond TAIL, so only the
+# array faces it. The load and the pair stand above MR, beside the array
+# or the sources.
+set input_side {resistor load pair}
+set below_array {cs}
+set above_array {sources}
 set group_gap 3.0
 set deep_gap 6.0
 
+# Draws groups upwards from y with their sides on the channel at x, and
+# returns the top of each and their wires.
+proc column {plans groups x y channel} {
+    global group_gap deep_gap
+    set tops {}
+    set wires {}
+    set previous_deep 0
+    foreach group $groups {
+        set plan [dict get $plans $group]
+        set deep [dict get $plan isolated]
+        if {[llength $tops] > 0 && ($deep || $previous_deep)} {
+            set y [expr {$y + $deep_gap - $group_gap}]
+        }
+        set left [expr {$channel eq "right" ? $x - [dict get $plan width] : $x}]
+        lassign [draw_group $plan $left $y $channel] box group_wires
+        lappend wires {*}$group_wires
+        lappend tops [lindex $box 3]
+        set y [expr {[lindex $box 3] + $group_gap}]
+        set previous_deep $deep
+    }
+    return [list $tops $wires]
+}
+
 proc block {sizes_path} {
-    global sizes origin stack lanes group_gap deep_gap trunk_space channel_clear bus_half mim_plate mim_strap out cells
+    global sizes origin input_side below_array above_array lanes group_gap trunk_space channel_clear \
+        bus_half mim_plate mim_strap out cells
     set sizes [read_sizes $sizes_path]
     set name [dict get $sizes block]
     set devices [dict get $sizes devices]
     set groups [dict get $sizes groups]
+    set placed [concat $input_side $below_array $above_array]
     foreach group [dict keys $groups] {
-        if {$group ni $stack} {
-            error "sizes file: group $group has no place in the tiler's stack"
+        if {$group ni $placed} {
+            error "sizes file: group $group has no place in the tiler's floorplan"
         }
         foreach device [need [dict get $groups $group] devices $group] {
             if {![dict exists $devices $device]} {
@@ -497,7 +575,7 @@ proc block {sizes_path} {
             }
         }
     }
-    foreach group $stack {
+    foreach group $placed {
         need $groups $group "sizes file $sizes_path"
     }
     dict for {device values} $devices {
@@ -513,34 +591,26 @@ proc block {sizes_path} {
     cellname create $name
     load $name
 
-    # GROUPS FROM THE BOTTOM UP, RIGHT SIDES ON THE CHANNEL
-    set right 0.0
-    foreach group $stack {
-        dict set plans $group [plan_group $group [dict get $groups $group] $devices VDD VSS]
-        set right [expr {max($right, [dict get $plans $group width])}]
-    }
-    set y 0.0
-    set wires {}
-    set previous_deep 0
-    foreach group $stack {
-        set plan [dict get $plans $group]
-        set deep [dict get $plan isolated]
-        if {$deep || $previous_deep} {
-            set y [expr {$y + $deep_gap - $group_gap}]
+    # PLANS
+    set input_width 0.0
+    set output_width 0.0
+    set used {}
+    foreach group $placed {
+        set plan [plan_group $group [dict get $groups $group] $devices VDD VSS]
+        dict set plans $group $plan
+        if {$group in $input_side} {
+            set input_width [expr {max($input_width, [dict get $plan width])}]
+        } else {
+            set output_width [expr {max($output_width, [dict get $plan width])}]
         }
-        lassign [draw_group $plan [expr {$right - [dict get $plan width]}] $y] box group_wires
-        lappend wires {*}$group_wires
-        set y [expr {[lindex $box 3] + $group_gap}]
-        set previous_deep $deep
+        lappend used {*}[plan_nets $plan]
     }
-    set top [expr {$y - $group_gap}]
-    set origin {0.0 0.0}
 
     # LANES OF THE CHANNEL
     set cc [dict get $sizes cc]
     set top_net [need $cc top cc]
     set bottom_net [need $cc bottom cc]
-    set used [lsort -unique [lmap wire $wires {lindex $wire 0}]]
+    set used [lsort -unique $used]
     foreach net $used {
         if {$net ni $lanes && $net ne $top_net} {
             error "net $net has no lane in the channel"
@@ -553,14 +623,16 @@ proc block {sizes_path} {
         }
     }
     lappend nets $top_net $bottom_net
-    set x [expr {$right + $channel_clear}]
+    set x [expr {$input_width + $channel_clear}]
     foreach net $nets {
         set width [lane_width $net]
         dict set lane $net [list $x [expr {$x + $width}]]
         set x [expr {$x + $width + $trunk_space}]
     }
+    set output_x [expr {$x - $trunk_space + $channel_clear}]
 
-    # CC ARRAY BESIDE THE CHANNEL
+    # The array takes as many columns as the widest group of its side
+    # holds, and no more than its rows need.
     set units [need $cc units cc]
     pattern::whole_count "cc units" $units 1
     set cell "mim_w[format %g [need $cc w cc]]_l[format %g [need $cc l cc]]"
@@ -569,17 +641,31 @@ proc block {sizes_path} {
     }
     set side [dict get $cc w]
     set pitch [expr {$side + 2 * $mim_plate}]
-    set array_rows [expr {$units > 4 ? 2 : 1}]
+    set columns [expr {min($units, max(1, int($output_width / $pitch)))}]
+    set array_rows [expr {($units + $columns - 1) / $columns}]
     set columns [expr {($units + $array_rows - 1) / $array_rows}]
-    lassign [dict get $lane $bottom_net] bx1 bx2
-    set array_x [expr {$bx2 + $channel_clear + $mim_plate}]
-    set array_y [expr {$top - $array_rows * $pitch + $mim_plate}]
+
+    # GROUPS BESIDE THE CHANNEL
+    lassign [column $plans $below_array $output_x 0.0 left] tops output_wires
+    set plate_low [expr {[lindex $tops end] + $group_gap}]
+    set plate_high [expr {$plate_low + $array_rows * $pitch}]
+    lassign [column $plans $input_side $input_width $plate_low right] input_tops input_wires
+    set above [expr {max($plate_high, [lindex $input_tops 0]) + $group_gap}]
+    lassign [column $plans $above_array $output_x $above left] tops wires
+    lappend output_wires {*}$wires
+    set origin {0.0 0.0}
+    check_crossings $input_wires $output_wires $lane
+    set wires [concat $input_wires $output_wires]
+
+    # CC ARRAY BESIDE THE CHANNEL
+    set array_x [expr {$output_x + $mim_plate}]
+    set array_y [expr {$plate_low + $mim_plate}]
     for {set index 0} {$index < $units} {incr index} {
         place $cell [expr {$array_x + ($index % $columns) * $pitch}] \
             [expr {$array_y + ($index / $columns) * $pitch}]
     }
-    set plate_low [expr {$array_y - $mim_plate}]
-    rect metal3 $bx1 $plate_low [expr {$array_x - $mim_plate}] [expr {$plate_low + $pitch}]
+    lassign [dict get $lane $bottom_net] bx1 bx2
+    rect metal3 $bx1 $plate_low $output_x [expr {$plate_low + $pitch}]
 
     # The top plate net leaves the resistor group on metal2, climbs to
     # metal4 in its lane, and one metal4 strap runs along each row of units.
@@ -617,9 +703,10 @@ proc block {sizes_path} {
     # WIRES AND TRUNKS
     dict set span $bottom_net [list $plate_low [expr {$plate_low + $pitch}]]
     foreach wire $wires {
-        lassign $wire net y x
+        lassign $wire net y
         lassign [dict get $lane $net] x1 x2
-        rect metal2 $x [expr {$y - $bus_half}] $x2 [expr {$y + $bus_half}]
+        lassign [wire_span $wire $lane] low high
+        rect metal2 $low [expr {$y - $bus_half}] $high [expr {$y + $bus_half}]
         if {$net eq $top_net} {
             square via2 [expr {($x1 + $x2) / 2.0}] $y 0.5
             continue
@@ -647,6 +734,14 @@ proc block {sizes_path} {
             error "port $port: no wire reaches it"
         }
     }
+
+    box values 0 0 0 0
+    select top cell
+    lassign [lmap value [box values] {expr {$value / 200.0}}] x1 y1 x2 y2
+    set width [expr {$x2 - $x1}]
+    set height [expr {$y2 - $y1}]
+    puts [format "tile: %s is %.1f by %.1f um, %.0f um2, sides %.2f to 1" $name $width $height \
+        [expr {$width * $height}] [expr {max($width, $height) / min($width, $height)}]]
 
     set back [pwd]
     cd $out
