@@ -674,7 +674,7 @@ test size-netlist-dummies {every group's dummies sit on its well or substrate, t
         dict incr count "$group $b"
     }
     set count
-} -result {{PAIR TAIL} 4 {LOAD VSS} 2 {SOURCES VDD} 4 {CS VSS} 2 {RESISTOR NODE1} 2}
+} -result {{PAIR TAIL} 4 {LOAD VSS} 2 {SOURCES VDD} 6 {CS VSS} 2 {RESISTOR NODE1} 2}
 
 # NMOS-INPUT VARIANT
 

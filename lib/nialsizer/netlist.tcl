@@ -14,6 +14,29 @@ namespace eval ::nialsizer::netlist {
     # Fingers of one row
     variable longest_row 64
 
+    # The layout's pitch, from which the fold rule estimates the block
+    # before the tiler draws it. A finger takes l + 1 um of its row and a
+    # row 7.6 um, with a tap strip of 2.4 um after every third. Rings add
+    # about 1.5 um on each side of a group and 5 um around MR's isolated
+    # well, the channel takes about 26 um and a Cc unit 1.5 um more than
+    # its side. These follow layout/tile.tcl by hand, so a unit test holds
+    # the block that the tiler draws from the sizes within 2 to 1.
+    variable finger_gap 1.0
+    variable row_pitch 7.6
+    variable strip 2.4
+    variable ring_margin 1.5
+    variable isolated_margin 5.0
+    variable group_gap 3.0
+    variable channel 26.0
+    variable mim_margin 1.5
+
+    # The tiler's floorplan. The input side begins level with the Cc
+    # array, its first group beside the array alone. cs stands below the
+    # array and the sources above it, on the output side.
+    variable input_side {resistor load pair}
+    variable below_array cs
+    variable above_array sources
+
     variable mim {w 10 l 10 top NZ bottom OUT}
 
     # Benches written per block from benches/ of the project
@@ -46,11 +69,13 @@ proc ::nialsizer::netlist::sizes {design result generator} {
             l $l fingers $fingers nets [string map $map [dict get $place nets]]]
     }
     set layout_groups {}
+    set rows [fold $devices [dict merge $groups {resistor {devices MR rows 1 well isolated}}] \
+        [dict get $sizes cc units]]
     dict for {group values} $groups {
-        set rows [row_count $devices $values]
+        set count [dict get $rows $group]
         dict set layout_groups $group [dict create devices [dict get $values devices] \
             type [string map $mirror [dict get $values type]] l [dict get $sizes lengths [dict get $values role]] \
-            rows $rows dummies [expr {2 * $rows}] dummy_net [string map $mirror [dict get $values dummy_net]]]
+            rows $count dummies [expr {2 * $count}] dummy_net [string map $mirror [dict get $values dummy_net]]]
     }
     dict set layout_groups resistor [dict create devices MR type nfet l [dict get $sizes resistor l] rows 1 \
         dummies 2 dummy_net NODE1 well isolated]
@@ -64,15 +89,110 @@ proc ::nialsizer::netlist::row_count {devices group} {
     if {[dict exists $group rows]} {
         return [dict get $group rows]
     }
+    set fingers [group_fingers $devices $group]
+    return [expr {($fingers + $longest_row - 1) / $longest_row}]
+}
+
+proc ::nialsizer::netlist::group_fingers {devices group} {
     set fingers 0
     foreach name [dict get $group devices] {
+        if {![dict exists $devices $name fingers]} {
+            error "$name: no finger count"
+        }
         set count [dict get $devices $name fingers]
         if {![string is integer -strict $count] || $count < 1} {
             error "$name: fingers '$count' is not a whole number above zero"
         }
         incr fingers $count
     }
-    return [expr {($fingers + $longest_row - 1) / $longest_row}]
+    return $fingers
+}
+
+# FOLDING
+
+# Each group's rows, row_count's or more. While the block would be more
+# than twice as wide as it is high, its widest group takes one more row,
+# unless its pattern fixes its rows or each of its fingers has a row.
+proc ::nialsizer::netlist::fold {devices groups units} {
+    set rows {}
+    dict for {group values} $groups {
+        dict set rows $group [row_count $devices $values]
+    }
+    while 1 {
+        lassign [block_sides $devices $groups $rows $units] width height
+        if {$width <= 2 * $height} {
+            return $rows
+        }
+        set widest ""
+        set most 0.0
+        dict for {group values} $groups {
+            set group_width [lindex [footprint $devices $values [dict get $rows $group]] 0]
+            if {$group_width > $most} {
+                set widest $group
+                set most $group_width
+            }
+        }
+        set values [dict get $groups $widest]
+        if {[dict exists $values rows] || [dict get $rows $widest] >= [group_fingers $devices $values]} {
+            return $rows
+        }
+        dict incr rows $widest
+    }
+}
+
+# Width and height of a group out to its rings, in um. Every row has a
+# dummy at each end.
+proc ::nialsizer::netlist::footprint {devices group rows} {
+    variable finger_gap
+    variable row_pitch
+    variable strip
+    variable ring_margin
+    variable isolated_margin
+    set fingers [group_fingers $devices $group]
+    set l [dict get $devices [lindex [dict get $group devices] 0] l]
+    set cells [expr {($fingers + $rows - 1) / $rows + 2}]
+    set margin [expr {[dict exists $group well] ? $isolated_margin : $ring_margin}]
+    return [list [expr {$cells * ($l + $finger_gap) + 2 * $margin}] \
+        [expr {$rows * $row_pitch + ($rows - 1) / 3 * $strip + 2 * $margin}]]
+}
+
+# Width and height of the block, in um, as the tiler would place the
+# groups at these rows
+proc ::nialsizer::netlist::block_sides {devices groups rows units} {
+    variable group_gap
+    variable channel
+    variable mim
+    variable mim_margin
+    variable input_side
+    variable below_array
+    variable above_array
+    dict for {group values} $groups {
+        dict set sides $group [footprint $devices $values [dict get $rows $group]]
+    }
+
+    set input_width 0.0
+    set input_height [expr {-$group_gap}]
+    foreach group $input_side {
+        lassign [dict get $sides $group] width height
+        set input_width [expr {max($input_width, $width)}]
+        set input_height [expr {$input_height + $height + $group_gap}]
+    }
+
+    # The array takes as many columns as the output side's widest group
+    # holds, and no more than its rows need.
+    lassign [dict get $sides $below_array] below_width below_height
+    lassign [dict get $sides $above_array] above_width above_height
+    set output_width [expr {max($below_width, $above_width)}]
+    set pitch [expr {[dict get $mim w] + $mim_margin}]
+    set columns [expr {min($units, max(1, int($output_width / $pitch)))}]
+    set array_rows [expr {($units + $columns - 1) / $columns}]
+    set columns [expr {($units + $array_rows - 1) / $array_rows}]
+
+    set beside [lindex [dict get $sides [lindex $input_side 0]] 1]
+    set level [expr {$below_height + $group_gap}]
+    set output_height [expr {$level + max($array_rows * $pitch, $beside) + $group_gap + $above_height}]
+    return [list [expr {$input_width + $channel + max($output_width, $columns * $pitch)}] \
+        [expr {max($output_height, $level + $input_height)}]]
 }
 
 proc ::nialsizer::netlist::write_sizes {path sizes} {
