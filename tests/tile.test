@@ -2,6 +2,8 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require nialsizer
 set case [file join $root tests cases tile sizes.tcl]
 set reach_check [file join $root tests cases tile reach.py]
 set scratch [makeDirectory tile]
@@ -122,6 +124,58 @@ test tile-block-ports {the sized block labels its ports in the order of its netl
     set pins [subckt [file join $root build opamp10 opamp10.spice]]
     list $code [expr {$labelled eq $pins ? "same" : "labelled $labelled, .subckt $pins"}]
 } -result {0 same}
+
+test tile-block-sides {the sized block is at most twice as wide as it is high} -body {
+    set sizes [file join $root build opamp10 sizes.tcl]
+    if {![file exists $sizes]} {
+        error "build/opamp10/sizes.tcl is missing, make size writes it"
+    }
+    lassign [tile $sizes] code last out
+    if {![regexp {sides ([0-9.]+) to 1} [slurp [file join $scratch stdout.txt]] -> ratio]} {
+        error "the tiler gave no sides"
+    }
+    list $code [expr {$ratio <= 2.0}]
+} -result {0 1}
+
+# FOLD RULE
+
+# The small case's devices and groups as the sizes hand them to the fold
+# rule, with M7 at the given count. One row of the sources at L 1.5 um
+# sets the block's width, 72 um with 4 fingers of M7 and 2.5 um more for
+# each finger after, and the input side sets its height of 66 um.
+proc fold_case {m7} {
+    global case
+    set devices [dict get [slurp $case] devices]
+    dict set devices M7 fingers $m7
+    set groups {
+        pair {devices {M1 M2} rows 2} load {devices {M3 M4} rows 1} sources {devices {M5 M7 M8}}
+        cs {devices M6} resistor {devices MR rows 1 well isolated}
+    }
+    return [list $devices $groups]
+}
+
+test tile-fold-inside {at exactly 2 to 1 the sources keep their one row} -body {
+    lassign [fold_case 28] devices groups
+    set rows [::nialsizer::netlist::fold $devices $groups 2]
+    list [::nialsizer::netlist::block_sides $devices $groups $rows 2] [dict get $rows sources]
+} -result {{132.0 66.0} 1}
+
+test tile-fold-past {one more finger past 2 to 1 folds the sources into two rows} -body {
+    lassign [fold_case 29] devices groups
+    set rows [::nialsizer::netlist::fold $devices $groups 2]
+    list [::nialsizer::netlist::block_sides $devices $groups [dict replace $rows sources 1] 2] [dict get $rows sources]
+} -result {{134.5 66.0} 2}
+
+test tile-fold-missing {a device without a finger count is named} -body {
+    lassign [fold_case 28] devices groups
+    dict unset devices M7 fingers
+    ::nialsizer::netlist::fold $devices $groups 2
+} -returnCodes error -result {M7: no finger count}
+
+test tile-fold-fraction {a finger count that is no whole number is named} -body {
+    lassign [fold_case 28.5] devices groups
+    ::nialsizer::netlist::fold $devices $groups 2
+} -returnCodes error -result {M7: fingers '28.5' is not a whole number above zero}
 
 # ROWS PAST THREE
 
