@@ -735,6 +735,8 @@ proc block {sizes_path} {
         }
     }
 
+    # Magic's box leaves out the implants that the GDS writer grows
+    # around the diffusion, some 0.2 um at the block's edges.
     box values 0 0 0 0
     select top cell
     lassign [lmap value [box values] {expr {$value / 200.0}}] x1 y1 x2 y2
