@@ -146,23 +146,27 @@ Both devices have a finger and a dummy at each of the eight lengths of the devic
 
 `make layout` runs the Magic tiler layout/tile.tcl on build/opamp10/sizes.tcl and writes opamp10.mag and opamp10.gds into build/opamp10/. Finger counts, lengths, rows and dummies all come from the sizes, so a new sizing gives a new layout without a hand edit. The tiler stops with the device's name when a key is missing, the pair's sides are no multiple of four or differ, a length has no unit cell, or the dummies in the sizes differ from the rows it draws.
 
-The groups stand in one column, their right sides on a routing channel.
+The groups stand on both sides of one routing channel that runs up the middle of the block. On the output side cs stands below the Cc array and the sources above it, so OUT's trunk runs straight from M6 past the array's bottom plates to M7. The input side begins level with the array. MR stands beside the array alone, because its VDD and nz wires pass the lane of TAIL, and the load and the pair stand above it. The lanes hold the nets that only the input side reaches first and TAIL last of those that both sides reach, so no metal2 wire of one side crosses a wire of the other. The tiler checks this and stops, naming both nets, wherever a floorplan would break it.
 
-| group | devices | pattern | rings, from the inside out |
-|---|---|---|---|
-| sources | M5, M7, M8 | rows as the sizes give them, M5 and M8 spread among M7's fingers | n-tap on VDD |
-| pair | M1, M2 | ABBA over BAAB | n-tap on TAIL in the pair's own n-well, p-tap on VSS |
-| load | M3, M4 | D ABBA D | p-tap on VSS |
-| cs | M6 | one row | p-tap on VSS |
-| resistor | MR | one row | p-tap on NODE1 in the isolated p-well, n-tap on VDD over the deep n-well's edge, p-tap on VSS |
+| group | side | devices | pattern | rings, from the inside out |
+|---|---|---|---|---|
+| resistor | input, beside the Cc array | MR | one row | p-tap on NODE1 in the isolated p-well, n-tap on VDD over the deep n-well's edge, p-tap on VSS |
+| load | input | M3, M4 | D ABBA D | p-tap on VSS |
+| pair | input | M1, M2 | ABBA over BAAB | n-tap on TAIL in the pair's own n-well, p-tap on VSS |
+| cs | output, below the Cc array | M6 | rows as the sizes give them | p-tap on VSS |
+| sources | output, above the Cc array | M5, M7, M8 | rows as the sizes give them, M5 and M8 spread among M7's fingers | n-tap on VDD |
 
-Every row ends on a dummy at both sides, tied to the potential of its well or substrate (TAIL in the pair, NODE1 in MR's p-well). Source, drain and gate buses run on metal2 along the rows and on across the channel to one metal3 trunk per net, and each ring joins its trunk along the middle of its bottom side. The port labels sit on the trunks. CC's units stand in two rows beside the channel. Their bottom plates join the OUT trunk on metal3, and one metal4 strap over each row of units drops to MR's nz bus at the edge of the channel.
+Every row ends on a dummy at both sides, tied to the potential of its well or substrate (TAIL in the pair, NODE1 in MR's p-well). Source, drain and gate buses run on metal2 along the rows and on across the channel to one metal3 trunk per net, and each ring joins its trunk from the end of its bottom side nearest the channel. The port labels sit on the trunks. CC's units stand in as many columns as the output side's widest group holds. Their bottom plates join the OUT trunk on metal3, and one metal4 strap over each row of units drops to MR's nz bus at the edge of the channel.
+
+The widest group is folded into more rows until the block is at most twice as wide as it is high. The netlist carries two dummies for each row and LVS compares it with the layout, so lib/nialsizer/netlist.tcl fixes the rows of every group for both. It starts from rows of at most 64 fingers and estimates the block from the unit cells' pitch, l + 1 um a finger and 7.6 um a row, placed as the tiler places them. The pair and the load keep the rows of their patterns. The tiler writes the block's size into build/opamp10/tile.log, and a unit test holds the sized block within 2 to 1.
+
+In the build of commit ccf1a4a the sources' 76 fingers take three rows, and the GDS measures 115.7 by 75.2 um, 8702 um² by the sign-off's area figure, with its sides 1.54 to 1. In two rows the block would be 2.09 times as wide as it is high. OUT's wiring capacitance in the sign-off's extraction changed little, 329 fF against 331 fF in the single column of commit 7084785. Of it, 122 fF lies between the nz straps and the array's bottom plates, and 156 fF couples to VDD and VSS.
 
 A group of more than three rows has a strip of its innermost ring's tap, contacts, li and metal1 across its whole width after every third row, joined to the ring at both ends. So every diffusion lies within 15 um of a tap, as the latch-up rules LU.2 and LU.3 of Magic's full DRC style ask.
 
 We set the widths for the currents with the kit's average limits of 2.8 mA per um on metal2 and 6.8 mA per um on metal3. The buses are 0.6 um wide and the VDD, VSS and OUT trunks 2 um, so the heaviest buses, M6's drain and source on its one row with 0.39 mA at fs_hot_high in the sizer's prediction of commit 9886d5e, run at 0.65 mA per um. Each bus meets its trunk through a row of via2 cuts across the trunk's width.
 
-`layout/render.py`, run with $PYTHON_EXE, draws a picture of the built GDS with the kit's KLayout layer colours.
+`layout/render.py`, run with $PYTHON_EXE, draws a picture of the built GDS with the kit's KLayout layer colours. doc/opamp10.png is its picture of the build of commit ccf1a4a, drawn with the command below.
 
 ```
 $PYTHON_EXE layout/render.py build/opamp10/opamp10.gds doc/opamp10.png
