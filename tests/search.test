@@ -372,18 +372,16 @@ test search-point-beside {a design that gives gm/ID beside its point file fails}
 
 # OPAMP10 AS SIZED FROM ITS POINT
 
-# make size has sized build/opamp10 from the committed point file, and the
-# search's record of the kept point must be what that sizing predicts.
-test search-opamp10-reproduced {the sizing of the point predicts the worst current, gain and phase margin that the search recorded} -body {
+# The search's record of the kept point must be what a sizing of that
+# point predicts with the wiring that the search counted, which the point
+# file records. The wiring loop may have changed the wiring file since.
+test search-opamp10-reproduced {the sizing of the point with the search's wiring predicts the worst current, gain and phase margin that the search recorded} -body {
     set design [::nialsizer::design::read [file join $root designs opamp10.tcl]]
-    set channel [open [file join $root build opamp10 predictions.tcl]]
-    set predicted [read $channel]
-    close $channel
+    set searched [dict get $design chosen wiring]
+    dict set design wiring [::nialsizer::wiring::counted $searched]
     set spec [::nialsizer::design::specification [file join $root [dict get $design spec]]]
-    set figures {}
-    dict for {corner values} [dict get $predicted corners] {
-        dict set figures $corner [dict get $values figures]
-    }
+    set result [::nialsizer::method::size $design $spec [file join $root build lut]]
+    set figures [dict get $result predictions]
     set judged [::nialsizer::search::judged $design $spec $figures]
     set kept [dict get $design chosen kept]
     list [dict get $judged status] \

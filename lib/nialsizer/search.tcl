@@ -509,7 +509,11 @@ proc ::nialsizer::search::table {results} {
 # design file is.
 proc ::nialsizer::search::point_file {path design grid count seed commit jobs results kept other} {
     set objective [dict get $design objective]
+    set wiring [dict get $design wiring_read]
     set record [dict create objective $objective grid $grid count $count seed $seed commit $commit jobs $jobs \
+        wiring [dict create file [dict get $design wiring_file] source [dict get $wiring source] \
+            ground [dict map {net value} [dict get $wiring ground] {set value}] \
+            coupling [dict map {pair value} [dict get $wiring coupling] {set value}]] \
         visited [llength $results] sized [llength [lsort -unique [lmap result $results {dict get $result sized_as}]]] \
         met [llength [lsearch -all -exact [lmap result $results {dict get $result status}] met]] \
         refused [refusals $results] \
