@@ -193,7 +193,7 @@ R21 to R25 come from section "Third review: the search and the wiring loop" of t
      - The method gave the rising edge to I7, and the passes raised both currents when the edge was short. In ngspice at slow_hot_low the 3cefe74 block read 11.47 V/us, 11.17 V/us with M7 at 222 fingers and 14.25 V/us with M5 at 18, so the edge follows the tail. The 1036 uA sizing with the extracted wiring was spent on M7.
      - high
      - Step 3 sizes the tail as the largest of the GBW need and both edges, step 5 sizes I7 from p2 alone, and each current is solved down as well as up to the least count that meets its own rule.
-     - Written. tests/size.test solves stand-in rules from above and from below with the binding corner in both orders (size-count-overshoot, size-count-short), asks that M5 and M7 of opamp10 each end one step above a count that misses its rule (size-opamp10-least-counts), and sizes opamp10 with the wiring of the 3cefe74 extraction, where M5 grows and M7 stays the least count that holds p2 (size-wiring-tail). tests/edge.test sets the change of the rising edge per finger of M5 and of M7 in ngspice at slow_hot_low beside the sizer's.
+     - Written. tests/size.test solves stand-in rules from above and from below with the binding corner in both orders (size-count-overshoot, size-count-short), asks that M5 and M7 of opamp10 each end one step above a count that misses its rule (size-opamp10-least-counts), and sizes the hand-chosen design of tests/cases/size with the wiring of the 3cefe74 extraction, where M5 grows and M7 stays the least count that holds p2 (size-wiring-tail). tests/edge.test sets the change of the rising edge per finger of M5 and of M7 in ngspice at slow_hot_low beside the sizer's.
    * - R22
      - A search key in the design file puts the search inside ``nial-sizer size``, which ``make``, every fault build and CI run, and a grid of a few thousand points takes hours.
      - high

@@ -214,9 +214,15 @@ proc run_operating {name netlist} {
     return [list $code [regexp -all {\| pass \|} $text] [regexp -all {\| FAIL \|} $text]]
 }
 
+# Every pair dummy and MR finger of the committed netlist is judged, and
+# their count follows the sizing.
 test operating-run-schematic {the committed netlist passes both findings} -body {
-    run_operating schematic $schematic
-} -result {0 6 0}
+    set channel [open $schematic]
+    set judged [regexp -all -line {^X(DUMMY_PAIR|MR)_[0-9]+ } [read $channel]]
+    close $channel
+    lassign [run_operating schematic $schematic] code passed failed
+    list $code [expr {$judged >= 6 && $passed == $judged}] $failed
+} -result {0 1 0}
 
 test operating-run-dummy-on-vdd {a pair dummy on VDD fails R10 alone} -body {
     run_operating dummy_on_vdd [file join $cases dummy_on_vdd.spice]

@@ -586,14 +586,11 @@ test size-l6-none {a design whose p2 no L6 can hold fails naming p2, the corner,
 } -match glob -result {no L6 down to the shortest drawn length can be sized: *with L6 0.5 um p2 cannot be held at 2.3 times gm1/Cc at corner fs_hot_high: the ratio stops near * with * M6 fingers, as C1 grows with M6}
 
 # The wiring that the extraction of the block of 3cefe74 found, which cut
-# its rising edge, against the allowance of 50 fF on node 1 alone. The
-# edge follows the tail, so the sizer adds M5 fingers, and M7 stays the
-# least count that holds p2.
+# its rising edge, against the allowance of 50 fF on node 1 alone, on the
+# hand-chosen design whose tail the rising edge sets. The sizer adds M5
+# fingers, and M7 stays the least count that holds p2.
 test size-wiring-tail {with the extracted wiring the tail grows and M7 stays at its p2 bound} -body {
-    lassign [opamp10] design spec
-    set allowance [::nialsizer::wiring::read [file join $root tests cases allowance.wiring.tcl]]
-    dict set design wiring [::nialsizer::wiring::counted $allowance]
-    set result [::nialsizer::method::size $design $spec [file join $root build lut]]
+    lassign [hand] design spec result
     dict set design wiring {node1 125e-15 tail 368e-15 out 532e-15 bias 339e-15 nz 0 mirror 0
         node1_out 0 nz_out 0 bias_out 80e-15}
     set wired [::nialsizer::method::size $design $spec [file join $root build lut]]

@@ -160,13 +160,13 @@ Every row ends on a dummy at both sides, tied to the potential of its well or su
 
 The widest group is folded into more rows until the block is at most twice as wide as it is high. The netlist carries two dummies for each row and LVS compares it with the layout, so lib/nialsizer/netlist.tcl fixes the rows of every group for both. It starts from rows of at most 64 fingers and estimates the block from the unit cells' pitch, l + 1 um a finger and 7.6 um a row, placed as the tiler places them. The pair and the load keep the rows of their patterns. The tiler writes the block's size into build/opamp10/tile.log, and a unit test holds the sized block within 2 to 1.
 
-In the build of commit ccf1a4a the sources' 76 fingers take three rows, and the GDS measures 115.7 by 75.2 um, 8702 um² by the sign-off's area figure, with its sides 1.54 to 1. In two rows the block would be 2.09 times as wide as it is high. OUT's wiring capacitance in the sign-off's extraction changed little, 329 fF against 331 fF in the single column of commit 7084785. Of it, 122 fF lies between the nz straps and the array's bottom plates, and 156 fF couples to VDD and VSS.
+In the build of commit 554d97b the sources' 84 fingers take three rows, and the tiler's box measures 119.5 by 66.8 um with its sides 1.79 to 1, 8022 um² by the sign-off's area figure. In two rows the fold rule estimates the sides at 2.24 to 1. OUT carries 174 fF of wiring to the rails in the sign-off's extraction, against 532 fF in the single column of commit 3cefe74.
 
 A group of more than three rows has a strip of its innermost ring's tap, contacts, li and metal1 across its whole width after every third row, joined to the ring at both ends. So every diffusion lies within 15 um of a tap, as the latch-up rules LU.2 and LU.3 of Magic's full DRC style ask.
 
 We set the widths for the currents with the kit's average limits of 2.8 mA per um on metal2 and 6.8 mA per um on metal3. The buses are 0.6 um wide and the VDD, VSS and OUT trunks 2 um, so the heaviest buses, M6's drain and source on its one row with 0.39 mA at fs_hot_high in the sizer's prediction of commit 9886d5e, run at 0.65 mA per um. Each bus meets its trunk through a row of via2 cuts across the trunk's width.
 
-`layout/render.py`, run with $PYTHON_EXE, draws a picture of the built GDS with the kit's KLayout layer colours. doc/opamp10.png is its picture of the build of commit ccf1a4a, drawn with the command below.
+`layout/render.py`, run with $PYTHON_EXE, draws a picture of the built GDS with the kit's KLayout layer colours. doc/opamp10.png is its picture of the build of commit 554d97b, drawn with the command below.
 
 ```
 $PYTHON_EXE layout/render.py build/opamp10/opamp10.gds doc/opamp10.png

@@ -122,18 +122,41 @@ Step 12 integrates node 1, OUT and the bias node on IBIAS with Heun steps, 40 in
 
 ## Wiring after layout
 
-The sizer counts a wiring capacitance on node 1, on the tail, on OUT, on the bias node and from the bias node to OUT. The design file gives node 1's as node1_wiring, and the others are zero until the wiring file of the plan's section "Wiring after layout" is built. The extraction of the tiled block finds more, which we read by summing the coupling capacitors of each net in the sign-off's extracted netlist at commit 8fdc39b.
+The sizer counts the wiring of the layout on every net of the block. The wiring file holds each net's capacitance to the rails and each coupling between two nets of 10 fF or more, summed from the sign-off's extracted netlist by lib/nialsizer/wiring.tcl. A coupling under 10 fF is counted as ground on both of its nets, unless the file already holds it, and pieces NET__n of an rc extraction are folded onto NET first. The method adds each figure to its node.
 
-| net | extracted wiring | counted by the sizer |
-|---|---|---|
-| node 1 | 125 fF | 50 fF |
-| tail, with the pair's n-well | 368 fF | none |
-| OUT | 532 fF | none |
-| bias node on IBIAS | 339 fF | none |
-| bias node to OUT | 80 fF | none |
+| wiring | joins |
+|---|---|
+| node 1 | C1 |
+| the tail with the pair's n-well | the tail node of the slew edges |
+| OUT and INN | Cout, since every bench joins INN to OUT |
+| the bias node | the bias node of the edges |
+| nz | nz, beside MR's junctions |
+| the mirror node | the mirror node |
+| node 1 to OUT | M6's gate-drain overlap |
+| nz to OUT | Cc, in parallel with the MIM array |
+| the bias node to OUT | M7's gate-drain overlap |
+| any other coupling | the ground of both nets |
 
-- The sign-off's slew bench on the extracted block reads the rising edge slower than the row at slow_hot_low and sf_cold_low, so the slew row is missed and stands in signoff/pending with the figures of the last run. A probe of that deck at slow_hot_low on an earlier extraction of the block, run with one net's wiring removed at a time, read the edge 0.74 V/us faster without the tail's, 0.69 without OUT's, 0.52 without the bias node's and 0.22 without node 1's.
-- Given the whole extracted wiring, the sizer of commit cd5892e takes M5 from 14 to 18 fingers for the rising edge at sf_cold_low, and M7 from 162 to 244 fingers, since the larger tail raises gm1 and p2 must follow it. It then predicts 1129 uA at fs_hot_high against the current row's 800 (tests/size.test, size-wiring-tail). The sizer of commit f7b75f2, with terminal values in the tables and cells at every length, takes M5 to 18, M7 to 230 and L6 down to 0.5 um, and predicts 1074 uA. At 3cefe74 a scratch sizing with the same wiring but 128 fF on node 1 had raised M7 to 222 fingers for the edge, with L6 at 0.5 um, and asked for 1036 uA.
+So GBW, p2, the zero and both edges use Cc with the coupling from nz to OUT, and the half_cc prediction halves the MIM array only. The check adds the same capacitors to the sized netlist before it runs the benches, so the check and the prediction see the same circuit.
+
+`make wiring-loop` holds the search's point, sizes, lays out, extracts, and compares the extraction with the file. The first round within 10 % of the file in every figure has converged and keeps the file's wiring, so the sizes in the build are the ones that the file's wiring gave. Otherwise the file takes the extraction and the next round starts. report.md prints each round with its wiring and the fingers of M5, M6 and M7.
+
+At commit 707ad82, with the point that the search kept at f0ca48d, the loop took three rounds from the wiring of the previous point. The first round moved the coupling from nz to OUT from 122 to 81 fF, since the new point has 8 MIM units against 12. The second moved node 1 by 10.1 % and nz by 13.3 %, as M6 went from 28 to 30 fingers and MR from 2 to 3. The third round was within 10 % in every figure.
+
+| net or coupling | wiring at commit 707ad82 |
+|---|---|
+| node 1 | 79.0 fF |
+| tail, with the pair's n-well | 101.9 fF |
+| OUT | 173.6 fF |
+| INN | 24.3 fF |
+| bias node on IBIAS | 86.3 fF |
+| nz to OUT | 81.4 fF |
+| bias node to OUT | 30.7 fF |
+| other couplings, each | 11.3 to 18.6 fF |
+
+- With this wiring counted, the check on the schematic with the wiring file reads every figure inside its tolerance at every corner, 503 of 503. The sign-off's figures on the extracted block stand within 0.9 % of the check's for GBW and both edges and within 0.3 degrees for the phase margin at every corner, so the wiring is counted as the extraction sees it. Both runs are those of `make test` at commit HASH.
+- The prediction stands 2.3 to 3.4 % above GBW on both, and 9.8 % above the falling edge at fs_hot_high on the schematic. These gaps lie in the method's model and stand in signoff/pending.
+- At 3cefe74 the sizer counted 50 fF on node 1 alone, and the extraction found 125 fF on node 1, 368 fF on the tail, 532 fF on OUT, 339 fF on the bias node and 80 fF from the bias node to OUT. The rising edge fell 13 % from 11.47 to 9.93 V/us at slow_hot_low. The compact floorplan and the counted wiring bring the slower edge to 12.49 V/us there after extraction.
 
 ## Search
 
