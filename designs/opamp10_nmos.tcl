@@ -22,7 +22,7 @@ set longest {input 1.5 load 4 cs 0.5 source 4}
 
 # COMPENSATION
 set cc_ratio 0.2
-set wiring designs/opamp10_nmos.wiring.tcl
+set wiring designs/allowance.wiring.tcl
 
 # Predicted GBW and slew are held this far beyond their rows.
 set spec_margin 0.1

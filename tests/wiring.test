@@ -169,7 +169,7 @@ test wiring-compare-zero {a net that the file gives zero converges only on zero}
 
 # WIRING FILE
 
-set allowance [file join $root tests cases allowance.wiring.tcl]
+set allowance [file join $root designs allowance.wiring.tcl]
 
 test wiring-read-allowance {the allowance reads with every net} -body {
     set wiring [::nialsizer::wiring::read $allowance]
@@ -286,12 +286,12 @@ proc sizer {args} {
 # Every net and coupling of small.spice lies beyond 10 % of the allowance,
 # eight nets and three couplings.
 test wiring-command-beyond {compare fails where the extraction lies beyond 10 % of the file} -body {
-    lassign [design_with [read_text [file join $root tests cases allowance.wiring.tcl]]] design
+    lassign [design_with [read_text [file join $root designs allowance.wiring.tcl]]] design
     sizer wiring compare $design --netlist $small
 } -match glob -result {1 {nial-sizer: the extraction * lies beyond 10 % of the wiring file * in 11 figures, and make wiring-loop writes it again}}
 
 test wiring-command-round {write records a round that replaces the file, and compare then passes} -body {
-    lassign [design_with [read_text [file join $root tests cases allowance.wiring.tcl]]] design wiring
+    lassign [design_with [read_text [file join $root designs allowance.wiring.tcl]]] design wiring
     set sizes [scratch_file sizes.tcl "devices {M5 {fingers 12} M7 {fingers 60}} cc {units 12}"]
     set written [sizer wiring write $design --netlist $small --round 1 --run "the wiring tests" --sizes $sizes]
     set back [::nialsizer::wiring::read $wiring]
@@ -299,13 +299,13 @@ test wiring-command-round {write records a round that replaces the file, and com
 } -match glob -result {{0 {wiring: round 1 has not converged, * now holds its extraction}} {the wiring tests} 1 {0 {wiring: the extraction * lies within 10 % of *}}}
 
 test wiring-command-no-round {write without a round fails as a wrong command line and leaves the file} -body {
-    lassign [design_with [read_text [file join $root tests cases allowance.wiring.tcl]]] design wiring
+    lassign [design_with [read_text [file join $root designs allowance.wiring.tcl]]] design wiring
     set before [read_text $wiring]
     list [sizer wiring write $design --netlist $small --run "the wiring tests"] [expr {[read_text $wiring] eq $before}]
 } -match glob -result {{2 *} 1}
 
 test wiring-command-no-netlist {compare without an extracted netlist fails} -body {
-    lassign [design_with [read_text [file join $root tests cases allowance.wiring.tcl]]] design
+    lassign [design_with [read_text [file join $root designs allowance.wiring.tcl]]] design
     sizer wiring compare $design --netlist [file join $scratch none.spice]
 } -match glob -result {1 {nial-sizer: no extracted netlist at *none.spice}}
 

@@ -11,5 +11,5 @@ set finger_um 5
 
 
 # COMPENSATION
-set wiring tests/cases/allowance.wiring.tcl
+set wiring designs/allowance.wiring.tcl
 set spec_margin 0.1

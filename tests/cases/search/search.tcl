@@ -21,5 +21,5 @@ set objective current
 set point build/tests/search/case.point.tcl
 
 # COMPENSATION
-set wiring tests/cases/allowance.wiring.tcl
+set wiring designs/allowance.wiring.tcl
 set spec_margin 0.1

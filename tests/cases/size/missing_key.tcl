@@ -7,5 +7,5 @@ set ibias 20e-6
 set finger_um 5
 set gmid {input 12 load 9 cs 10 source 8 tail 8}
 set longest {input 1.5 load 4 cs 1 source 4}
-set wiring tests/cases/allowance.wiring.tcl
+set wiring designs/allowance.wiring.tcl
 set spec_margin 0.1

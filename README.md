@@ -211,10 +211,10 @@ bin/nial-sizer extracted build/opamp10 --runs build/signoff/opamp10/spec --pendi
 
 ## Results
 
-`signoff run signoff/opamp10.toml` on the block that `make layout` builds ends SIGNOFF PASS in the work tree at commit 6999844, with the lock compared. It passes DRC, LVS and extraction, and holds every binding row on the extracted netlist at every corner and in 30 mismatch samples.
+The sign-off run of `make test` on the block that `make layout` builds ends SIGNOFF PASS in the work tree at commit 554d97b, with the lock compared. It passes DRC, LVS and extraction, and holds every binding row on the extracted netlist at every corner and in 30 mismatch samples.
 
-| cell | DRC | LVS | extraction | area | wiring |
+| cell | DRC | LVS | extraction | area | wiring to the rails |
 |---|---|---|---|---|---|
-| opamp10 | no violation | 158 devices and 6 ports match | passed | 15535 um² | 883 fF |
+| opamp10 | no violation | 169 devices and 6 ports match | passed | 8022 um² | 520 fF |
 
-The stretch DC gain row is missed, 53.2 dB at fs_hot_high against 80 dB, and stands in signoff/pending with the other open items. Our datasheet "opamp10" in doc/ gives the table of that run beside the schematic's and the prediction.
+The stretch DC gain row is missed, 56.8 dB at fs_hot_high against 80 dB, and stands in signoff/pending with the other open items. Our datasheet "opamp10" in doc/ gives the table of that run beside the schematic's and the prediction.

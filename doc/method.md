@@ -154,7 +154,7 @@ At commit 707ad82, with the point that the search kept at f0ca48d, the loop took
 | bias node to OUT | 30.7 fF |
 | other couplings, each | 11.3 to 18.6 fF |
 
-- With this wiring counted, the check on the schematic with the wiring file reads every figure inside its tolerance at every corner, 503 of 503. The sign-off's figures on the extracted block stand within 0.9 % of the check's for GBW and both edges and within 0.3 degrees for the phase margin at every corner, so the wiring is counted as the extraction sees it. Both runs are those of `make test` at commit HASH.
+- With this wiring counted, the check on the schematic with the wiring file reads every figure inside its tolerance at every corner, 503 of 503. The sign-off's figures on the extracted block stand within 0.9 % of the check's for GBW and both edges and within 0.3 degrees for the phase margin at every corner, so the wiring is counted as the extraction sees it. Both runs are those of `make test` at commit 554d97b.
 - The prediction stands 2.3 to 3.4 % above GBW on both, and 9.8 % above the falling edge at fs_hot_high on the schematic. These gaps lie in the method's model and stand in signoff/pending.
 - At 3cefe74 the sizer counted 50 fF on node 1 alone, and the extraction found 125 fF on node 1, 368 fF on the tail, 532 fF on OUT, 339 fF on the bias node and 80 fF from the bias node to OUT. The rising edge fell 13 % from 11.47 to 9.93 V/us at slow_hot_low. The compact floorplan and the counted wiring bring the slower edge to 12.49 V/us there after extraction.
 
@@ -167,7 +167,7 @@ The steps fix how a candidate is sized, and leave Cc, the gm/ID of each role and
 - A candidate that the method refuses is counted by the rule that stopped it, from the error code of its step. A sized candidate that misses a row by the margin is counted by that row.
 - The point file designs/opamp10.point.tcl holds the kept choices and the search's record, and `size` sizes that point alone (review R22).
 
-The search of opamp10 ran at commit 413a016 on 8 workers. Its grid is the design file's.
+The search of opamp10 ran at commit f0ca48d on 7 workers, counting the wiring of the compact floorplan that `make wiring-loop` had converged on at the point before. Its grid is the design file's.
 
 | choice | values |
 |---|---|
@@ -185,19 +185,19 @@ The search of opamp10 ran at commit 413a016 on 8 workers. Its grid is the design
 |---|---|
 | visited | 1080 |
 | sized | 990 |
-| met every row by the margin | 315 |
+| met every row by the margin | 265 |
 | refused, step 6, no length reaches the gm/ID at every corner | 360 |
-| refused, step 3, an edge or GBW that the tail cannot reach | 214 |
-| refused, the current row short of the margin | 142 |
-| refused, a bias outside the tables | 29 |
-| refused, step 13, a device out of saturation | 16 |
-| refused, steps 2 to 5, currents that do not settle | 4 |
+| refused, step 3, an edge or GBW that the tail cannot reach | 256 |
+| refused, the current row short of the margin | 147 |
+| refused, a bias outside the tables | 41 |
+| refused, step 13, a device out of saturation | 6 |
+| refused, steps 2 to 5, currents that do not settle | 5 |
 
-All 360 refusals of step 6 are of M6. At gm/ID 15 no drawn length up to 1 um reaches it at every corner, and at 14 none up to 0.5 um does. 172 of the 214 refusals of step 3 have Cc of 14 or 16 units. The picture shows the front of current against DC gain, from the point file, drawn by plot/front.gp in `make size` at commit 9886d5e.
+All 360 refusals of step 6 are of M6. At gm/ID 15 no drawn length up to 1 um reaches it at every corner, and at 14 none up to 0.5 um does. 188 of the 256 refusals of step 3 have Cc of 14 or 16 units. The picture shows the front of current against DC gain, from the point file, drawn by plot/front.gp in `make size` at commit 8210b9f.
 
 ![front of the search](search_front.png)
 
-A first grid at commit 76b1aa7 held 2592 points, with the load at gm/ID 6, 9 and 12, Cc up to 12 units and M6 up to gm/ID 16. It kept the same point. The load's gm/ID changed no result, since step 8 sizes the load to hold node 1 at VGS6, no length reached gm/ID 16 for M6 at every corner, and the kept Cc sat on the grid's edge. The grid above follows from that.
+The search of commit 413a016 counted 50 fF of wiring on node 1 alone and kept Cc 12 units with the pair at gm/ID 8 and 1 um, at 489.4 uA. With the wiring counted that point needs about 541 uA, and the search keeps 8 units with the pair at gm/ID 8 and 1.5 um. A first grid at commit 76b1aa7 held 2592 points, with the load at gm/ID 6, 9 and 12, Cc up to 12 units and M6 up to gm/ID 16. It kept the point of 413a016. The load's gm/ID changed no result, since step 8 sizes the load to hold node 1 at VGS6, no length reached gm/ID 16 for M6 at every corner, and the kept Cc sat on the grid's edge. The grid above follows from that.
 
 ### Points compared
 
@@ -206,46 +206,46 @@ A first grid at commit 76b1aa7 held 2592 points, with the load at gm/ID 6, 9 and
 | opamp10 at 3cefe74 | yes | 777 | 56.8 | | | | the review of 3cefe74 |
 | opamp10 at f7b75f2, the last design file by hand | yes | 768.7 | 56.7 | 71.2 | 12.64 | 11.05 | predicted, `make size` at f7b75f2 |
 | the review's choice by hand, pair at gm/ID 8, M6 at 13, L6 0.5 um | yes | 580.5 | 57.2 | 71.5 | 12.29 | 13.65 | ngspice, the plan's section "Budgets" |
-| search, objective current, opamp10 now | yes | 489.3 | 53.2 | 73.7 | 10.91 | 11.58 | ngspice, `make check` at 9886d5e |
+| search at 413a016, 50 fF of wiring on node 1 alone | yes | 489.3 | 53.2 | 73.7 | 10.91 | 11.58 | ngspice, `make check` at 9886d5e |
+| search, objective current, opamp10 now, with the wiring file | yes | 541.9 | 56.8 | 70.1 | 11.04 | 12.48 | ngspice, `make check` at 8210b9f |
 | search, objective gain | yes | 715.6 | 72.0 | 70.5 | 11.47 | 12.58 | ngspice, `nial-sizer check` at 9886d5e |
 | free study, least current, sources at 4 um | no | 346 | 76.4 | 69.6 | | | the plan's section "Budgets" |
 | free study, highest DC gain | no | 410 | 80.8 | 63.0 | 11.6 | 14.4 | the plan's section "Budgets" |
 
-- The plan's budget of at most 500 uA for the least-current point under the method is met. The check reads 489.3 uA at fs_hot_high, against 489.4 uA predicted.
+- The plan's budget of at most 500 uA for the least-current point under the method is not met once the wiring is counted. The search keeps 515.9 uA with the wiring of the point before, and with its own converged wiring the point draws 542.0 uA predicted and 541.9 uA in the check at fs_hot_high. It stands in signoff/pending.
 - The gain point has Cc 16 units, the pair at gm/ID 10 and 1.5 um, M6 at 13 and 1 um, the sources at 6. Its Cc is the grid's largest, and it draws 715.6 uA against the 720 uA that the margin leaves, so the current row bounds it.
-- Both search points were checked at six corners. The gain point's check.md holds 503 of 503 comparisons inside their tolerances. opamp10's holds 502, and the one outside, node 1 at the rising edge's 50 % point at fs_hot_high, stands in signoff/pending.
-- The plan's section "Search" names the p2 rule as what separates the method from the free study's points. At opamp10's point p2 binds at fs_hot_high with 1.002 of its need.
+- The gain point's check.md at 9886d5e held 503 of 503 comparisons inside their tolerances, and opamp10's at 8210b9f holds 503 of 503.
+- The plan's section "Search" names the p2 rule as what separates the method from the free study's points. At opamp10's point p2 binds at fs_hot_high with 1.015 of its need.
 
-Each worst figure of the search point is a prediction of the sizer, and the sign-off does not simulate the point file. tests/search.test asks that `size` of the committed point predicts the worst current, DC gain and phase margin that the point file records (search-opamp10-reproduced), and the check compares those predictions with ngspice at every corner, 489.4 against 489.3 uA, 53.08 against 53.18 dB and 74.15 against 73.7 degrees at their worst corners.
+Each worst figure of the search point is a prediction of the sizer, and the sign-off does not simulate the point file. The point file records the wiring that the search counted, and tests/search.test asks that a sizing of the committed point with that wiring predicts the worst current, DC gain and phase margin that the point file records (search-opamp10-reproduced). The check compares the sizing with the present wiring file against ngspice at every corner, 542.0 against 541.9 uA, 56.68 against 56.75 dB and 71.68 against 70.14 degrees at their worst corners.
 
 ## opamp10 as sized
 
-The sizes and figures below come from `make size` at commit 9886d5e, the search's point of least current.
+The sizes and figures below come from `make size` at commit 8210b9f, the search's point of least current with the wiring file that `make wiring-loop` converged on.
 
 | device | type | L (um) | fingers |
 |---|---|---|---|
-| M1, M2 | pfet | 1 | 8 each |
+| M1, M2 | pfet | 1.5 | 8 each |
 | M3, M4 | nfet | 1 | 6 each |
-| M5 | pfet | 1 | 12 |
-| M6 | nfet | 0.5 | 26 |
-| M7 | pfet | 1 | 60 |
+| M5 | pfet | 1 | 10 |
+| M6 | nfet | 0.5 | 30 |
+| M7 | pfet | 1 | 70 |
 | M8 | pfet | 1 | 4 |
-| MR | nfet | 0.6 | 2 |
-| CC | 10 by 10 um MIM | | 12 units |
+| MR | nfet | 0.8 | 3 |
+| CC | 10 by 10 um MIM | | 8 units |
 
 | row | limit | predicted worst | corner |
 |---|---|---|---|
-| gbw | at least 10 MHz | 11.04 MHz | slow_hot_low |
-| phase_margin | at least 60 deg | 74.2 deg | fast_cold_high |
-| slew | at least 10 V/us | 11.78 V/us | slow_hot_low |
-| current | at most 800 uA | 489.4 uA | fs_hot_high |
-| dc_gain, stretch | at least 80 dB | 53.1 dB | fs_hot_high |
+| gbw | at least 10 MHz | 11.32 MHz | slow_hot_low |
+| phase_margin | at least 60 deg | 71.7 deg | fs_hot_high |
+| slew | at least 10 V/us | 12.64 V/us | slow_hot_low |
+| current | at most 800 uA | 542.0 uA | fs_hot_high |
+| dc_gain, stretch | at least 80 dB | 56.7 dB | fs_hot_high |
 
-- M5 binds on GBW at slow_hot_low, 1.003 of its need with 12 fingers, and 10 fingers would give 0.690. M7 binds on p2 at fs_hot_high, 1.002 of its need with 60 fingers, and 58 would give 0.936.
-- The pair's design gm/ID is 8, but its fingers round up to a multiple of four, so it runs at 10.4 at tt.
-- The DC gain row is missed by 26.9 dB. At fs_hot_high the gain step finds gm·ro of 36 for the pair at 1 um and 18 for M6 at 0.5 um, against shares of 200.
-- With Cc halved the predicted phase margin is 58.2 to 65.3 degrees, under the row at fast_cold_high and fs_hot_high, which the half_cc fault needs.
-- With the input at 0.2 V at fs_hot_high, M2 is predicted 0.048 V out of saturation. The method holds only M5 at the ends, so this stands in signoff/pending as a weakness of the design.
+- M5 binds on GBW at slow_hot_low, 1.029 of its need with 10 fingers, and 8 fingers would give 0.906. M7 binds on p2 at fs_hot_high, 1.015 of its need with 70 fingers, and 68 would give 0.985.
+- The DC gain row is missed by 23.3 dB.
+- With Cc halved the predicted phase margin is 55.2 to 63.7 degrees, under the row at tt, fast_cold_high and fs_hot_high, which the half_cc fault needs.
+- With the input at 0.2 V at fs_hot_high, M2 is predicted 0.025 V out of saturation. The method holds only M5 at the ends, so this stands in signoff/pending as a weakness of the design.
 
 ## Worked figures of the write-ups
 
@@ -290,31 +290,31 @@ Four figures do not follow from their inputs. The 10 MHz write-up computes gm1 o
 
 ## opamp10 beside the 10 MHz write-up
 
-The same command sets each worked figure with a counterpart in opamp10 beside the sizer's value from report.md and the ngspice value from check.md, at tt. The table below is build/worked.md of `make worked` at commit 9886d5e in the work tree. The write-up's M8 and M7 are our M6 and M7, and its M5 is our M5. Widths are sizes, so each comes with its current density, which the check measures. Cc's ngspice value is twelve MIM units of the characterization's 206.05 fF. p2 is not simulated alone, and the check holds it through the phase margin.
+The same command sets each worked figure with a counterpart in opamp10 beside the sizer's value from report.md and the ngspice value from check.md, at tt. The table below is build/worked.md of `make worked` at commit 8210b9f in the work tree. The write-up's M8 and M7 are our M6 and M7, and its M5 is our M5. Widths are sizes, so each comes with its current density, which the check measures. Cc's ngspice value is eight MIM units of the characterization's 206.05 fF. p2 is not simulated alone, and the check holds it through the phase margin.
 
 | figure | in opamp10 | write-up | sizer | ngspice | unit |
 | --- | --- | --- | --- | --- | --- |
-| gm1 | gm of M1 | 226.2 | 303 | 302.4 | uS |
-| id1 | id of M1 | 60 | 29.17 | 29.1 | uA |
-| gm8 | gm of M6 | 7.2 | 4.139 | 4.126 | mS |
-| id8 | id of M6 | 600 | 316.8 | 316 | uA |
+| gm1 | gm of M1 | 226.2 | 210.6 | 210.2 | uS |
+| id1 | id of M1 | 60 | 24.2 | 24.16 | uA |
+| gm8 | gm of M6 | 7.2 | 4.811 | 4.796 | mS |
+| id8 | id of M6 | 600 | 369.6 | 368.6 | uA |
 | w1 | W of M1, 8 fingers | 10.9 | 40 |  | um |
-|  | ID/W of M1 |  | 0.7292 | 0.7275 | uA/um |
+|  | ID/W of M1 |  | 0.605 | 0.604 | uA/um |
 | w3 | W of M3, 6 fingers | 65.64 | 30 |  | um |
-|  | ID/W of M3 |  | 0.9722 | 0.9713 | uA/um |
-| w5 | W of M5, 12 fingers | 32.43 | 60 |  | um |
-|  | ID/W of M5 |  | 0.9722 | 0.9697 | uA/um |
-| w8 | W of M6, 26 fingers | 155.8 | 130 |  | um |
-|  | ID/W of M6 |  | 2.437 | 2.43 | uA/um |
-| w7 | W of M7, 60 fingers | 162.1 | 300 |  | um |
+|  | ID/W of M3 |  | 0.8067 | 0.8057 | uA/um |
+| w5 | W of M5, 10 fingers | 32.43 | 50 |  | um |
+|  | ID/W of M5 |  | 0.968 | 0.9656 | uA/um |
+| w8 | W of M6, 30 fingers | 155.8 | 150 |  | um |
+|  | ID/W of M6 |  | 2.464 | 2.457 | uA/um |
+| w7 | W of M7, 70 fingers | 162.1 | 350 |  | um |
 |  | ID/W of M7 |  | 1.056 | 1.053 | uA/um |
-| cc | Cc, 12 MIM units | 3.6 | 2.473 | 2.473 | pF |
-|  | p2 over gm1/Cc | 2.3 | 2.93 |  |  |
-|  | phase margin that p2 gives | 60 | 76.8 | 76.14 | deg |
-| slew | slew rate, the rising edge | min 10 | 16.64 | 16.59 | V/us |
-| total | supply current | max 800 | 395.2 | 395.2 | uA |
+| cc | Cc, 8 MIM units | 3.6 | 1.648 | 1.648 | pF |
+|  | p2 over gm1/Cc | 2.3 | 3.05 |  |  |
+|  | phase margin that p2 gives | 60 | 74.72 | 73.14 | deg |
+| slew | slew rate, the rising edge | min 10 | 17.67 | 17.79 | V/us |
+| total | supply current | max 800 | 438.1 | 438 | uA |
 
-opamp10's pair is wider and its currents lower than the write-up's, since its gm1 follows from its own 2.47 pF of Cc and GBW, and its second stage runs at gm/ID 13 with p2 at 2.9 times gm1/Cc at tt. Here gm, ID and their densities stand within 0.3 % of ngspice, the phase margin within 0.7 degrees, and the slew rate and supply current within 0.3 %.
+opamp10's pair is wider and its currents lower than the write-up's, since its gm1 follows from its own 1.65 pF of Cc and GBW, and its second stage runs at gm/ID 13 with p2 at 3.05 times gm1/Cc at tt. Here gm, ID and their densities stand within 0.3 % of ngspice, the phase margin within 1.6 degrees, and the slew rate and supply current within 0.7 %.
 
 ## NMOS-input variant
 
