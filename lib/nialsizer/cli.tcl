@@ -281,11 +281,12 @@ proc ::nialsizer::cli::wiring {words} {
     puts [::nialsizer::wiring::table $rows]
     set converged [::nialsizer::wiring::converged $rows]
     set target [dict get $design wiring_file]
+    set percent [format "%g %%" [expr {$::nialsizer::wiring::tolerance * 100}]]
     if {$action eq "compare"} {
         if {!$converged} {
-            error "the extraction $netlist lies beyond 10 % of the wiring file $target in [llength [lsearch -all -exact -index 4 $rows 0]] figures, and make wiring-loop writes it again"
+            error "the extraction $netlist lies beyond $percent of the wiring file $target in [llength [lsearch -all -exact -index 4 $rows 0]] figures, and make wiring-loop writes it again"
         }
-        puts "wiring: the extraction $netlist lies within 10 % of $target"
+        puts "wiring: the extraction $netlist lies within $percent of $target"
         return
     }
 

@@ -282,7 +282,6 @@ proc ::nialsizer::wiring::text {wiring generator} {
 # the extraction above the floor that the file lacks is compared with
 # zero.
 proc ::nialsizer::wiring::compare {file fresh} {
-    variable tolerance
     variable floor
     set rows {}
     dict for {net value} [dict get $file ground] {
@@ -316,12 +315,14 @@ proc ::nialsizer::wiring::converged {rows} {
 }
 
 proc ::nialsizer::wiring::table {rows} {
+    variable tolerance
+    set beyond [format "  beyond %g %%" [expr {$tolerance * 100}]]
     set lines [list [format "%-14s %10s %10s %10s" net/coupling "file fF" "layout fF" deviation]]
     foreach row $rows {
         lassign $row name file extracted deviation within
         set shown [expr {$deviation eq "Inf" ? "new" : [format "%+.1f %%" [expr {$deviation * 100}]]}]
         lappend lines [format "%-14s %10.1f %10.1f %10s%s" $name [expr {$file * 1e15}] [expr {$extracted * 1e15}] \
-            $shown [expr {$within ? "" : "  beyond 10 %"}]]
+            $shown [expr {$within ? "" : $beyond}]]
     }
     return [join $lines \n]
 }
