@@ -2,7 +2,7 @@
 
 nial-sizer sizes two-stage Miller op-amps on SKY130 from gm/ID tables and proves its method on blocks that it sizes, lays out and signs off. The first proof block is opamp10, a PMOS-input op-amp for 2.5 V, 10 pF and 10 MHz. We follow the plan in the nial-sizer architecture, and our review table in doc/ keeps the findings that the plan was fixed for.
 
-So far the project holds the device tables, the sizer and its search with opamp10's design file, point file and netlist, the benches and the check against ngspice, the hand-drawn unit cells, and the layout of opamp10 tiled from its sizes with its sign-off after extraction. Everything else of the plan is listed in signoff/pending with its reason.
+So far the project holds the device tables, the sizer and its search with opamp10's design file, point file, wiring file and netlist, the benches and the check against ngspice, the hand-drawn unit cells, and the layout of opamp10 tiled from its sizes with its sign-off after extraction, the loop that brings the extracted wiring back into the sizing, and the operating points of two review findings on the extracted block. Everything else of the plan is listed in signoff/pending with its reason.
 
 ## Commands
 

@@ -88,16 +88,16 @@ With half the MIM units the extracted block misses the phase margin row at five 
 
 ## Yield at 2.25 V
 
-`make yield RUNS=1000 JOBS=5` at commit 6999844 ran seeds 1 to 1000 on the sized netlist at tt_low, 2.25 V and 27 C, with the kit's mismatch on. All 1000 samples meet every mismatch row, and the awk count agrees at 1000/1000. The run took 12 min on 5 jobs while other work shared the machine.
+`make yield RUNS=1000 JOBS=6` at commit 313a3ad ran seeds 1 to 1000 on the sized netlist at tt_low, 2.25 V and 27 C, with the kit's mismatch on. All 1000 samples meet every mismatch row, and the awk count agrees at 1000/1000. The run took 13 min on 6 jobs while a CI run of ours shared the machine.
 
 | row | figure | mean | sigma | worst |
 |---|---|---|---|---|
-| gbw_mismatch | GBW | 16.89 MHz | 0.307 MHz | 15.80 MHz |
-| phase_margin_mismatch | phase margin | 79.37 deg | 0.299 deg | 78.56 deg |
-| slew_mismatch | slower edge | 16.26 V/us | 0.427 V/us | 14.97 V/us |
-| current_mismatch | supply current | 389.8 uA | 9.44 uA | 419.3 uA |
+| gbw_mismatch | GBW | 17.31 MHz | 0.321 MHz | 16.26 MHz |
+| phase_margin_mismatch | phase margin | 76.32 deg | 0.249 deg | 75.48 deg |
+| slew_mismatch | slower edge | 19.27 V/us | 0.53 V/us | 17.51 V/us |
+| current_mismatch | supply current | 431.5 uA | 10.7 uA | 466.7 uA |
 
-These are schematic figures. The sign-off's 30 samples at tt_low run on the extracted netlist and stand in the table at the top.
+These are schematic figures, without the wiring file. The sign-off's 30 samples at tt_low run on the extracted netlist and stand in the table at the top.
 
 ## Operating points of R10 and R11
 
