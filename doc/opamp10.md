@@ -88,7 +88,7 @@ With half the MIM units the extracted block misses the phase margin row at five 
 
 ## Yield at 2.25 V
 
-`make yield RUNS=1000 JOBS=6` at commit 313a3ad ran seeds 1 to 1000 on the sized netlist at tt_low, 2.25 V and 27 C, with the kit's mismatch on. All 1000 samples meet every mismatch row, and the awk count agrees at 1000/1000. The run took 13 min on 6 jobs while a CI run of ours shared the machine.
+`make yield RUNS=1000 JOBS=6`, started at commit 8210b9f, ran seeds 1 to 1000 on the sized netlist at tt_low, 2.25 V and 27 C, with the kit's mismatch on. All 1000 samples meet every mismatch row, and the awk count agrees at 1000/1000. The run took 13 min on 6 jobs while a CI run of ours shared the machine.
 
 | row | figure | mean | sigma | worst |
 |---|---|---|---|---|
