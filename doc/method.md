@@ -102,7 +102,7 @@ The gain step, the trade and MR take only lengths for which layout/cells holds b
 
 ## Small-signal model
 
-The loop gain is the open-loop gain of a four-node circuit (mirror node, node 1, nz and OUT) solved at each frequency. It carries the devices' gm and gds from the tables, C1 with M6's gate, the drains of M2 and M4 with their junctions and overlaps and MR's share of its gate, M6's gate-to-drain overlap, Cc through Rz, and the load on OUT. Each transconductance carries its device's cdg, the drain charge that follows the gate, which gives a zero in the right half-plane. GBW is the loop's unity-gain frequency and the phase margin is read there.
+The loop gain is the open-loop gain of a four-node circuit (mirror node, node 1, nz and OUT) solved at each frequency. It carries the devices' gm and gds from the tables, C1 with M6's gate, the drains of M2 and M4 with their junctions and overlaps and MR's share of its gate, M6's gate-to-drain overlap, Cc with the wiring from nz to OUT through Rz, and the load on OUT, each node with its wiring. Each transconductance carries its device's cdg, the drain charge that follows the gate, which gives a zero in the right half-plane. GBW is the loop's unity-gain frequency and the phase margin is read there.
 
 ## Slew model
 
@@ -118,7 +118,7 @@ Step 12 integrates node 1, OUT and the bias node on IBIAS with Heun steps, 40 in
 | M5 18, M7 162 | 13.77 V/us | 14.25 V/us |
 | M5 14, M7 202 | 10.95 V/us | 11.29 V/us |
 
-- The pair is not fully steered on the falling edge at fs_hot_high, where the check reads the edge 11.9 % slower than predicted. That miss stands in signoff/pending with what a probe of the deck showed.
+- The pair is not fully steered on the falling edge at fs_hot_high. In `make test` at commit 554d97b the check reads that edge 9.8 % slower than predicted, inside its 10 % tolerance, and the sign-off's extracted block 10.4 % slower, which stands in signoff/pending.
 
 ## Wiring after layout
 
@@ -326,32 +326,32 @@ designs/opamp10_nmos.tcl sizes the same topology with an NMOS input pair, for it
 
 ## Against ngspice
 
-`make check` runs the three benches on the sized netlist at every corner of the specification and writes build/opamp10/check.md. It compares gm, ID, gds, VDS and VDSAT of every device, node 1, the mirror node, the tail, Rz, node 1 at the rising edge's 50 % point, GBW, phase margin, DC gain, both edges and the supply current with the sizer's prediction, and VDS and VDSAT of every device with the input at both ends of its range. At tt it also reads the phase margin again from an open-loop AC run and with half the MIM units, and sets the falling edge, the supply current and GBW against hand figures from ngspice's own operating point. The tables below are from build/opamp10/check.md of `make check` at commit 9886d5e in the work tree, on the sizes of the search's point, and `.ci/run` on a clean clone of that commit also found 502 of 503 comparisons inside their tolerances. ID, gm and gds of ngspice are the values that each device's terminals see, read from one finger at the bias that the supply bench gave it (our note "Characterization", section "Terminal values"). Before commit f7b75f2 the tables and the check both read the model's own values. At fs_hot_high at that commit M7's own gds was 23.3 uS against 37.3 uS at its terminals, but beside M6's 296 uS that moved the predicted DC gain by only 0.4 dB.
+`make check` runs the three benches on the sized netlist at every corner of the specification and writes build/opamp10/check.md. It compares gm, ID, gds, VDS and VDSAT of every device, node 1, the mirror node, the tail, Rz, node 1 at the rising edge's 50 % point, GBW, phase margin, DC gain, both edges and the supply current with the sizer's prediction, and VDS and VDSAT of every device with the input at both ends of its range. At tt it also reads the phase margin again from an open-loop AC run and with half the MIM units, and sets the falling edge, the supply current and GBW against hand figures from ngspice's own operating point. The tables below are from build/opamp10/check.md of `make check` in `make test` at commit 554d97b in the work tree, on the sizes of the search's point with the wiring file's capacitors added to the netlist, and all 503 comparisons are inside their tolerances. ID, gm and gds of ngspice are the values that each device's terminals see, read from one finger at the bias that the supply bench gave it (our note "Characterization", section "Terminal values"). Before commit f7b75f2 the tables and the check both read the model's own values. At fs_hot_high at that commit M7's own gds was 23.3 uS against 37.3 uS at its terminals, but beside M6's 296 uS that moved the predicted DC gain by only 0.4 dB.
 
 | figure | tolerance | worst error | corner |
 |---|---|---|---|
-| ID, gm | 3 % | +0.7 % (ID of M2) | sf_cold_low |
-| gds | 10 % | +0.7 % (M1) | fs_hot_high |
+| ID, gm | 3 % | +0.5 % (gm of M7) | fast_cold_high |
+| gds | 10 % | +0.7 % (M6) | fs_hot_high |
 | VDS | 10 mV | 2 mV (M7) | fs_hot_high |
-| VDSAT | 10 % | +0.4 % (M2) | sf_cold_low |
-| node 1, mirror node, tail | 10 mV | 1 mV | fast_cold_high |
-| Rz | 5 % | -2.0 % | fast_cold_high |
-| node 1 at the rising edge's 50 % point | 20 mV | -23 mV, listed | fs_hot_high |
-| GBW | 10 % | +1.7 % | fast_cold_high |
-| phase margin | 5 deg | +0.9 deg | slow_hot_low |
+| VDSAT | 10 % | +0.3 % (M3) | sf_cold_low |
+| node 1, mirror node, tail | 10 mV | 1 mV | fs_hot_high |
+| Rz | 5 % | +1.7 % | tt_low |
+| node 1 at the rising edge's 50 % point | 20 mV | -12 mV | fs_hot_high |
+| GBW | 10 % | +3.2 % | fs_hot_high |
+| phase margin | 5 deg | +1.8 deg | slow_hot_low |
 | DC gain | 3 dB | -0.1 dB | fs_hot_high |
-| rising edge | 10 % | +4.5 % | fs_hot_high |
-| falling edge | 10 % | +7.8 % | fs_hot_high |
+| rising edge | 10 % | +4.1 % | fs_hot_high |
+| falling edge | 10 % | +9.8 % | fs_hot_high |
 | supply current | 3 % | 0.0 % | tt |
 | VDS and VDSAT at the ends of the input range | 10 mV and 10 % | 1 mV, +0.3 % | tt, sf_cold_low |
 
 | second reading at tt | tolerance | error |
 |---|---|---|
 | phase margin, loop probe against the open-loop run | 2 deg | +0.1 deg |
-| phase margin with half the MIM units, predicted against the loop probe | 5 deg | -0.2 deg |
-| falling edge against Itail/Cc | 15 % | -7.8 % |
+| phase margin with half the MIM units, predicted against the loop probe | 5 deg | +0.9 deg |
+| falling edge against Itail/Cc | 15 % | -13.1 % |
 | supply current against the currents of M8, M5 and M7 | 1 % | +0.3 % |
-| GBW against gm1/(2π Cc) | 25 % | -12.4 % |
+| GBW against gm1/(2π Cc) | 25 % | -18.5 % |
 
 These come from the same run. p1, the zero, C1 and the load on OUT are compared only through the loop figures.
 
