@@ -134,6 +134,11 @@ proc ::nialsizer::check::deck {bench corner parameters netlist {extra {}}} {
     set channel [open $bench]
     set lines [split [string trimright [read $channel] \n] \n]
     close $channel
+    return [deck_text $bench $lines $corner $parameters $netlist $extra]
+}
+
+# The same deck from the lines of a bench that the caller has read
+proc ::nialsizer::check::deck_text {bench lines corner parameters netlist extra} {
     set body [lrange $lines 1 end]
     set end [lsearch -exact $body .endc]
     if {$end < 0} {

@@ -195,19 +195,7 @@ proc ::nialsizer::operating::deck {template corner parameters netlist block prin
     }
     set lines [lreplace $lines [lindex $found 0] [lindex $found 0] \
         [regsub {BLOCK\s*$} [lindex $lines [lindex $found 0]] $block]]
-    set end [lsearch -exact $lines .endc]
-    if {$end < 0} {
-        error "$template has no .endc"
-    }
-    set lines [linsert $lines $end {*}$prints]
-
-    set deck [list "[lindex $lines 0], at [dict get $corner name]"]
-    lappend deck {*}[::nialsizer::kit::model_lines [dict get $corner process] [dict get $corner res] [dict get $corner cap]]
-    lappend deck ".temp [dict get $corner temp]"
-    lappend deck ".param vdd=[dict get $corner vdd] cload=[dict get $corner cload] ibias_scale=[dict get $corner ibias_scale]"
-    lappend deck ".include \"[file normalize $parameters]\"" ".include \"[file normalize $netlist]\""
-    lappend deck {*}[lrange $lines 1 end]
-    return "[join $deck \n]\n"
+    return [::nialsizer::check::deck_text $template $lines $corner $parameters $netlist $prints]
 }
 
 proc ::nialsizer::operating::corner {limits name} {
