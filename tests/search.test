@@ -390,6 +390,21 @@ test search-opamp10-reproduced {the sizing of the point with the search's wiring
         [expr {abs([dict get $judged phase_margin] - [dict get $kept phase_margin]) < 0.01}]
 } -result {met 1 1 1}
 
+# The wiring file is multi-line text and the point file's record a plain
+# list, so the two are compared as dicts.
+test search-report-wiring {report.md says whether the sizing counts the wiring that the search counted} -body {
+    set design [::nialsizer::design::read [file join $root designs opamp10.tcl]]
+    set file [dict get $design wiring_read]
+    set same $design
+    dict set same chosen wiring ground [dict map {net value} [dict get $file ground] {set value}]
+    dict set same chosen wiring coupling [dict map {pair value} [dict get $file coupling] {set value}]
+    set other $same
+    dict set other chosen wiring ground NODE1 1e-15
+    lmap case [list $same $other] {
+        string match "*The sizing above counts the same wiring*" [::nialsizer::report::search_section $case]
+    }
+} -result {1 0}
+
 # size sizes the point alone and never searches (review R22).
 test search-size-one-candidate {size visits one candidate, the point of the design} -body {
     set out [exec [info nameofexecutable] [file join $root bin nial-sizer] size [file join $root designs opamp10.tcl] \

@@ -278,8 +278,20 @@ proc ::nialsizer::report::search_section {design} {
     lappend out "The point sized here is the one that objective $objective kept, read from the point file [dict get $design point]. The search ran at commit $commit on $jobs workers and visited $sample. Each candidate was sized by the whole method, and it met the search's condition where every binding row held by the spec margin at every corner." ""
     if {[dict exists $chosen wiring]} {
         set searched [dict get $chosen wiring]
-        set same [expr {[dict get $searched ground] eq [dict get $design wiring_read ground]
-            && [dict get $searched coupling] eq [dict get $design wiring_read coupling]}]
+        set same 1
+        foreach part {ground coupling} {
+            set now [dict get $design wiring_read $part]
+            set then [dict get $searched $part]
+            if {[dict size $now] != [dict size $then]} {
+                set same 0
+                continue
+            }
+            dict for {name value} $now {
+                if {![dict exists $then $name] || [dict get $then $name] != $value} {
+                    set same 0
+                }
+            }
+        }
         set source [dict get $searched source]
         set named [expr {[dict exists $source run] ? "the extraction of round [dict get $source round] of `[dict get $source run]` at commit [dict get $source commit]" : "an allowance, [join [dict values $source] {, }]"}]
         lappend out "The search counted the wiring of [dict get $searched file] as it stood then, $named. [expr {$same ? "The sizing above counts the same wiring, so its figures are the search's." : "The wiring file has changed since, and the sizing above counts its present wiring with the search's choices held, so its figures differ from the search's record below."}]" ""
