@@ -1,3 +1,7 @@
+namespace eval ::nialsizer {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
 # OUTPUTS REPLACED WHOLE
 
 # Every file is written beside its place first, so a kill leaves the old
