@@ -11,7 +11,7 @@ SEED ?= 1
 
 SIZER := bin/nial-sizer $(wildcard lib/nialsizer/*.tcl lib/nialsizer/method/*.tcl)
 # The tables depend only on the parts that sweep, write and read them.
-CHARACTERIZER := bin/nial-sizer $(addprefix lib/nialsizer/,pkgIndex.tcl cli.tcl kit.tcl ngspice.tcl characterize.tcl lut.tcl)
+CHARACTERIZER := bin/nial-sizer $(addprefix lib/nialsizer/,pkgIndex.tcl cli.tcl files.tcl kit.tcl ngspice.tcl characterize.tcl lut.tcl)
 OPAMP10 := build/opamp10/opamp10.spice
 OPAMP10_GDS := build/opamp10/opamp10.gds
 

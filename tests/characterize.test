@@ -344,4 +344,160 @@ test mim-nominal {the nominal MIM unit is within 1 % of 2 fF/um2 over the drawn 
     list [format %.4g $dw] [expr {abs($value / $expected - 1) < 0.01}]
 } -result {1.5e-07 1}
 
+# OPTIONS AND INTERRUPTION
+
+# The stand-in ngspice of tests/cases/characterize writes every wrdata
+# file of its deck with each vector at NIALSIZER_STUB_VALUE. In the run
+# folder named by NIALSIZER_STUB_FALLING its VGS sweep runs down, which
+# the read-back refuses, and in the one named by NIALSIZER_STUB_KILL it
+# kills the characterization with SIGKILL. narrow.tcl beside it runs
+# characterize on a grid of two lengths, two VDS planes and six VGS
+# points, so that a whole run takes well under a second. It runs in a
+# scratch folder, so that a characterization that takes an empty --out
+# for the working folder writes there.
+set stub [file join $root tests cases characterize]
+set scratch [makeDirectory narrow_scratch]
+set old [makeDirectory narrow_old]
+set new [makeDirectory narrow_new]
+
+# The exit code and output of narrow.tcl, or killed and the signal
+proc narrow {settings args} {
+    global stub scratch
+    set command [list env -C $scratch PATH=$stub:$::env(PATH)]
+    dict for {name value} $settings {
+        lappend command NIALSIZER_STUB_[string toupper $name]=$value
+    }
+    if {[catch {exec {*}$command tclsh [file join $stub narrow.tcl] {*}$args 2>@1} output options]} {
+        lassign [dict get $options -errorcode] kind process code
+        switch -- $kind {
+            CHILDSTATUS { return [list $code $output] }
+            CHILDKILLED { return [list killed $code] }
+            default     { return -options $options $output }
+        }
+    }
+    return [list 0 $output]
+}
+
+# The exit code and first line of narrow.tcl at value 1e-6
+proc refusal {args} {
+    lassign [narrow {value 1e-6} {*}$args] code output
+    return [list $code [lindex [split $output \n] 0]]
+}
+
+proc bytes {path} {
+    set channel [open $path rb]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Every file of an output folder but its runs, by path under it
+proc outputs {out} {
+    set result {}
+    foreach path [glob -nocomplain -directory $out *] {
+        set name [file tail $path]
+        if {$name eq "runs"} continue
+        if {[file isdirectory $path]} {
+            foreach file [glob -nocomplain -tails -directory $path *] {
+                dict set result $name/$file [bytes [file join $path $file]]
+            }
+        } else {
+            dict set result $name [bytes $path]
+        }
+    }
+    return $result
+}
+
+# Each pair folder and mim.tsv of out as old or new, where each of its
+# files is byte for byte that of the reference, and as neither where a
+# file is missing, extra or like neither
+proc states {out old new} {
+    set here [outputs $out]
+    set before [outputs $old]
+    set after [outputs $new]
+    foreach path [lsort -unique [concat [dict keys $here] [dict keys $before]]] {
+        set name [lindex [split $path /] 0]
+        if {![dict exists $here $path]} {
+            set state neither
+        } elseif {[dict exists $before $path] && [dict get $here $path] eq [dict get $before $path]} {
+            set state old
+        } elseif {[dict exists $after $path] && [dict get $here $path] eq [dict get $after $path]} {
+            set state new
+        } else {
+            set state neither
+        }
+        lappend found($name) $state
+    }
+    set result {}
+    foreach name [lsort [array names found]] {
+        lappend result $name [join [lsort -unique $found($name)]]
+    }
+    return $result
+}
+
+# A copy of the old outputs without their runs, with the time of mim.tsv
+# set far back so that a rewrite of the same text is seen
+proc old_copy {name} {
+    global old
+    set folder [makeDirectory $name]
+    foreach path [glob -directory $old *] {
+        if {[file tail $path] ne "runs"} {
+            file copy $path $folder
+        }
+    }
+    file mtime [file join $folder mim.tsv] 1000000000
+    return $folder
+}
+
+test characterize-narrow-whole {the narrow characterization finishes at -j 1, and runs at two values differ in every file} -body {
+    list [lindex [narrow {value 1e-6} -j 1 --out $old] 0] [lindex [narrow {value 2e-6} -j 1 --out $new] 0] [states $new $old $new]
+} -result {0 0 {ff_125 new ff_n40 new fs_125 new mim.tsv new sf_n40 new ss_125 new ss_n40 new tt_27 new}}
+
+test characterize-jobs-zero {-j 0 is refused naming the option, and the output folder is left as it was} -body {
+    set out [old_copy jobs_zero]
+    list [refusal -j 0 --out $out] [states $out $old $new] [file exists [file join $out runs]] \
+        [file mtime [file join $out mim.tsv]]
+} -result {{2 {nial-sizer: option -j needs a positive whole number of jobs, not '0'}} {ff_125 old ff_n40 old fs_125 old mim.tsv old sf_n40 old ss_125 old ss_n40 old tt_27 old} 0 1000000000}
+
+test characterize-jobs-garbled {-j that is no whole number is refused before the output folder is touched} -body {
+    set out [old_copy jobs_garbled]
+    list [refusal -j two --out $out] [refusal -j 1.5 --out $out] \
+        [states $out $old $new] [file exists [file join $out runs]]
+} -result {{2 {nial-sizer: option -j needs a positive whole number of jobs, not 'two'}} {2 {nial-sizer: option -j needs a positive whole number of jobs, not '1.5'}} {ff_125 old ff_n40 old fs_125 old mim.tsv old sf_n40 old ss_125 old ss_n40 old tt_27 old} 0}
+
+test characterize-out-file {--out naming a file, or a folder beneath a file, is refused} -body {
+    set file [makeFile text out_file]
+    list [refusal -j 1 --out $file] [refusal -j 1 --out [file join $file lut]] [refusal -j 1 --out ""] \
+        [bytes $file] [glob -nocomplain -directory $scratch *]
+} -result [list [list 2 "nial-sizer: option --out needs a folder, and [file join [temporaryDirectory] out_file] is a file"] \
+    [list 2 "nial-sizer: option --out needs a folder, and [file join [temporaryDirectory] out_file] is a file"] \
+    {2 {nial-sizer: option --out needs a folder}} "text\n" {}]
+
+# Runs go one at a time in the kit's order of pairs, tt_27 first and
+# ss_125 second, and the three MIM runs last.
+test characterize-killed {a characterization killed in its second run leaves the first pair's new tables and the old ones of every other pair and mim.tsv} -body {
+    set out [old_copy killed]
+    list [narrow {value 2e-6 kill ss_125} -j 1 --out $out] [states $out $old $new] [file mtime [file join $out mim.tsv]]
+} -result {{killed SIGKILL} {ff_125 old ff_n40 old fs_125 old mim.tsv old sf_n40 old ss_125 old ss_n40 old tt_27 new} 1000000000}
+
+test characterize-read-back-fails {a pair whose tables fail the read-back keeps its old tables, the others take their new ones, and mim.tsv is left as it was} -body {
+    set out [old_copy read_back]
+    lassign [narrow {value 2e-6 falling ss_125} -j 1 --out $out] code output
+    list $code [string match "*ss_125/nfet.tsv line 2: plane at L 1, VSB 0, VDS 0.45 has VGS 0.1 V where the grid's 0 V is due*" $output] \
+        [states $out $old $new] [file mtime [file join $out mim.tsv]]
+} -result {1 1 {ff_125 new ff_n40 new fs_125 new mim.tsv old sf_n40 new ss_125 old ss_n40 new tt_27 new} 1000000000}
+
+# BUILT TABLES AGAINST THE SWEPT GRID
+
+test built-cut-after-length {the built tt_27 pfet table reads back whole, and cut after the last plane of L 3 um it fails naming L 4 um} -body {
+    set whole [::nialsizer::lut::table $built pfet tt_27]
+    set folder [makeDirectory built_cut]
+    file mkdir [file join $folder tt_27]
+    set lines [split [bytes [file join $built tt_27 pfet.tsv]] \n]
+    set channel [open [file join $folder tt_27 pfet.tsv] w]
+    puts -nonewline $channel [join [lsearch -all -inline -not -glob $lines "4\t*"] \n]
+    close $channel
+    list [::nialsizer::lut::axis $whole l] [refused {::nialsizer::lut::table $folder pfet tt_27}]
+} -match glob -result {{0.5 0.6 0.8 1.0 1.5 2.0 3.0 4.0} {*/built_cut/tt_27/pfet.tsv: no plane at L 4 um, which the characterization sweeps}}
+
 cleanupTests

@@ -18,6 +18,13 @@ proc pfet {} {
     return [::nialsizer::lut::table $tables pfet tt_27]
 }
 
+proc bytes {path} {
+    set channel [open $path rb]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Runs a lookup and returns the error message, or ok
 proc refused {script} {
     if {[catch {uplevel 1 $script} message]} {
@@ -27,10 +34,12 @@ proc refused {script} {
 }
 
 # A copy of the trimmed nfet table with one change, in a scratch root
+# with the trimmed grid
 proc garbled {name change} {
     global tables
     set folder [makeDirectory garbled_$name]
     file mkdir [file join $folder tt_27]
+    file copy -force [file join $tables tt_27 trim.tsv] [file join $folder tt_27]
     set channel [open [file join $tables tt_27 nfet.tsv]]
     set lines [split [string trimright [read $channel] \n] \n]
     close $channel
@@ -234,7 +243,7 @@ test lut-missing-plane {a file without one whole plane fails} -body {
         return [lrange $lines 0 end-86]
     }]
     refused {::nialsizer::lut::table $folder nfet tt_27}
-} -match glob -result {*/tt_27/nfet.tsv: 17 planes of L, VSB and VDS, not the 18 of a whole grid}
+} -match glob -result {*/tt_27/nfet.tsv: plane at L 2, VSB 0.8, VDS 0.8 is missing}
 
 test lut-vgs-falling {a first plane whose VGS does not rise fails} -body {
     set folder [garbled vgs_falling {
@@ -259,6 +268,117 @@ test lut-garbled-in-plane {a number with two points inside a plane fails when th
     set handle [::nialsizer::lut::table $folder nfet tt_27]
     refused {::nialsizer::lut::point $handle $l $vgs $vds $vsb}
 } -match glob -result {*/tt_27/nfet.tsv line 41: gm is '1.2.3', not a number}
+
+# SWEPT GRID
+
+# The small cases of tests/cases/lut/grid keep L 1 and 2 um, VSB 0, VDS
+# 0.45, 0.6 and 0.8 V and VGS 0.9 to 0.96 V of the trimmed nfet table,
+# four rows a plane.
+set grid [file join $tables grid]
+
+test lut-grid-intact {an intact small table reads back the trimmed table's own values} -body {
+    set small [::nialsizer::lut::table [file join $grid intact] nfet tt_27]
+    list [expr {[::nialsizer::lut::point $small 2 0.93 0.7 0] eq [::nialsizer::lut::point [nfet] 2 0.93 0.7 0]}] \
+        [::nialsizer::lut::axis $small l] [::nialsizer::lut::axis $small vds] [::nialsizer::lut::axis $small vgs]
+} -result {1 {1.0 2.0} {0.45 0.6 0.8} {0.9 0.92 0.94 0.96}}
+
+test lut-grid-cut-after-length {a table cut after the last plane of L 1 um fails naming the length} -body {
+    refused {::nialsizer::lut::table [file join $grid cut_after_length] nfet tt_27}
+} -match glob -result {*/grid/cut_after_length/tt_27/nfet.tsv: no plane at L 2 um, which */grid/cut_after_length/tt_27/trim.tsv keeps}
+
+test lut-grid-cut-in-plane {a table cut inside a plane fails naming the plane} -body {
+    refused {::nialsizer::lut::table [file join $grid cut_in_plane] nfet tt_27}
+} -match glob -result {*/grid/cut_in_plane/tt_27/nfet.tsv: plane at L 2, VSB 0, VDS 0.6 holds 2 VGS points, not 4}
+
+test lut-grid-cut-in-first-plane {a table cut inside its first plane fails naming the plane} -body {
+    refused {::nialsizer::lut::table [file join $grid cut_in_first_plane] nfet tt_27}
+} -match glob -result {*/grid/cut_in_first_plane/tt_27/nfet.tsv: plane at L 1, VSB 0, VDS 0.45 holds 2 VGS points, not 4}
+
+test lut-grid-missing-vds-plane {a table without the middle VDS plane at every length fails naming the plane} -body {
+    refused {::nialsizer::lut::table [file join $grid missing_vds_plane] nfet tt_27}
+} -match glob -result {*/grid/missing_vds_plane/tt_27/nfet.tsv: plane at L 1, VSB 0, VDS 0.6 and 1 more are missing}
+
+# A copy of the intact small table with its own trim.tsv in a scratch root
+proc trimmed {name trim} {
+    global grid
+    set folder [makeDirectory trimmed_$name]
+    file mkdir [file join $folder tt_27]
+    file copy -force [file join $grid intact tt_27 nfet.tsv] [file join $folder tt_27]
+    set channel [open [file join $folder tt_27 trim.tsv] w]
+    puts -nonewline $channel $trim
+    close $channel
+    return $folder
+}
+
+set kept "l\t1\t2\nvsb\t0\nvds\t0.45\t0.6\t0.8\nvgs_from\t0.9\nvgs_to\t0.96\n"
+
+test lut-grid-stray-plane {planes at a length that trim.tsv does not keep fail} -body {
+    refused {::nialsizer::lut::table [trimmed stray [string map [list "l\t1\t2" "l\t1"] $kept]] nfet tt_27}
+} -match glob -result {*/trimmed_stray/tt_27/nfet.tsv: plane at L 2, VSB 0, VDS 0.45 is not one that */trimmed_stray/tt_27/trim.tsv keeps}
+
+test lut-grid-vgs-wider {a trim.tsv that keeps one VGS point more than the table holds fails at the plane} -body {
+    refused {::nialsizer::lut::table [trimmed wider [string map [list "vgs_to\t0.96" "vgs_to\t0.98"] $kept]] nfet tt_27}
+} -match glob -result {*/trimmed_wider/tt_27/nfet.tsv: plane at L 1, VSB 0, VDS 0.45 holds 4 VGS points, not 5}
+
+test lut-grid-vgs-shifted {a table whose VGS starts one step above what trim.tsv keeps fails naming the line} -body {
+    refused {::nialsizer::lut::table [trimmed shifted [string map [list "vgs_from\t0.9" "vgs_from\t0.88" "vgs_to\t0.96" "vgs_to\t0.94"] $kept]] nfet tt_27}
+} -match glob -result {*/trimmed_shifted/tt_27/nfet.tsv line 3: plane at L 1, VSB 0, VDS 0.45 has VGS 0.9 V where the grid's 0.88 V is due}
+
+test lut-grid-whole {a trimmed table without its trim.tsv is held to the whole swept grid} -body {
+    set folder [makeDirectory untrimmed]
+    file mkdir [file join $folder tt_27]
+    file copy -force [file join $tables tt_27 nfet.tsv] [file join $folder tt_27]
+    refused {::nialsizer::lut::table $folder nfet tt_27}
+} -match glob -result {*/untrimmed/tt_27/nfet.tsv: plane at L 1, VSB 0, VDS 0.45 holds 86 VGS points, not 186}
+
+test lut-grid-notes {a line number counts the notes above the header} -body {
+    set folder [trimmed notes $kept]
+    set path [file join $folder tt_27 nfet.tsv]
+    set lines [split [bytes $path] \n]
+    lset lines 6 [join [lreplace [split [lindex $lines 6] \t] 5 5 1.2.3] \t]
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    refused {::nialsizer::lut::point [::nialsizer::lut::table $folder nfet tt_27] 1 0.92 0.6 0}
+} -match glob -result {*/trimmed_notes/tt_27/nfet.tsv line 7: gm is '1.2.3', not a number}
+
+# TRIM FILE
+
+test lut-trim-off-grid {a trim.tsv value between the swept lengths fails with its line} -body {
+    refused {::nialsizer::lut::table [trimmed off_grid [string map [list "l\t1\t2" "l\t1\t1.2"] $kept]] nfet tt_27}
+} -match glob -result {*/trimmed_off_grid/tt_27/trim.tsv line 1: l 1.2 is not on the grid that the characterization sweeps}
+
+test lut-trim-vgs-past {a vgs_to one step past the sweep's 3.7 V fails, 3.7 V itself is on the grid} -body {
+    set past [trimmed vgs_past [string map [list "vgs_to\t0.96" "vgs_to\t3.72"] $kept]]
+    set end [trimmed vgs_end [string map [list "vgs_to\t0.96" "vgs_to\t3.7"] $kept]]
+    list [refused {::nialsizer::lut::grid $past nfet tt_27 saturation}] \
+        [lrange [dict get [::nialsizer::lut::grid $end nfet tt_27 saturation] vgs] end-1 end]
+} -match glob -result {{*/trimmed_vgs_past/tt_27/trim.tsv line 5: vgs_to 3.72 is not on the grid that the characterization sweeps} {3.68 3.7*}}
+
+test lut-trim-garbled {a trim.tsv value that is no number fails with its line} -body {
+    refused {::nialsizer::lut::table [trimmed garbled [string map [list "vds\t0.45" "vds\t0.45x"] $kept]] nfet tt_27}
+} -match glob -result {*/trimmed_garbled/tt_27/trim.tsv line 3: vds value '0.45x' is not a number}
+
+test lut-trim-missing-axis {a trim.tsv without its vgs_to line fails} -body {
+    refused {::nialsizer::lut::table [trimmed no_vgs_to [string map [list "vgs_to\t0.96\n" ""] $kept]] nfet tt_27}
+} -match glob -result {*/trimmed_no_vgs_to/tt_27/trim.tsv holds no line for vgs_to}
+
+test lut-trim-unknown-axis {a trim.tsv line that names no axis fails} -body {
+    refused {::nialsizer::lut::table [trimmed unknown "${kept}vgb\t0\n"] nfet tt_27}
+} -match glob -result {*/trimmed_unknown/tt_27/trim.tsv line 6: 'vgb' is not one of l, vsb, vds, vgs_from, vgs_to}
+
+test lut-trim-vgs-order {a trim.tsv whose vgs_from is not below vgs_to fails, in both orders and equal} -body {
+    set swapped [string map [list "vgs_from\t0.9" "vgs_from\t0.96" "vgs_to\t0.96" "vgs_to\t0.9"] $kept]
+    set equal [string map [list "vgs_from\t0.9" "vgs_from\t0.96"] $kept]
+    list [refused {::nialsizer::lut::grid [trimmed swapped $swapped] nfet tt_27 saturation}] \
+        [refused {::nialsizer::lut::grid [trimmed equal $equal] nfet tt_27 saturation}]
+} -match glob -result {{*/trim.tsv: vgs_from 0.96 is not below vgs_to 0.9} {*/trim.tsv: vgs_from 0.96 is not below vgs_to 0.96}}
+
+test lut-trim-keeps-none {a trim.tsv that keeps no VSB plane of the pfet fails, one that keeps VSB 0 gives the pfet that plane} -body {
+    set none [trimmed pfet_none [string map [list "vsb\t0" "vsb\t0.4"] $kept]]
+    list [refused {::nialsizer::lut::grid $none pfet tt_27 saturation}] \
+        [dict get [::nialsizer::lut::grid [trimmed pfet_zero [string map [list "vsb\t0" "vsb\t0\t0.4"] $kept]] pfet tt_27 saturation] vsb]
+} -match glob -result {{*/trimmed_pfet_none/tt_27/trim.tsv keeps no VSB plane of the pfet saturation table} 0}
 
 # MIM TABLE
 

@@ -59,6 +59,25 @@ proc ::nialsizer::characterize::all_vds {} {
     return [list $triode_vds {*}$vds_planes]
 }
 
+# The lengths, planes and VGS points that the deck sweeps for one table
+proc ::nialsizer::characterize::grid {device region} {
+    variable lengths
+    variable vsb_planes
+    variable vds_planes
+    variable triode_vds
+    variable vgs_step
+    switch -- $region {
+        saturation { set vds $vds_planes }
+        triode     { set vds [list $triode_vds] }
+        default    { error "unknown table region '$region', expected saturation or triode" }
+    }
+    set vgs {}
+    for {set row 0} {$row < [vgs_count]} {incr row} {
+        lappend vgs [expr {$row * $vgs_step}]
+    }
+    return [dict create l $lengths vsb [dict get $vsb_planes $device] vds $vds vgs $vgs]
+}
+
 # DECK OF ONE PROCESS AND TEMPERATURE PAIR
 
 # One process holds a finger of each device at each length. The nfets share
@@ -238,17 +257,17 @@ proc ::nialsizer::characterize::read_terminal {folder biases} {
 
 # TABLES OF ONE PAIR
 
-# Turns the sweep files of a finished run into one table per device and one
-# triode table per device. ngspice gives a pfet's ID and Vth as positive
+# Turns the sweep files of a finished run into the text of one table per
+# device and one triode table per device, as a list of file and text. ngspice gives a pfet's ID and Vth as positive
 # magnitudes, and its sweep runs VSG, VSD and VBS, so both devices read
 # alike. id, gm and gds are stored as the terminals see them.
-proc ::nialsizer::characterize::write_tables {out lengths folder} {
+proc ::nialsizer::characterize::table_texts {lengths folder} {
     variable saved
     variable vsb_planes
     variable triode_vds
     variable terminal_columns
-    file mkdir $out
     set rows [vgs_count]
+    set texts {}
     foreach device {nfet pfet} {
         set names {}
         set excess {}
@@ -287,14 +306,14 @@ proc ::nialsizer::characterize::write_tables {out lengths folder} {
             }
         }
         foreach region {saturation triode} file [list $device.tsv ${device}_triode.tsv] {
-            set channel [open [file join $out $file] w]
-            puts $channel [header]
+            set table [list [header]]
             foreach l $lengths {
-                puts $channel [join $lines($l,$region) \n]
+                lappend table {*}$lines($l,$region)
             }
-            close $channel
+            lappend texts $file "[join $table \n]\n"
         }
     }
+    return $texts
 }
 
 # TERMINAL VALUES
@@ -381,25 +400,26 @@ proc ::nialsizer::characterize::read_mim {folder} {
 
 proc ::nialsizer::characterize::write_mim {out runs} {
     variable mim_side
-    set channel [open [file join $out mim.tsv] w]
-    puts $channel [join {cap w l c} \t]
+    set lines [list [join {cap w l c} \t]]
     foreach corner $::nialsizer::kit::capacitor_corners {
         set value [read_mim [file join $runs mim_$corner]]
-        puts $channel [join [list $corner $mim_side $mim_side [format %.6g $value]] \t]
+        lappend lines [join [list $corner $mim_side $mim_side [format %.6g $value]] \t]
     }
-    close $channel
+    ::nialsizer::replace [file join $out mim.tsv] "[join $lines \n]\n"
 }
 
 # THE WHOLE CHARACTERIZATION
 
 # Runs every pair and capacitor corner under runs/ in out, at most jobs at a
-# time, and writes the tables of each pair as it finishes. The MIM table is
-# written last, so that the build can take it as the mark of a whole run.
+# time. The tables of each pair replace the old ones as the pair finishes.
+# The MIM table replaces its old one only after every run has finished, so
+# that the build can take it as the mark of a whole run. A run that fails
+# or is killed leaves mim.tsv as it was, and the Makefile's
+# .DELETE_ON_ERROR then leaves it too.
 proc ::nialsizer::characterize::run {out jobs {pairs {}}} {
     if {$pairs eq ""} {
         set pairs $::nialsizer::kit::pairs
     }
-    file delete [file join $out mim.tsv]
     set runs_folder [file join $out runs]
     set runs {}
     foreach pair $pairs {
@@ -419,19 +439,27 @@ proc ::nialsizer::characterize::run {out jobs {pairs {}}} {
     puts "characterize: tables in $out"
 }
 
-# Every table is read back as the sizer reads it, so that a plane left out
-# fails here. The sweep files are some 60 MB a pair, so only the deck and
-# its log stay.
+# Every table is read back as the sizer reads it before it replaces the old
+# one, so that a plane left out fails here and the old tables stay. The
+# four tables of a pair are written beside their places first and then
+# renamed into them, so a kill leaves each one old or new, never cut. The
+# sweep files are some 60 MB a pair, so only the deck and its log stay.
 proc ::nialsizer::characterize::pair_done {out name folder} {
     variable lengths
-    write_tables [file join $out $name] $lengths $folder
+    set texts [table_texts $lengths $folder]
+    set files {}
     foreach device {nfet pfet} {
         foreach region {saturation triode} {
-            ::nialsizer::lut::table $out $device $name $region
+            set path [::nialsizer::lut::path $out $device $name $region]
+            set text [dict get $texts [file tail $path]]
+            ::nialsizer::lut::check $out $device $name $region $text
+            lappend files $path $text
         }
     }
+    file mkdir [file join $out $name]
+    ::nialsizer::replace_all $files
     file delete {*}[glob -directory $folder sweep_*.txt]
-    progress "$name tables written and read back"
+    progress "$name tables read back and in place"
 }
 
 proc ::nialsizer::characterize::mim_done {corner folder} {

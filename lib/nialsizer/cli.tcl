@@ -76,9 +76,24 @@ proc ::nialsizer::cli::require {settings names} {
 
 # CHARACTERIZE
 
+# Both options are checked before the run touches the folder.
 proc ::nialsizer::cli::characterize {words} {
     set settings [options $words {j 1 out build/lut}]
-    ::nialsizer::characterize::run [dict get $settings out] [dict get $settings j]
+    dict with settings {}
+    if {![string is integer -strict $j] || $j < 1} {
+        return -code error -errorcode USAGE "option -j needs a positive whole number of jobs, not '$j'"
+    }
+    if {$out eq ""} {
+        return -code error -errorcode USAGE "option --out needs a folder"
+    }
+    set existing $out
+    while {![file exists $existing] && [file dirname $existing] ne $existing} {
+        set existing [file dirname $existing]
+    }
+    if {![file isdirectory $existing]} {
+        return -code error -errorcode USAGE "option --out needs a folder, and $existing is a file"
+    }
+    ::nialsizer::characterize::run $out $j
 }
 
 # LOOKUP

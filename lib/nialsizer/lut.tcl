@@ -39,31 +39,58 @@ proc ::nialsizer::lut::path {root device corner {region saturation}} {
 # Loads a table once and returns its handle.
 proc ::nialsizer::lut::table {root device corner {region saturation}} {
     variable tables
+    variable rows
     set path [path $root $device $corner $region]
     set handle [file normalize $path]
     if {![info exists tables($handle)]} {
         if {![file exists $path]} {
             error "no $region table of $device at corner $corner: $path does not exist"
         }
-        read_table $handle $path "$device at $corner"
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        set loaded [read_table $path $text [grid $root $device $corner $region] "$device at $corner"]
+        set rows($handle) [dict get $loaded lines]
+        dict for {place plane} [dict get $loaded places] {
+            set rows($handle,$place) $plane
+        }
+        set tables($handle) [dict get $loaded table]
     }
     return $handle
+}
+
+# The text of a table that is not in its place yet, checked as its file
+# would be on loading
+proc ::nialsizer::lut::check {root device corner region text} {
+    set path [path $root $device $corner $region]
+    read_table $path $text [grid $root $device $corner $region] "$device at $corner"
+    return
 }
 
 # The text is checked whole at loading, cheaply, and a plane's numbers
 # are parsed when a lookup first reads it. Parsing a whole table of 89
 # thousand rows took about 1.2 s, and a sizing reads under a third of the
 # planes. A table must hold its planes one after the other, as the
-# characterization writes them.
-proc ::nialsizer::lut::read_table {handle path context} {
+# characterization writes them, and every plane of its grid. Returns the
+# table's axes, its rows, and the first row and key of each plane by its
+# place on the axes.
+proc ::nialsizer::lut::read_table {path text grid context} {
     variable columns
-    variable tables
-    variable rows
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set break [string first \n $text]
-    set header [expr {$break < 0 ? $text : [string range $text 0 $break-1]}]
+    variable epsilon
+
+    # NOTES AND HEADER
+    # Lines above the header that begin with # are notes, such as the
+    # generator of a test case.
+    set begin 0
+    set notes 0
+    while {[string index $text $begin] eq "#"} {
+        set break [string first \n $text $begin]
+        set begin [expr {$break < 0 ? [string length $text] : $break + 1}]
+        incr notes
+    }
+    set first_line [expr {$notes + 2}]
+    set break [string first \n $text $begin]
+    set header [string range $text $begin [expr {$break < 0 ? "end" : $break - 1}]]
     if {[split $header \t] ne $columns} {
         error "$path: header '$header' is not the columns [join $columns {, }]"
     }
@@ -73,24 +100,20 @@ proc ::nialsizer::lut::read_table {handle path context} {
     }
     set lines [split $body \n]
     if {![well_formed $body]} {
-        check_lines $path $lines
+        check_lines $path $lines $first_line
     }
 
     # PLANES ONE AFTER THE OTHER
+    # Each plane holds the grid's VGS points, and its first and last row
+    # are held to the grid's first and last VGS here.
+    set vgs_grid [dict get $grid vgs]
+    set count [llength $vgs_grid]
     set line_count [llength $lines]
-    set first_key [row_key [lindex $lines 0]]
-    set count 1
-    while {$count < $line_count && [row_key [lindex $lines $count]] eq $first_key} {
-        incr count
-    }
-    if {$count < 2} {
-        error "$path: a plane holds $count VGS points, at least 2 are needed"
-    }
     set starts {}
     for {set start 0} {$start < $line_count} {incr start $count} {
         set last [expr {$start + $count < $line_count ? $start + $count - 1 : $line_count - 1}]
-        whole_row $path $lines $start
-        whole_row $path $lines $last
+        whole_row $path $lines $start $first_line
+        whole_row $path $lines $last $first_line
         set key [row_key [lindex $lines $start]]
         if {[row_key [lindex $lines $last]] ne $key || $last - $start + 1 < $count} {
             set held [expr {$start + 1}]
@@ -103,7 +126,77 @@ proc ::nialsizer::lut::read_table {handle path context} {
         if {[dict exists $starts $key]} {
             error [format "%s: plane at L %g, VSB %g, VDS %g appears twice" $path {*}$key]
         }
+        foreach index [list $start $last] due [list [lindex $vgs_grid 0] [lindex $vgs_grid end]] {
+            set line_number [expr {$index + $first_line}]
+            set vgs [number $path $line_number vgs [lindex [split [lindex $lines $index] \t] 3]]
+            if {abs($vgs - $due) > $epsilon} {
+                error [format "%s line %d: plane at L %g, VSB %g, VDS %g has VGS %s V where the grid's %g V is due" \
+                    $path $line_number {*}$key $vgs $due]
+            }
+        }
         dict set starts $key $start
+    }
+
+    # VGS OF THE FIRST PLANE
+    # The other planes are held to the first when a lookup parses them.
+    set axes(vgs) {}
+    set line_number [expr {$first_line - 1}]
+    foreach line [lrange $lines 0 $count-1] {
+        incr line_number
+        set vgs [expr {double([number $path $line_number vgs [lindex [split $line \t] 3]])}]
+        if {[llength $axes(vgs)] > 0 && $vgs <= [lindex $axes(vgs) end]} {
+            error "$path: VGS does not rise along the first plane, $vgs after [lindex $axes(vgs) end]"
+        }
+        lappend axes(vgs) $vgs
+    }
+    set line_number [expr {$first_line - 1}]
+    foreach vgs $axes(vgs) due $vgs_grid {
+        incr line_number
+        if {abs($vgs - $due) > $epsilon} {
+            error "$path line $line_number: VGS $vgs V where the grid's [format %g $due] V is due"
+        }
+    }
+
+    # PLANES AGAINST THE GRID
+    set due {}
+    foreach l [dict get $grid l] {
+        foreach vsb [dict get $grid vsb] {
+            foreach vds [dict get $grid vds] {
+                dict set due [list [expr {double($l)}] [expr {double($vsb)}] [expr {double($vds)}]] 1
+            }
+        }
+    }
+    dict for {key start} $starts {
+        if {![dict exists $due $key]} {
+            error [format "%s: plane at L %g, VSB %g, VDS %g is not one that %s" $path {*}$key [dict get $grid source]]
+        }
+    }
+    set held_lengths {}
+    foreach key [dict keys $starts] {
+        lappend held_lengths [format %g [lindex $key 0]]
+    }
+    set absent {}
+    foreach l [dict get $grid l] {
+        if {[format %g $l] ni $held_lengths} {
+            lappend absent [format %g $l]
+        }
+    }
+    if {[llength $absent] > 0} {
+        set planes [expr {[llength $absent] == 1 ? "plane" : "planes"}]
+        error "$path: no $planes at L [join $absent {, }] um, which [dict get $grid source]"
+    }
+    set missing {}
+    foreach key [dict keys $due] {
+        if {![dict exists $starts $key]} {
+            lappend missing $key
+        }
+    }
+    if {[llength $missing] == 1} {
+        error [format "%s: plane at L %g, VSB %g, VDS %g is missing" $path {*}[lindex $missing 0]]
+    }
+    if {[llength $missing] > 1} {
+        error [format "%s: plane at L %g, VSB %g, VDS %g and %d more are missing" \
+            $path {*}[lindex $missing 0] [expr {[llength $missing] - 1}]]
     }
 
     # AXES
@@ -114,26 +207,14 @@ proc ::nialsizer::lut::read_table {handle path context} {
         }
         set axes($axis) [lsort -real -unique $values]
     }
-    set expected [expr {[llength $axes(l)] * [llength $axes(vsb)] * [llength $axes(vds)]}]
-    if {[dict size $starts] != $expected} {
-        error "$path: [dict size $starts] planes of L, VSB and VDS, not the $expected of a whole grid"
-    }
-    set axes(vgs) {}
-    foreach line [lrange $lines 0 $count-1] {
-        set vgs [expr {double([lindex [split $line \t] 3])}]
-        if {[llength $axes(vgs)] > 0 && $vgs <= [lindex $axes(vgs) end]} {
-            error "$path: VGS does not rise along the first plane, $vgs after [lindex $axes(vgs) end]"
-        }
-        lappend axes(vgs) $vgs
-    }
+    set places {}
     dict for {key start} $starts {
         lassign $key l vsb vds
         set place [lsearch -exact -real $axes(l) $l],[lsearch -exact -real $axes(vsb) $vsb],[lsearch -exact -real $axes(vds) $vds]
-        set rows($handle,$place) [list $start $key]
+        dict set places $place [list $start $key]
     }
-    set rows($handle) $lines
-    set tables($handle) [dict create path $path context $context count $count \
-        l $axes(l) vsb $axes(vsb) vds $axes(vds) vgs $axes(vgs)]
+    return [dict create lines $lines places $places table [dict create path $path context $context \
+        count $count first_line $first_line l $axes(l) vsb $axes(vsb) vds $axes(vds) vgs $axes(vgs)]]
 }
 
 # L, VSB and VDS of a row, as numbers
@@ -142,12 +223,19 @@ proc ::nialsizer::lut::row_key {line} {
     return [list [expr {double($l)}] [expr {double($vsb)}] [expr {double($vds)}]]
 }
 
+proc ::nialsizer::lut::number {path line_number column cell} {
+    if {![string is double -strict $cell]} {
+        error "$path line $line_number: $column is '$cell', not a number"
+    }
+    return $cell
+}
+
 # The first and last row of every plane are split whole at loading.
-proc ::nialsizer::lut::whole_row {path lines index} {
+proc ::nialsizer::lut::whole_row {path lines index first_line} {
     variable columns
     set cells [llength [split [lindex $lines $index] \t]]
     if {$cells != [llength $columns]} {
-        error "$path line [expr {$index + 2}]: $cells cells, not [llength $columns]"
+        error "$path line [expr {$index + $first_line}]: $cells cells, not [llength $columns]"
     }
 }
 
@@ -158,10 +246,10 @@ proc ::nialsizer::lut::well_formed {body} {
     return [expr {![regexp {[^-0-9eE.+\t\n]|\t\t|\t\n|\n\t|^\t|\t$} $body]}]
 }
 
-proc ::nialsizer::lut::check_lines {path lines} {
+proc ::nialsizer::lut::check_lines {path lines first_line} {
     variable columns
     set width [llength $columns]
-    set line_number 1
+    set line_number [expr {$first_line - 1}]
     foreach line $lines {
         incr line_number
         set cells [split $line \t]
@@ -174,6 +262,101 @@ proc ::nialsizer::lut::check_lines {path lines} {
             }
         }
     }
+}
+
+# THE GRID OF A TABLE
+
+# The lengths, planes and VGS points that a table must hold, those that
+# the characterization sweeps. Trimmed tables, such as the unit tests
+# read, name what they keep of that grid in trim.tsv beside them.
+proc ::nialsizer::lut::grid {root device corner region} {
+    variable epsilon
+    set grid [::nialsizer::characterize::grid $device $region]
+    dict set grid source "the characterization sweeps"
+    set trim_path [file join $root $corner trim.tsv]
+    if {![file exists $trim_path]} {
+        return $grid
+    }
+    set kept [read_trim $trim_path]
+    foreach axis {l vsb vds} name {length {VSB plane} {VDS plane}} {
+        set values {}
+        foreach value [dict get $grid $axis] {
+            if {[on_grid $value [dict get $kept $axis]]} {
+                lappend values $value
+            }
+        }
+        if {[llength $values] == 0} {
+            error "$trim_path keeps no $name of the $device $region table"
+        }
+        dict set grid $axis $values
+    }
+    set values {}
+    foreach value [dict get $grid vgs] {
+        if {$value >= [dict get $kept vgs_from] - $epsilon && $value <= [dict get $kept vgs_to] + $epsilon} {
+            lappend values $value
+        }
+    }
+    dict set grid vgs $values
+    dict set grid source "$trim_path keeps"
+    return $grid
+}
+
+# trim.tsv holds a line for each axis with its name and the values kept,
+# tab-separated. l, vsb and vds list their planes, and vgs_from and vgs_to
+# bound the VGS points kept. Lines that begin with # are notes.
+proc ::nialsizer::lut::read_trim {path} {
+    set vgs [dict get [::nialsizer::characterize::grid nfet saturation] vgs]
+    set swept [dict create l $::nialsizer::characterize::lengths \
+        vsb [lsort -real -unique [concat {*}[dict values $::nialsizer::characterize::vsb_planes]]] \
+        vds [::nialsizer::characterize::all_vds] vgs_from $vgs vgs_to $vgs]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set kept {}
+    set line_number 0
+    foreach line [split [string trimright $text \n] \n] {
+        incr line_number
+        if {[string index $line 0] eq "#"} continue
+        set values [lassign [split $line \t] axis]
+        if {![dict exists $swept $axis]} {
+            error "$path line $line_number: '$axis' is not one of [join [dict keys $swept] {, }]"
+        }
+        if {[dict exists $kept $axis]} {
+            error "$path line $line_number: $axis appears twice"
+        }
+        if {[llength $values] == 0 || ([string match vgs_* $axis] && [llength $values] != 1)} {
+            set wanted [expr {[string match vgs_* $axis] ? "one value" : "at least one value"}]
+            error "$path line $line_number: $axis holds [llength $values] values, not $wanted"
+        }
+        foreach value $values {
+            if {![::nialsizer::finite $value]} {
+                error "$path line $line_number: $axis value '$value' is not a number"
+            }
+            if {![on_grid $value [dict get $swept $axis]]} {
+                error "$path line $line_number: $axis $value is not on the grid that the characterization sweeps"
+            }
+        }
+        dict set kept $axis $values
+    }
+    foreach axis [dict keys $swept] {
+        if {![dict exists $kept $axis]} {
+            error "$path holds no line for $axis"
+        }
+    }
+    if {[dict get $kept vgs_from] >= [dict get $kept vgs_to]} {
+        error "$path: vgs_from [dict get $kept vgs_from] is not below vgs_to [dict get $kept vgs_to]"
+    }
+    return $kept
+}
+
+proc ::nialsizer::lut::on_grid {value grid} {
+    variable epsilon
+    foreach point $grid {
+        if {abs($value - $point) <= $epsilon} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Every column of one plane from its rows, on its first reading
@@ -191,7 +374,7 @@ proc ::nialsizer::lut::parse_plane {handle place} {
     foreach name $names {
         set values($name) {}
     }
-    set line_number [expr {$start + 1}]
+    set line_number [expr {$start + [dict get $tables($handle) first_line] - 1}]
     foreach line [lrange $rows($handle) $start [expr {$start + $count - 1}]] {
         incr line_number
         set cells [split $line \t]

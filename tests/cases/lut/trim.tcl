@@ -23,3 +23,13 @@ foreach device {nfet pfet} {
     close $input
     close $output
 }
+
+# WHAT THE TABLES KEEP
+set output [open [file join $target trim.tsv] w]
+puts $output "# Written by tests/cases/lut/trim.tcl with the tables beside it"
+foreach axis {l vsb vds} {
+    puts $output [join [list $axis {*}$keep($axis)] \t]
+}
+puts $output "vgs_from\t$vgs_low"
+puts $output "vgs_to\t$vgs_high"
+close $output

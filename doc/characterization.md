@@ -61,8 +61,11 @@ Every ngspice run of the tool goes through one runner, which we use for all late
 - A run fails, naming its folder, on any log line with an error, an aborted or non-converged analysis, a singular matrix or a failed stepping, on a non-zero exit, and when the control block stops before its last line. The runner adds an echo as that last line to tell the two apart.
 - An output file fails the run when a vector is missing or the row count differs from the sweep.
 - Up to `-j` runs go at once, and a progress line follows each finished pair.
+- `-j` and `--out` are checked before anything in the output folder is touched, and a bad value fails with the option's name and exit code 2.
 
-After a pair finishes, its sweep files become the four tables, which are then read back with the lookup's own reader. A plane that is missing or short fails the characterization there. The MIM table is written last and serves the Makefile as the mark of a whole run.
+After a pair finishes, its sweep files become the four tables. Each is read back with the lookup's own reader before it is written, so a plane that is missing or short fails the characterization there and the pair keeps its old tables. The four tables are then written beside their places and renamed into them, so that a kill leaves each table old or new, never cut. The MIM table replaces the old one only after every run has finished, and serves the Makefile as the mark of a whole run.
+
+A run that fails or is killed leaves mim.tsv as it was. The Makefile's `.DELETE_ON_ERROR` then leaves it too, and the next `make characterize` runs again. The pairs that finished before the failure already hold their new tables. A kill while a table is being written can leave a cut NAME.new beside it, which nothing reads and the next run overwrites.
 
 The library's process sections carry only the nominal MIM capacitor. The three MIM runs therefore include the capacitor parameter file of their corner with the capacitor models, and measure the unit's admittance at 1 MHz.
 
@@ -80,7 +83,7 @@ Between grid points the lookup interpolates linearly between neighbouring planes
 
 An early form of the lookup that interpolated plainly at fixed VGS read the nfet at L 1 um, VGS 0.91 V, VDS 0.52 V and VSB 0.2 V 61 % high in ID, 25 % in gm and 71 % in gds against the same operating point as the test below. That form was never committed, and the run is not kept as a script.
 
-A table is read in two parts. On loading, the whole file is checked for its header, for cells that hold only the characters of numbers, for whole first and last rows in every plane, and for planes that follow one another and fill the grid. A plane's numbers are parsed only when a lookup first reads it, and a cell that is no number fails there, with its line. The sizer reads fewer than a third of the planes, and parsing a whole nfet table took about 1.2 s, which a sizing of some seconds cannot spare. A bias that lies on a VSB plane, as every bias of the sizer does, reads that plane at its own VGS, and the sizer's most frequent lookup, ID alone, is written out in its own procedure with the same arithmetic as the general one.
+A table is read in two parts. On loading, the whole file is checked for its header, for cells that hold only the characters of numbers, for whole first and last rows in every plane, and for planes that follow one another and hold the grid that the characterization sweeps, every length, VSB and VDS plane and VGS point of it. A table cut after a length's last plane therefore fails and names the lengths it lacks. The trimmed tables of the unit tests name the part of the grid they keep in a trim.tsv beside them. A plane's numbers are parsed only when a lookup first reads it, and a cell that is no number fails there, with its line. The sizer reads fewer than a third of the planes, and parsing a whole nfet table took about 1.2 s, which a sizing of some seconds cannot spare. A bias that lies on a VSB plane, as every bias of the sizer does, reads that plane at its own VGS, and the sizer's most frequent lookup, ID alone, is written out in its own procedure with the same arithmetic as the general one.
 
 The inverse lookup samples gm/ID over the table's VGS points, takes the longest run in which the curve falls without a break, and halves the step that holds the target twenty times. A gm/ID above or below that run is an error, and a second crossing on the rising side in weak inversion is never taken. Each sampled curve and each point found is kept for the rest of the run, since the sizer asks for the same ones again and again. The longest run, not the run from the greatest value, is searched because at L of 2 um and above the curve rises again after weak inversion. In the tt_27 nfet table at L 2 um and VDS 0.45 V, gm/ID is 6.6 at VGS 0, where the junction's current outweighs the channel's, 17.3 at 0.42 V and 18.6 at 0.74 V, and only then falls through strong inversion. With the model's own id it read 27.5 at VGS 0.
 
