@@ -115,6 +115,87 @@ test worked-no-file {a missing table fails} -body {
     list [catch {::nialsizer::worked::read [file join $scratch absent.tcl]} message] $message
 } -match glob -result {1 {worked: no reference file at *absent.tcl}}
 
+# FORMULAS IN A SAFE INTERPRETER
+
+set cases [file join $root tests cases worked]
+
+proc outcome {path} {
+    list [catch {verdicts $path} message] $message
+}
+
+proc value_of {formula} {
+    list [catch {::nialsizer::worked::evaluate small gm1 $formula {}} message] $message
+}
+
+test worked-small {the small case recomputes} -body {
+    outcome [file join $cases small.tcl]
+} -result {0 {{small gm1} agrees}}
+
+# The case would touch exec-ran in the current folder, the scratch folder here.
+test worked-exec {a formula that calls exec fails and runs nothing} -setup {
+    set here [pwd]
+    cd $scratch
+    file delete exec-ran
+} -body {
+    list {*}[outcome [file join $cases exec.tcl]] [file exists exec-ran]
+} -cleanup {
+    file delete exec-ran
+    cd $here
+} -result {1 {worked: small: figure gm1: invalid command name "exec"} 0}
+
+test worked-while {an endless while fails at the command limit} -body {
+    outcome [file join $cases while.tcl]
+} -result {1 {worked: small: figure gm1: stopped at the limit of 10000 commands}}
+
+test worked-for {an endless for fails at the command limit} -body {
+    outcome [file join $cases for.tcl]
+} -result {1 {worked: small: figure gm1: stopped at the limit of 10000 commands}}
+
+# The formula's expr is one command and each abs() one more.
+test worked-limit-edge {a formula of 10000 commands recomputes, and one of 10001 fails} -body {
+    list [value_of "1 + [join [lrepeat 9999 abs(0)] +]"] [value_of "1 + [join [lrepeat 10000 abs(0)] +]"]
+} -result {{0 1} {1 {worked: small: figure gm1: stopped at the limit of 10000 commands}}}
+
+test worked-loops-end {loops that end keep their results, break and continue} -body {
+    lmap formula {
+        {[while {[incr k] < 3} {}; incr k]}
+        {[for {} {[incr k] < 3} {} {}; incr k]}
+        {[while 1 {if {[incr k] == 5} break}; incr k]}
+        {[for {} 1 {} {if {[incr k] == 5} break}; incr k]}
+        {[while {[incr k] < 5} {continue; error unreached}; incr k]}
+    } {
+        value_of $formula
+    }
+} -result {{0 4} {0 4} {0 6} {0 6} {0 6}}
+
+test worked-uncounted {commands that wait or loop outside the count are absent} -body {
+    lmap formula {
+        {[after 10]}
+        {[time {} 10]}
+        {[interp create inner]}
+        {[::tcl::unsupported::assemble {push 1}]}
+    } {
+        value_of $formula
+    }
+} -result {{1 {worked: small: figure gm1: invalid command name "after"}} {1 {worked: small: figure gm1: invalid command name "time"}} {1 {worked: small: figure gm1: invalid command name "interp"}} {1 {worked: small: figure gm1: invalid command name "::tcl::unsupported::assemble"}}}
+
+test worked-not-a-number {a formula that gives no finite number fails} -body {
+    list [value_of {[list abc]}] [value_of {1 / 0.0}]
+} -result {{1 {worked: small: figure gm1 comes to 'abc', not a number}} {1 {worked: small: figure gm1 comes to 'Inf', not a number}}}
+
+test worked-file-loop {a reference file that loops fails at the command limit} -body {
+    list [catch {::nialsizer::worked::read [file join $cases file_loop.tcl]} message] $message
+} -match glob -result {1 {worked: *file_loop.tcl: stopped at the limit of 10000 commands}}
+
+# One writeup, one expr and the abs() calls
+test worked-file-limit-edge {a reference file of 10000 commands reads, and one of 10001 fails} -body {
+    set small [slurp [file join $cases small.tcl]]
+    set at [makeFile "$small\nexpr {[join [lrepeat 9998 abs(0)] +]}" at_limit.tcl $scratch]
+    set past [makeFile "$small\nexpr {[join [lrepeat 9999 abs(0)] +]}" past_limit.tcl $scratch]
+    list [dict keys [::nialsizer::worked::read $at]] \
+        [catch {::nialsizer::worked::read $past} message] [string match "worked: *past_limit.tcl: stopped at the limit of 10000 commands" $message]
+} -result {small 1 1}
+
 # OPAMP10 BESIDE THE WRITE-UP
 
 test worked-counterparts {the sizer's and ngspice's gm and ID of M1 and M6 agree within 3 %} -body {
