@@ -17,9 +17,34 @@ OPAMP10_GDS := build/opamp10/opamp10.gds
 
 .DELETE_ON_ERROR:
 
-.PHONY: all setup characterize size search netlist check worked layout extract wiring wiring-loop operating check-rings yield unit signoff extracted test bench
+.PHONY: all setup characterize size search netlist check worked layout extract wiring wiring-loop operating check-rings yield unit signoff extracted test bench help
 
 all: characterize size layout
+
+# HELP
+help:
+	@echo "target        CI   builds or runs"
+	@echo "all           no   characterize, size and layout in turn"
+	@echo "setup         yes  the Debian packages of the build, where they are missing"
+	@echo "characterize  yes  the device and MIM tables in build/lut, from ngspice sweeps"
+	@echo "size          yes  opamp10 sized from the committed point into build/opamp10, with front.png"
+	@echo "search        no   the search over the design file's grid, which rewrites designs/opamp10.point.tcl"
+	@echo "netlist       no   a copy of the sized netlist into the committed netlist/opamp10.spice"
+	@echo "check         yes  the benches on the sized netlist at every corner, build/opamp10/check.md"
+	@echo "worked        yes  the write-ups' figures recomputed and opamp10 beside them, build/worked.md"
+	@echo "layout        yes  the GDS of opamp10, tiled by magic"
+	@echo "extract       yes  the sign-off's extraction of the GDS, build/extracted/opamp10.spice"
+	@echo "wiring        yes  the extraction compared with the committed wiring file"
+	@echo "wiring-loop   no   up to three rounds of extraction that rewrite the wiring file, then size"
+	@echo "operating     yes  the operating points of the extracted block, build/opamp10/operating.md"
+	@echo "check-rings   yes  the guard rings of the GDS"
+	@echo "yield         yes  RUNS mismatch runs at the low supply, counted by the tool and by awk"
+	@echo "unit          yes  the unit tests of tests/"
+	@echo "signoff       yes  the sign-off of opamp10"
+	@echo "extracted     yes  the sizer's predictions against the sign-off's extracted figures"
+	@echo "test          yes  every CI stage in turn, each on past a failure, with its time"
+	@echo "bench         no   the benchmarks of bench/"
+	@echo "help          no   this list"
 
 # SET-UP
 setup: build/setup.done
