@@ -1,6 +1,6 @@
 # Sizing method
 
-`bin/nial-sizer size designs/opamp10.tcl` sizes opamp10 from the device tables, the specification, the design file and the point that the search kept, and writes these files into build/opamp10/.
+`bin/nial-sizer size designs/opamp10.tcl` sizes opamp10 from the device tables, the specification, the design file, the wiring file and the point that the search kept, and writes these files into build/opamp10/. The folder and the netlist take their names from the design's block.
 
 | file | holds |
 |---|---|
@@ -9,7 +9,7 @@
 | opamp10.spice | the block as a subcircuit of kit devices, one instance per finger and per MIM unit |
 | predictions.tcl | every corner's predicted figures and device values, which the check reads |
 | design.spice, benches/ | the parameters and the benches of the block, which the check and the sign-off run |
-| front.dat | the front of the search, which plot/front.gp draws into front.png |
+| front.dat | the search's front and both kept points, which plot/front.gp draws into front.png, written only where the point came from a search |
 
 netlist/opamp10.spice is the committed copy of the netlist. `make netlist` refreshes it, and the sign-off's rebuilt check fails CI when it differs from the one just built.
 
@@ -35,6 +35,7 @@ The specification is signoff/opamp10.limits.toml, read by the sizer's own TOML r
 
 | key | opamp10 | meaning |
 |---|---|---|
+| block | opamp10 | name of the subcircuit and of its folder in build/ |
 | spec | signoff/opamp10.limits.toml | rows and corners |
 | input | pmos | input pair polarity, pmos or nmos |
 | vcm | 0.45 V | input common mode of the benches |
@@ -49,7 +50,7 @@ The specification is signoff/opamp10.limits.toml, read by the sizer's own TOML r
 | cc_ratio | not set | Cc over CL, for a design file without a point |
 | cc_units | from the point file | Cc in whole MIM units, even, in place of cc_ratio |
 | wiring | designs/opamp10.wiring.tcl | the wiring file, each net's wiring and coupling from the last extraction |
-| spec_margin | 0.1 | how far predicted GBW and slew are held beyond their rows |
+| spec_margin | 0.1 | how far predicted GBW and slew are held beyond their rows, and in the search every binding row |
 
 ## Steps
 
@@ -61,12 +62,12 @@ Every condition is checked at every corner of the specification with that corner
 4. The output current is the least whole count of M7 fingers at which p2 = gm6 · Cc / (C1·CL + C1·Cc + CL·Cc) holds 2.3 times gm1/Cc at every corner. The corner where it is closest is the fastest.
 5. Nothing else raises it. More I7 does not speed the rising edge, since it enlarges M6 and C1, and M6 and M7 keep their VDSAT as their widths follow the current, so their headroom does not call for it either.
 6. The gain step picks the lengths, below.
-7. Fingers are whole. M5, M7 and M8 are mirrored from IBIAS by finger count, the pair takes a multiple of four per side, and every other device an even count.
+7. Fingers are whole. M5, M7 and M8 are mirrored from IBIAS by finger count, the pair takes a multiple of four per side, and every other device but MR an even count. MR takes any count that step 9 picks.
 8. M6 is sized at its gm/ID, and the load takes the even finger count that carries ID1 nearest to VGS6, so node 1 sits near the mirror node. report.md gives the difference at each corner.
 9. MR is an nfet in triode with its gate on VDD and its body on node 1. We take the smallest MR by gate area whose gm6·Rz stays within 5 % of the best centring in the window of 1.2 to 6, with the pole of Rz and C1 beyond 4 GBW at every corner. The sizer fails when MR's overdrive falls under 0.15 V at vcm or either end of the input range.
 10. M8 is the diode on IBIAS at the source gm/ID. M5 shares its gate and length, so the design's tail gm/ID must equal its source gm/ID.
 11. Every figure is predicted at every corner, as report.md shows, with the phase margin with Cc halved.
-12. Both edges of the slew bench are integrated over node 1 and OUT (below).
+12. Both edges of the slew bench are integrated over node 1, OUT and the bias node (below).
 13. Every device must be saturated at vcm and M5 also at both ends of the input range, with the headroom taken as VDS less the model's VDSAT. The other devices' headroom at the ends is reported. At the ends OUT is not taken equal to the input. The sizer finds it where M2 gives node 1 what M4 takes, because there the pair can lose so much gain that the buffer no longer follows.
 
 ## Solving the currents
@@ -106,7 +107,7 @@ The loop gain is the open-loop gain of a four-node circuit (mirror node, node 1,
 
 ## Slew model
 
-Step 12 integrates node 1, OUT and the bias node on IBIAS with Heun steps, 40 inside the 10 to 50 % window. The pair is fully steered. On the rising edge M4 sinks the mirrored tail current from node 1 while M6 still conducts, and the tail node follows OUT, so the current that charges it is lost to M1 and M4. On the falling edge M2 pushes the tail current into node 1. OUT pulls the bias node through M7's gate-drain overlap, and M8 restores it only slowly, so VSG of M5 and M7 moves during each edge. Currents of M4 to M8 come from the tables at each step.
+Step 12 integrates node 1, OUT and the bias node on IBIAS with Heun steps of one size, 40 of which span the 10 to 50 % window at the slower of the hand rates I5/Cc and I7/(Cout + Cc). The pair is fully steered. On the rising edge M4 sinks the mirrored tail current from node 1 while M6 still conducts, and the tail node follows OUT, so the current that charges it is lost to M1 and M4. On the falling edge M2 pushes the tail current into node 1. OUT pulls the bias node through M7's gate-drain overlap, and M8 restores it only slowly, so VSG of M5 and M7 moves during each edge. Currents of M4 to M8 come from the tables at each step.
 
 - Without the bias node the predicted rising edge at tt stood 4.6 % above ngspice. An uncommitted rerun of the check's slew deck with 1 uF from IBIAS to VDD read the edge 9 % faster, which is how we found it.
 - With the bias node in, a short rising edge is not mended by more output current, because node 1 falls and lets M6 go only as fast as the tail current takes up what Cc feeds back. The sizer therefore gives the edge to the tail alone.
@@ -122,7 +123,7 @@ Step 12 integrates node 1, OUT and the bias node on IBIAS with Heun steps, 40 in
 
 ## Wiring after layout
 
-The sizer counts the wiring of the layout on every net of the block. The wiring file holds each net's capacitance to the rails and each coupling between two nets of 10 fF or more, summed from the sign-off's extracted netlist by lib/nialsizer/wiring.tcl. A coupling under 10 fF is counted as ground on both of its nets, unless the file already holds it, and pieces NET__n of an rc extraction are folded onto NET first. The method adds each figure to its node.
+The sizer counts the wiring of the layout on every net of the block but INP, which the bench's source drives. The wiring file holds each net's capacitance to the rails and each coupling between two nets of 10 fF or more, summed from the sign-off's extracted netlist by lib/nialsizer/wiring.tcl. A coupling under 10 fF is counted as ground on both of its nets, unless the file already holds it, and pieces NET__n of an rc extraction are folded onto NET first. The method adds each figure to its node.
 
 | wiring | joins |
 |---|---|
@@ -249,7 +250,7 @@ The sizes and figures below come from `make size` at commit 8210b9f, the search'
 
 ## Worked figures of the write-ups
 
-`bin/nial-sizer worked` recomputes every worked figure of both reference write-ups from their own inputs, typed into designs/references.tcl with the section that each comes from. Each figure is recomputed from the printed values that its section uses, so a step that does not follow is found where it is taken. It agrees within 0.5 %, or is flagged with its reason.
+`bin/nial-sizer worked` recomputes every worked figure of both reference write-ups from their own inputs, typed into designs/references.tcl with the section that each comes from. Each figure is recomputed from the printed values that its section uses, so a step that does not follow is found where it is taken. It agrees within 0.5 %, or is flagged with its reason. Each formula is evaluated in a safe interpreter of its own, which reaches no file or program, and a formula that runs past 10000 commands fails with its write-up and figure named.
 
 - gmid_10mhz is "Cadence 617 in practice: designing a 10 MHz two-stage op-amp with the gm/ID method", sections 1 to 3.
 - miller_50mhz is "Two-stage op-amp design from scratch, from the five-transistor OTA to Miller compensation", sections 2.2 to 4.
@@ -290,7 +291,7 @@ Four figures do not follow from their inputs. The 10 MHz write-up computes gm1 o
 
 ## opamp10 beside the 10 MHz write-up
 
-The same command sets each worked figure with a counterpart in opamp10 beside the sizer's value from report.md and the ngspice value from check.md, at tt. The table below is build/worked.md of `make worked` at commit 8210b9f in the work tree. The write-up's M8 and M7 are our M6 and M7, and its M5 is our M5. Widths are sizes, so each comes with its current density, which the check measures. Cc's ngspice value is eight MIM units of the characterization's 206.05 fF. p2 is not simulated alone, and the check holds it through the phase margin.
+The same command sets each worked figure with a counterpart in opamp10 beside the sizer's value from predictions.tcl and the ngspice value from check.md, at tt. The table below is build/worked.md of `make worked` at commit 8210b9f in the work tree. The write-up's M8 and M7 are our M6 and M7, and its M5 is our M5. Widths are sizes, so each comes with its current density, which the check measures. Cc's ngspice value is eight MIM units of the characterization's 206.05 fF. p2 is not simulated alone, and the check holds it through the phase margin.
 
 | figure | in opamp10 | write-up | sizer | ngspice | unit |
 | --- | --- | --- | --- | --- | --- |
@@ -322,7 +323,7 @@ designs/opamp10_nmos.tcl sizes the same topology with an NMOS input pair, for it
 
 - That VGS is small and spreads widely over the corners with M6 at gm/ID 10, and no MR held gm6·Rz inside its window at every corner. The design file takes M6 at gm/ID 6 with L at most 0.5 um.
 - The input sits between 1.4 and 1.75 V, where M1 and M2 keep their VDS above node 1 and the tail sink stays saturated at 2.25 V. Scratch sizings with the common mode at 1.8 to 1.95 V ran off the tables' VDS grid at sf_cold_low or tt_low, and with M6 at gm/ID 4 or 5 the tail or mirror node found no balance at sf_cold_low.
-- `bin/nial-sizer size designs/opamp10_nmos.tcl` at commit 4069263 predicts every corner and writes the netlist. It misses the current row with 2189 uA at fast_cold_high, and the stretch DC gain with 51.3 dB at sf_cold_low, and meets GBW, phase margin and slew in its prediction.
+- `bin/nial-sizer size designs/opamp10_nmos.tcl` at commit bcfd42e predicts every corner and writes the netlist. At fast_cold_high it misses the current row with 2944 uA and the phase margin row with 56.6 degrees. It misses the stretch DC gain with 49.5 dB at sf_cold_low, and meets GBW and slew in its prediction.
 
 ## Against ngspice
 
