@@ -8,7 +8,7 @@ namespace eval ::nialsizer::cli {
   nial-sizer wiring compare DESIGN [--netlist FILE]
   nial-sizer wiring write DESIGN --round N --run TEXT [--netlist FILE] [--sizes FILE]
   nial-sizer extracted FOLDER --runs DIR [--pending FILE]
-  nial-sizer yield DESIGN --runs N [--seed S] [-j JOBS] [--sshloginfile FILE]
+  nial-sizer yield DESIGN --runs N [--seed S] [-j JOBS] [--sshloginfile FILE] [--tables DIR]
   nial-sizer worked [--references FILE] [--block FOLDER] [--tables DIR]
   nial-sizer operating NETLIST [--block NAME] [--limits FILE] [--parameters FILE] [--decks DIR] [--out DIR]
   nial-sizer lookup nfet|pfet --corner PAIR --l L --vds V (--gmid G | --vgs V) [--vsb V] [--tables DIR]}
@@ -328,28 +328,25 @@ proc ::nialsizer::cli::extracted {words} {
 
 # YIELD
 
-# With an ssh login file, GNU parallel copies each run folder to the
-# machine that takes it and brings it back when the run ends.
+# The yield sizes the design again and runs only where build/BLOCK holds
+# that sizing. The old results stay until the new set is whole.
 proc ::nialsizer::cli::yield {words} {
     set words [lassign $words design]
     if {$design eq "" || [string match -* $design]} {
         return -code error -errorcode USAGE "yield needs a design file"
     }
-    set settings [options $words {runs {} seed 1 j 1 sshloginfile {}}]
+    set settings [options $words [list runs {} seed 1 j 1 sshloginfile {} \
+        tables [file join $::nialsizer::root build lut]]]
     require $settings runs
-    set remote {}
-    if {[dict get $settings sshloginfile] ne ""} {
-        set remote [list --sshloginfile [file normalize [dict get $settings sshloginfile]] \
-            --transferfile {} --return {} --cleanup]
-    }
-    set outcome [::nialsizer::yield::run $design [dict get $settings runs] [dict get $settings seed] \
-        [dict get $settings j] $remote]
+    dict with settings {}
+    ::nialsizer::yield::options $runs $seed $j $sshloginfile $tables
+    set block [dict get [::nialsizer::design::read $design] block]
+    set outcome [::nialsizer::yield::run $design [file join $::nialsizer::root build $block] $tables \
+        $runs $seed $j $sshloginfile]
+    set folder [::nialsizer::yield::keep $outcome]
 
-    set folder [dict get $outcome folder]
     set runs [dict size [dict get $outcome results]]
     set passing [::nialsizer::yield::passing $outcome]
-    write [file join $folder yield.csv] [::nialsizer::yield::csv $outcome]
-    write [file join $folder count.txt] "$passing/$runs\n"
     dict for {name result} [dict get $outcome results] {
         if {[dict get $result note] ne ""} {
             puts "yield: seed [dict get $outcome seeds $name] failed and counts as a failed sample: [dict get $result note]"

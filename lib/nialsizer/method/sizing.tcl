@@ -54,12 +54,16 @@ proc ::nialsizer::method::required_row {spec figure bound} {
     return $row
 }
 
-# The predicted figure meets the row's bounds
+# The figure meets the row's bounds. A negative figure under a lone max
+# fails, since it meets the max only by its sign.
 proc ::nialsizer::method::meets {row value} {
     if {[dict exists $row min] && $value < [dict get $row min]} {
         return 0
     }
     if {[dict exists $row max] && $value > [dict get $row max]} {
+        return 0
+    }
+    if {[dict exists $row max] && ![dict exists $row min] && $value < 0} {
         return 0
     }
     return 1

@@ -107,6 +107,8 @@ The limits and the reasons for them are in lib/nialsizer/operating.tcl. A findin
 
 `make yield` runs `nial-sizer yield` with 30 samples from seed 1, the count that CI runs, and `make yield RUNS=1000` runs more, with SEED to start elsewhere. Each sample is one ngspice process that holds the loop, slew and supply benches at tt_low with the kit's mismatch on, in its own folder build/opamp10/yield/run_SEED with its deck, netlist, log and exit status. One circuit carries the three benches, its input at vcm for the operating point and the AC runs and stepped for the transient, so the sample's mismatch is drawn once.
 
+The yield sizes the design again in memory, from the tables of --tables (build/lut by default), and runs only on that sizing. Where build/opamp10 holds a sizes.tcl, netlist, design.spice or bench that differs from it in more than the line naming its generator, the yield stops before any run and names the file, which `nial-sizer size DESIGN` writes again. A design that cannot be sized stops with the sizer's own error.
+
 GNU parallel runs the folders, locally with -j.
 
 ```
@@ -114,7 +116,9 @@ bin/nial-sizer yield designs/opamp10.tcl --runs 1000 --seed 1 -j 8
 bin/nial-sizer yield designs/opamp10.tcl --runs 1000 --seed 1 -j 8 --sshloginfile machines.txt
 ```
 
-With an ssh login file, parallel copies each folder to the machine that takes it and brings it back, and each machine needs ngspice 45 and the kit under the same PDK_ROOT. We have not run this form. The tool prints a line as each run ends, and writes yield.csv with the seed, every figure and a pass or fail for each mismatch row, and count.txt with the passing samples. A run that fails, or prints a figure wrongly, counts as a failed sample and is named. bin/yield-count, an awk script that shares no code with the tool, counts the passing samples again from the raw logs and the limits file, and `make yield` fails unless the two counts agree.
+With an ssh login file, parallel copies each folder to the machine that takes it and brings it back, and each machine needs ngspice 45 and the kit under the same PDK_ROOT. We have not run this form. The tool prints a line as each run ends, and writes yield.csv with the seed, every figure and a pass or fail for each mismatch row, and count.txt with the passing samples. A run that fails, or prints a figure wrongly, counts as a failed sample and is named. bin/yield-count, an awk script that shares no code with the tool, counts the passing samples again from the raw logs, the exit status beside each and the limits file, and `make yield` fails unless the two counts agree.
+
+Every option is checked before anything is written. The runs go into build/opamp10/yield.new, and only once yield.csv and count.txt are written there does it take the place of build/opamp10/yield. A yield that is stopped or fails leaves the earlier set as it was, and the next yield clears the unfinished yield.new. The swap is two renames, and a yield stopped between them leaves the earlier set whole in yield.old and the new one in yield.new.
 
 ## Unit cells
 
