@@ -81,15 +81,18 @@ netlist: $(OPAMP10)
 	cp $(OPAMP10) netlist/opamp10.spice
 
 # CHECK AGAINST NGSPICE
-check: build/opamp10/check.md
+check: build/opamp10/check.passed
 
-build/opamp10/check.md: $(OPAMP10) $(wildcard benches/*.sp) signoff/pending $(SIZER)
+# check.md stays where the check fails, and the stamp alone marks a check
+# that passed, so that the next make runs it again.
+build/opamp10/check.passed: $(OPAMP10) $(wildcard benches/*.sp) signoff/pending $(SIZER)
 	bin/nial-sizer check build/opamp10 -j $(JOBS) --pending signoff/pending
+	touch $@
 
 # WORKED FIGURES OF THE WRITE-UPS
 worked: build/worked.md
 
-build/worked.md: build/opamp10/check.md designs/references.tcl $(SIZER)
+build/worked.md: build/opamp10/check.passed designs/references.tcl $(SIZER)
 	bin/nial-sizer worked >$@
 
 # LAYOUT

@@ -1,6 +1,6 @@
 # SPECIFICATION
 set block opamp10
-set spec signoff/opamp10.limits.toml
+set spec ../signoff/opamp10.limits.toml
 
 # TOPOLOGY AND BIAS
 set input pmos
@@ -29,10 +29,10 @@ set search {
     longest {input {1 1.5} load {2} cs {0.5 0.8 1} source {1.5}}
 }
 set objective current
-set point designs/opamp10.point.tcl
+set point opamp10.point.tcl
 
 # COMPENSATION
-set wiring designs/opamp10.wiring.tcl
+set wiring opamp10.wiring.tcl
 
 # Predicted GBW and slew are held this far beyond their rows.
 set spec_margin 0.1

@@ -1,6 +1,6 @@
 # SPECIFICATION
 set block opamp10_nmos
-set spec signoff/opamp10.limits.toml
+set spec ../signoff/opamp10.limits.toml
 
 # TOPOLOGY AND BIAS
 # The nmos-input variant is sized for its netlist only. At 2.25 V its
@@ -22,7 +22,11 @@ set longest {input 1.5 load 4 cs 0.5 source 4}
 
 # COMPENSATION
 set cc_ratio 0.2
-set wiring designs/allowance.wiring.tcl
+set wiring allowance.wiring.tcl
 
 # Predicted GBW and slew are held this far beyond their rows.
 set spec_margin 0.1
+
+# A study of the NMOS input, which misses the current and phase margin
+# rows and is sized for its netlist only
+set study 1

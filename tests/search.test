@@ -17,10 +17,23 @@ proc refused {script} {
 }
 
 # A copy of the case search.tcl with one line replaced, read as a design
+# A case's design text with its file keys made whole, for a copy that
+# stands in another folder
+proc anchored {text folder} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^set (spec|point|wiring) (\S+)$} $line -> key value] && [file pathtype $value] eq "relative"} {
+            set line "set $key [file normalize [file join $folder $value]]"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
 proc changed {name pattern replacement} {
     global cases scratch
     set channel [open [file join $cases search.tcl]]
-    set text [read $channel]
+    set text [anchored [read $channel] $cases]
     close $channel
     if {[regsub -line $pattern $text $replacement text] != 1} {
         error "the pattern $pattern is not in the case"

@@ -266,13 +266,26 @@ test size-design-garbled {a design file that is no Tcl fails} -body {
 
 test size-design-missing {a missing design file fails} -body {
     refused {::nialsizer::design::read [file join $cases no_design.tcl]}
-} -match glob -result {design file */no_design.tcl does not exist or cannot be read}
+} -match glob -result {design file */no_design.tcl does not exist, is no file or cannot be read}
 
 # A copy of the hand-chosen design of opamp10 with one line changed
+# A case's design text with its file keys made whole, for a copy that
+# stands in another folder
+proc anchored {text folder} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^set (spec|point|wiring) (\S+)$} $line -> key value] && [file pathtype $value] eq "relative"} {
+            set line "set $key [file normalize [file join $folder $value]]"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
 proc changed_design {name pattern replacement} {
     global cases
     set channel [open [file join $cases hand.tcl]]
-    set text [read $channel]
+    set text [anchored [read $channel] $cases]
     close $channel
     return [makeFile [regsub -line $pattern $text $replacement] $name.tcl]
 }

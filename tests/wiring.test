@@ -257,12 +257,25 @@ test wiring-next-order {a round that does not follow the recorded ones fails} -b
 
 # COMMAND
 
+# A case's design text with its file keys made whole, for a copy that
+# stands in another folder
+proc anchored {text folder} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^set (spec|point|wiring) (\S+)$} $line -> key value] && [file pathtype $value] eq "relative"} {
+            set line "set $key [file normalize [file join $folder $value]]"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
 # The hand-sized case with a wiring file of its own in the scratch folder
 proc design_with {wiring_text} {
     global root
     set wiring [scratch_file case.wiring.tcl $wiring_text]
     set channel [open [file join $root tests cases size hand.tcl]]
-    set text [read $channel]
+    set text [anchored [read $channel] [file join $root tests cases size]]
     close $channel
     regsub -line {^set wiring .*$} $text "set wiring $wiring" text
     regsub -line {^set block .*$} $text "set block opamp10" text

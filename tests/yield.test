@@ -249,7 +249,7 @@ test yield-run-no-benches {a sized folder without its benches fails the yield be
     } finally {
         cd $back
     }
-} -result {1 {yield: no build/opamp10/benches/supply.sp, nial-sizer size designs/opamp10.tcl writes it} 0}
+} -result {1 {yield: no build/opamp10/benches/loop.sp, nial-sizer size designs/opamp10.tcl writes it} 0}
 
 # Two samples twice over, from the sized netlist and benches that make
 # size writes. Each run folder holds one deck and the kit's spinit lines.
@@ -492,7 +492,7 @@ test yield-cli-stale-sizes {a design whose sizing differs from the stored one is
     set design [other_design $copy gmid10 10]
     lassign [command_line $copy yield $design --runs 1] code output
     list $code $output [old_set_stands $copy]
-} -result [list 1 "nial-sizer: yield: [file normalize [file join $scratch sized]]/build/opamp10/sizes.tcl is not the sizing of designs/gmid10.tcl, and nial-sizer size designs/gmid10.tcl writes it" 1]
+} -result [list 1 "nial-sizer: yield: build/opamp10/sizes.tcl is not the sizing of designs/gmid10.tcl, and nial-sizer size designs/gmid10.tcl writes it" 1]
 
 test yield-cli-stale-netlist {a stored netlist edited after the sizing is refused by name} -body {
     set copy [sized_copy]
@@ -508,7 +508,7 @@ test yield-cli-stale-netlist {a stored netlist edited after the sizing is refuse
         puts -nonewline $channel $kept
         close $channel
     }
-    list $code [string match "nial-sizer: yield: */build/opamp10/opamp10.spice is not the sizing of designs/opamp10.tcl, and nial-sizer size designs/opamp10.tcl writes it" $output] \
+    list $code [string match "nial-sizer: yield: build/opamp10/opamp10.spice is not the sizing of designs/opamp10.tcl, and nial-sizer size designs/opamp10.tcl writes it" $output] \
         [expr {$edited ne $kept}] [old_set_stands $copy]
 } -result {1 1 1 1}
 
@@ -545,6 +545,6 @@ test yield-cli-current {the design whose sizing is stored runs and its set repla
     list $code [lindex [split $output \n] end] [lsort [glob -tails -directory [file join $built yield] *]] \
         [file exists [file join $built yield.new]] [file exists [file join $built yield.old]] \
         [regexp {^[01]/1$} $count] [expr {$awk eq $count}]
-} -match glob -result {0 {yield: ?/1 samples meet every row at tt_low, in */build/opamp10/yield/yield.csv} {count.txt run_0003 yield.csv} 0 0 1 1}
+} -match glob -result {0 {yield: ?/1 samples meet every row at tt_low, in build/opamp10/yield/yield.csv} {count.txt run_0003 yield.csv} 0 0 1 1}
 
 cleanupTests

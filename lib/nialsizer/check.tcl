@@ -328,10 +328,7 @@ proc ::nialsizer::check::run {folder tables jobs} {
     dict set simulated $first half_cc [figures [file join $runs_folder ${first}_half_cc ngspice.log] [dict get $printed loop]]
 
     set result [judge $spec $predictions $sizes $simulated]
-    set channel [open [file join $folder check.md] w]
-    fconfigure $channel -encoding utf-8
-    puts -nonewline $channel [markdown $block $spec $result]
-    close $channel
+    ::nialsizer::replace [file join $folder check.md] [markdown $block $spec $result]
     return $result
 }
 

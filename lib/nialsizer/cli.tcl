@@ -1,24 +1,100 @@
 namespace eval ::nialsizer::cli {
-    variable usage {usage:
-  nial-sizer characterize [-j JOBS] [--out DIR]
-  nial-sizer size DESIGN [--tables DIR] [--out DIR]
-  nial-sizer search DESIGN [-j JOBS] [--sample COUNT] [--seed S] [--tables DIR]
-  nial-sizer search-worker DESIGN --folder DIR [--tables DIR], started by search
-  nial-sizer check FOLDER [-j JOBS] [--tables DIR] [--pending FILE]
-  nial-sizer wiring compare DESIGN [--netlist FILE]
-  nial-sizer wiring write DESIGN --round N --run TEXT [--netlist FILE] [--sizes FILE]
-  nial-sizer extracted FOLDER --runs DIR [--pending FILE]
-  nial-sizer yield DESIGN --runs N [--seed S] [-j JOBS] [--sshloginfile FILE] [--tables DIR]
-  nial-sizer worked [--references FILE] [--block FOLDER] [--tables DIR]
-  nial-sizer operating NETLIST [--block NAME] [--limits FILE] [--parameters FILE] [--decks DIR] [--out DIR]
-  nial-sizer lookup nfet|pfet --corner PAIR --l L --vds V (--gmid G | --vgs V) [--vsb V] [--tables DIR]}
+    # Each command's line of usage, what it does, and its options with
+    # their meanings. A default that begins with @ lies in the project's
+    # root, whatever the current folder.
+    variable commands {
+        characterize {
+            usage {characterize [-j JOBS] [--out DIR]}
+            does {sweeps nfet and pfet at every process and temperature pair, and the MIM unit at its three capacitor corners, into the device tables}
+            options {j {ngspice runs at a time} out {folder of the tables}}
+            defaults {j 1 out @build/lut}
+        }
+        lookup {
+            usage {lookup nfet|pfet --corner PAIR --l L --vds V (--gmid G | --vgs V) [--vsb V] [--tables DIR]}
+            does {reads one bias point from the device tables}
+            options {corner {process and temperature pair, as tt_27} l {drawn length in um} vds {drain to source in V}
+                vsb {source to body in V} gmid {gm/ID in 1/V} vgs {gate to source in V} tables {folder of the tables}}
+            defaults {corner {} l {} vds {} vsb 0 gmid {} vgs {} tables @build/lut}
+        }
+        size {
+            usage {size DESIGN [--tables DIR] [--out DIR]}
+            does {sizes the block of a design file and writes its sizes, netlist, parameters, benches, predictions and report, and fails where a binding row is predicted missed, unless the design is a study}
+            options {tables {folder of the tables} out {folder of the outputs, build/BLOCK in the project where not given}}
+            defaults {tables @build/lut out {}}
+        }
+        search {
+            usage {search DESIGN [-j JOBS] [--sample COUNT] [--seed S] [--tables DIR]}
+            does {sizes every point of the design's search grid, or a sample of them, and writes the kept point into the design's point file}
+            options {j {worker processes} sample {grid points to visit, or all} seed {seed of the sample}
+                tables {folder of the tables}}
+            defaults {j 1 sample all seed 1 tables @build/lut}
+        }
+        search-worker {
+            usage {search-worker DESIGN --folder DIR [--tables DIR]}
+            does {one worker of the search, which search starts}
+            options {folder {the worker's folder} tables {folder of the tables}}
+            defaults {folder {} tables @build/lut}
+        }
+        check {
+            usage {check FOLDER [-j JOBS] [--tables DIR] [--pending FILE]}
+            does {runs the benches at every corner on the sizing that size wrote into FOLDER and compares them with its predictions}
+            options {j {ngspice runs at a time} tables {folder of the tables}
+                pending {list of known misses, whose check:BLOCK:CORNER:FIGURE rows do not fail the check}}
+            defaults {j 1 tables @build/lut pending {}}
+        }
+        wiring {
+            usage {wiring compare|write DESIGN [--netlist FILE] [--round N --run TEXT] [--sizes FILE]}
+            does {compares the extracted wiring with the design's wiring file, or records a round of the wiring loop in that file}
+            options {netlist {extracted netlist, build/extracted/BLOCK.spice in the project where not given}
+                round {round of the loop, write only} run {what ran the round, write only}
+                sizes {sizes of the round, build/BLOCK/sizes.tcl in the project where not given, write only}}
+            defaults {netlist {} round {} run {} sizes {}}
+        }
+        extracted {
+            usage {extracted FOLDER --runs DIR [--pending FILE]}
+            does {compares the predictions in FOLDER with the figures of the sign-off's runs on the extracted block}
+            options {runs {folder of the sign-off's run logs} pending {list of known misses, whose extracted:BLOCK:CORNER:FIGURE rows do not fail}}
+            defaults {runs {} pending {}}
+        }
+        yield {
+            usage {yield DESIGN --runs N [--seed S] [-j JOBS] [--sshloginfile FILE] [--tables DIR]}
+            does {runs mismatch samples of the sized block at the corner of the rows with samples, once the stored sizing is the design's own}
+            options {runs {samples} seed {seed of the first sample} j {samples at a time}
+                sshloginfile {GNU parallel's login file, for runs on other machines} tables {folder of the tables}}
+            defaults {runs {} seed 1 j 1 sshloginfile {} tables @build/lut}
+        }
+        worked {
+            usage {worked [--references FILE] [--block FOLDER] [--tables DIR]}
+            does {recomputes the worked figures of the two reference write-ups and sets opamp10's figures beside them}
+            options {references {the write-ups' figures} block {folder of the sized and checked block} tables {folder of the tables}}
+            defaults {references @designs/references.tcl block @build/opamp10 tables @build/lut}
+        }
+        operating {
+            usage {operating NETLIST [--block NAME] [--limits FILE] [--parameters FILE] [--decks DIR] [--out DIR]}
+            does {judges the review findings R10 and R11 at operating points of the extracted block}
+            options {block {subcircuit of the block} limits {limits file of the block} parameters {design parameters that size wrote}
+                decks {folder of the findings' decks} out {folder of operating.md and the runs}}
+            defaults {block opamp10 limits @signoff/opamp10.limits.toml parameters @build/opamp10/design.spice
+                decks @tests/cases/operating out @build/opamp10}
+        }
+    }
 }
 
 # Returns the exit code. An error in the work prints its message and gives
-# 1, a wrong command line gives 2.
+# 1, a wrong command line gives 2. Help is asked for with help, --help or
+# -h, alone or after a command.
 proc ::nialsizer::main {argv} {
     fconfigure stdout -encoding utf-8
     set words [lassign $argv command]
+    if {$command in {help --help -h}} {
+        set command [lindex $words 0]
+        puts [expr {$command eq "" ? [::nialsizer::cli::usage] : [::nialsizer::cli::usage $command]}]
+        return [expr {$command eq "" || [dict exists $::nialsizer::cli::commands $command] ? 0 : 2}]
+    }
+    if {[dict exists $::nialsizer::cli::commands $command] && ([lsearch -exact $words --help] >= 0 || [lsearch -exact $words -h] >= 0)} {
+        puts [::nialsizer::cli::usage $command]
+        return 0
+    }
     if {[catch {
         switch -- $command {
             characterize { ::nialsizer::cli::characterize $words }
@@ -37,12 +113,50 @@ proc ::nialsizer::main {argv} {
     } message options]} {
         puts stderr "nial-sizer: $message"
         if {[lindex [dict get $options -errorcode] 0] eq "USAGE"} {
-            puts stderr $::nialsizer::cli::usage
+            puts stderr [::nialsizer::cli::usage $command]
             return 2
         }
         return 1
     }
     return 0
+}
+
+# USAGE
+
+# Every command's line, or one command's line with its options and
+# their defaults
+proc ::nialsizer::cli::usage {{command {}}} {
+    variable commands
+    if {![dict exists $commands $command]} {
+        set lines {usage:}
+        dict for {name entry} $commands {
+            lappend lines "  nial-sizer [dict get $entry usage]"
+        }
+        lappend lines "" "nial-sizer help COMMAND, or COMMAND --help, describes one command and its options."
+        return [join $lines \n]
+    }
+    set entry [dict get $commands $command]
+    set lines [list "usage: nial-sizer [dict get $entry usage]" "" "[string totitle [dict get $entry does] 0 0]." ""]
+    set defaults [defaults $command]
+    dict for {name meaning} [dict get $entry options] {
+        set flag [expr {[string length $name] == 1 ? "-$name" : "--$name"}]
+        set value [dict get $defaults $name]
+        lappend lines [format "  %-16s %s%s" $flag $meaning [expr {$value eq "" ? "" : ", default $value"}]]
+    }
+    return [join $lines \n]
+}
+
+# A command's defaults, those of the project resolved
+proc ::nialsizer::cli::defaults {command} {
+    variable commands
+    set result {}
+    dict for {name value} [dict get $commands $command defaults] {
+        if {[string index $value 0] eq "@"} {
+            set value [::nialsizer::project [string range $value 1 end]]
+        }
+        dict set result $name $value
+    }
+    return $result
 }
 
 # OPTIONS
@@ -66,6 +180,44 @@ proc ::nialsizer::cli::options {words defaults} {
     return $result
 }
 
+# A job count, checked before anything is touched
+proc ::nialsizer::cli::jobs {settings {name j}} {
+    set value [dict get $settings $name]
+    if {![string is integer -strict $value] || $value < 1} {
+        return -code error -errorcode USAGE "option -$name needs a positive whole number of jobs, not '$value'"
+    }
+}
+
+# A folder that a command reads
+proc ::nialsizer::cli::folder {settings name what} {
+    set value [dict get $settings $name]
+    if {![file isdirectory $value]} {
+        return -code error -errorcode USAGE "option --$name names $value, which is no folder of $what"
+    }
+}
+
+# A file that a command reads
+proc ::nialsizer::cli::readable {settings name what} {
+    set value [dict get $settings $name]
+    if {![file isfile $value] || ![file readable $value]} {
+        return -code error -errorcode USAGE "option --$name names $value, which is no readable $what"
+    }
+}
+
+# A folder that a command writes, which may not be made yet
+proc ::nialsizer::cli::writable {name value} {
+    if {$value eq ""} {
+        return -code error -errorcode USAGE "option --$name needs a folder"
+    }
+    set existing $value
+    while {![file exists $existing] && [file dirname $existing] ne $existing} {
+        set existing [file dirname $existing]
+    }
+    if {![file isdirectory $existing]} {
+        return -code error -errorcode USAGE "option --$name needs a folder, and $existing is a file"
+    }
+}
+
 proc ::nialsizer::cli::require {settings names} {
     foreach name $names {
         if {[dict get $settings $name] eq ""} {
@@ -78,22 +230,10 @@ proc ::nialsizer::cli::require {settings names} {
 
 # Both options are checked before the run touches the folder.
 proc ::nialsizer::cli::characterize {words} {
-    set settings [options $words {j 1 out build/lut}]
-    dict with settings {}
-    if {![string is integer -strict $j] || $j < 1} {
-        return -code error -errorcode USAGE "option -j needs a positive whole number of jobs, not '$j'"
-    }
-    if {$out eq ""} {
-        return -code error -errorcode USAGE "option --out needs a folder"
-    }
-    set existing $out
-    while {![file exists $existing] && [file dirname $existing] ne $existing} {
-        set existing [file dirname $existing]
-    }
-    if {![file isdirectory $existing]} {
-        return -code error -errorcode USAGE "option --out needs a folder, and $existing is a file"
-    }
-    ::nialsizer::characterize::run $out $j
+    set settings [options $words [defaults characterize]]
+    jobs $settings
+    writable out [dict get $settings out]
+    ::nialsizer::characterize::run [dict get $settings out] [dict get $settings j]
 }
 
 # LOOKUP
@@ -103,7 +243,7 @@ proc ::nialsizer::cli::lookup {words} {
     if {$device ni {nfet pfet}} {
         return -code error -errorcode USAGE "lookup needs a device, nfet or pfet"
     }
-    set settings [options $words {corner {} l {} vds {} vsb 0 gmid {} vgs {} tables build/lut}]
+    set settings [options $words [defaults lookup]]
     require $settings {corner l vds}
     dict with settings {}
     if {($gmid eq "") == ($vgs eq "")} {
@@ -125,17 +265,22 @@ proc ::nialsizer::cli::lookup {words} {
 
 # SIZE
 
+# Every option is checked before the sizing, and the outputs are written
+# beside their places and renamed in once all are whole.
 proc ::nialsizer::cli::size {words} {
     set words [lassign $words path]
     if {$path eq "" || [string match -* $path]} {
         return -code error -errorcode USAGE "size needs a design file"
     }
-    set settings [options $words {tables build/lut out {}}]
+    set settings [options $words [defaults size]]
+    folder $settings tables "device tables"
     set design [::nialsizer::design::read $path]
+    set block [dict get $design block]
     set out [dict get $settings out]
     if {$out eq ""} {
-        set out [file join build [dict get $design block]]
+        set out [::nialsizer::project [file join build $block]]
     }
+    writable out $out
     set spec [::nialsizer::design::specification [dict get $design spec]]
     set ::nialsizer::method::reporter [list apply {{text} {
         puts "size: $text"
@@ -148,42 +293,51 @@ proc ::nialsizer::cli::size {words} {
         puts "size: $candidates candidate sized, the point of [dict get $design point]"
     }
 
+    # OUTPUTS
     set generator "bin/nial-sizer size $path"
     set sizes [::nialsizer::netlist::sizes $design $result $generator]
-    file mkdir $out
-    ::nialsizer::netlist::write_sizes [file join $out sizes.tcl] $sizes
-    write [file join $out [dict get $design block].spice] [::nialsizer::netlist::spice $sizes]
-    write [file join $out report.md] [::nialsizer::report::markdown $design $spec $result $sizes $generator]
-    write [file join $out design.spice] [::nialsizer::netlist::parameters $design $generator]
-    ::nialsizer::netlist::write_benches [file join $out benches] [dict get $design block] $generator
-    ::nialsizer::netlist::write_sizes [file join $out predictions.tcl] [::nialsizer::report::predictions $design $result]
+    set files [list report.md [::nialsizer::report::markdown $design $spec $result $sizes $generator] \
+        predictions.tcl [::nialsizer::netlist::sizes_text [::nialsizer::report::predictions $design $result]]]
     if {[dict exists $design chosen]} {
-        write [file join $out front.dat] [::nialsizer::report::front_data $design]
+        lappend files front.dat [::nialsizer::report::front_data $design]
     }
+    lappend files {*}[::nialsizer::netlist::files $design $sizes $generator]
+    file mkdir [file join $out benches]
+    ::nialsizer::replace_all [concat {*}[lmap {name text} $files {list [file join $out $name] $text}]]
 
+    # MISSED ROWS
     set missed {}
     foreach miss [::nialsizer::method::misses $spec [dict get $result predictions] 1] {
         lassign $miss row corner value
         dict lappend missed $row $corner $value
     }
+    set binding {}
     foreach row [dict get $spec rows] {
         set name [dict get $row name]
         if {![dict exists $missed $name]} continue
         set sense [expr {[dict exists $row min] ? "least" : "greatest"}]
         set values [dict get $missed $name]
         set worst [::nialsizer::method::worst $values $sense]
-        puts [format "size: row %s%s predicted missed at %d corners, worst %.4g %s at %s" $name \
+        set text [format "row %s%s predicted missed at %d corners, worst %.4g %s at %s" $name \
             [expr {[dict get $row stretch] ? " (stretch)" : ""}] [dict size $values] \
             [dict get $values $worst] [dict get $row unit] $worst]
+        puts "size: $text"
+        if {![dict get $row stretch]} {
+            lappend binding $name
+        }
     }
-    puts "size: [dict get $design block] in $out"
+    puts "size: $block in $out"
+    if {[llength $binding] > 0} {
+        set rows "binding rows predicted missed: [join $binding {, }]"
+        if {![dict get $design study]} {
+            error "$rows, and the design file [dict get $design path] is no study (key study)"
+        }
+        puts "size: $rows, which the study [dict get $design path] may miss"
+    }
 }
 
 proc ::nialsizer::cli::write {path text} {
-    set channel [open $path w]
-    fconfigure $channel -encoding utf-8
-    puts -nonewline $channel $text
-    close $channel
+    ::nialsizer::replace $path $text
 }
 
 # SEARCH
@@ -196,7 +350,9 @@ proc ::nialsizer::cli::search {words} {
     if {$path eq "" || [string match -* $path]} {
         return -code error -errorcode USAGE "search needs a design file"
     }
-    set settings [options $words {j 1 sample all seed 1 tables build/lut}]
+    set settings [options $words [defaults search]]
+    jobs $settings
+    folder $settings tables "device tables"
     set jobs [dict get $settings j]
     set design [::nialsizer::design::read $path 0]
     foreach name {point objective} {
@@ -209,7 +365,7 @@ proc ::nialsizer::cli::search {words} {
     set seed [dict get $settings seed]
     set indices [::nialsizer::search::visited $grid $sample $seed]
     set spec [::nialsizer::design::specification [dict get $design spec]]
-    set folder [file join build [dict get $design block] search]
+    set folder [::nialsizer::project [file join build [dict get $design block] search]]
     file mkdir $folder
     set objective [dict get $design objective]
     puts "search: [llength $indices] of [::nialsizer::search::size_of $grid] grid points to visit on $jobs workers, objective $objective"
@@ -232,7 +388,7 @@ proc ::nialsizer::cli::search {words} {
 
 proc ::nialsizer::cli::search_worker {words} {
     set words [lassign $words path]
-    set settings [options $words {folder {} tables build/lut}]
+    set settings [options $words [defaults search-worker]]
     require $settings folder
     ::nialsizer::search::worker $path [dict get $settings tables] [dict get $settings folder]
 }
@@ -244,12 +400,15 @@ proc ::nialsizer::cli::check {words} {
     if {$folder eq "" || [string match -* $folder]} {
         return -code error -errorcode USAGE "check needs the folder that nial-sizer size wrote"
     }
-    set settings [options $words {j 1 tables build/lut pending {}}]
-    set result [::nialsizer::check::run $folder [dict get $settings tables] [dict get $settings j]]
+    set settings [options $words [defaults check]]
+    jobs $settings
+    folder $settings tables "device tables"
     set listed {}
     if {[dict get $settings pending] ne ""} {
+        readable $settings pending "list of known misses"
         set listed [::nialsizer::check::listed [dict get $settings pending]]
     }
+    set result [::nialsizer::check::run $folder [dict get $settings tables] [dict get $settings j]]
     set block [dict get [::nialsizer::check::read_dict [file join $folder sizes.tcl]] block]
     set verdict [::nialsizer::check::verdict $result $block $listed]
     foreach line [dict get $verdict lines] {
@@ -274,7 +433,10 @@ proc ::nialsizer::cli::wiring {words} {
     if {$path eq "" || [string match -* $path]} {
         return -code error -errorcode USAGE "wiring $action needs a design file"
     }
-    set defaults [expr {$action eq "write" ? {netlist {} round {} run {} sizes {}} : {netlist {}}}]
+    set defaults [defaults wiring]
+    if {$action eq "compare"} {
+        set defaults [dict filter $defaults key netlist]
+    }
     set settings [options $words $defaults]
     if {$action eq "write"} {
         require $settings {round run}
@@ -287,7 +449,7 @@ proc ::nialsizer::cli::wiring {words} {
     set block [dict get $design block]
     set netlist [dict get $settings netlist]
     if {$netlist eq ""} {
-        set netlist [file join build extracted $block.spice]
+        set netlist [::nialsizer::project [file join build extracted $block.spice]]
     }
     set file [dict get $design wiring_read]
     set raw [::nialsizer::wiring::extracted $netlist $block]
@@ -307,7 +469,7 @@ proc ::nialsizer::cli::wiring {words} {
 
     set sizes_path [dict get $settings sizes]
     if {$sizes_path eq ""} {
-        set sizes_path [file join build $block sizes.tcl]
+        set sizes_path [::nialsizer::project [file join build $block sizes.tcl]]
     }
     set sizes [::nialsizer::check::read_dict $sizes_path]
     set next [::nialsizer::wiring::next $file $fresh $sizes $round [dict get $settings run] \
@@ -323,10 +485,12 @@ proc ::nialsizer::cli::extracted {words} {
     if {$folder eq "" || [string match -* $folder]} {
         return -code error -errorcode USAGE "extracted needs the folder that nial-sizer size wrote"
     }
-    set settings [options $words {runs {} pending {}}]
+    set settings [options $words [defaults extracted]]
     require $settings runs
+    folder $settings runs "the sign-off's runs"
     set listed {}
     if {[dict get $settings pending] ne ""} {
+        readable $settings pending "list of known misses"
         set listed [::nialsizer::check::listed [dict get $settings pending] extracted]
     }
     set result [::nialsizer::check::extracted $folder [dict get $settings runs]]
@@ -350,13 +514,12 @@ proc ::nialsizer::cli::yield {words} {
     if {$design eq "" || [string match -* $design]} {
         return -code error -errorcode USAGE "yield needs a design file"
     }
-    set settings [options $words [list runs {} seed 1 j 1 sshloginfile {} \
-        tables [file join $::nialsizer::root build lut]]]
+    set settings [options $words [defaults yield]]
     require $settings runs
     dict with settings {}
     ::nialsizer::yield::options $runs $seed $j $sshloginfile $tables
     set block [dict get [::nialsizer::design::read $design] block]
-    set outcome [::nialsizer::yield::run $design [file join $::nialsizer::root build $block] $tables \
+    set outcome [::nialsizer::yield::run $design [::nialsizer::project [file join build $block]] $tables \
         $runs $seed $j $sshloginfile]
     set folder [::nialsizer::yield::keep $outcome]
 
@@ -383,7 +546,7 @@ proc ::nialsizer::cli::yield {words} {
 # WORKED FIGURES
 
 proc ::nialsizer::cli::worked {words} {
-    set settings [options $words {references designs/references.tcl block build/opamp10 tables build/lut}]
+    set settings [options $words [defaults worked]]
     set writeups [::nialsizer::worked::read [dict get $settings references]]
     puts "## Worked figures of the write-ups\n"
     puts [::nialsizer::worked::table {write-up figure section unit printed recomputed verdict} \
@@ -403,8 +566,7 @@ proc ::nialsizer::cli::operating {words} {
     if {$netlist eq "" || [string match -* $netlist]} {
         return -code error -errorcode USAGE "operating needs the extracted netlist of the block"
     }
-    set settings [options $words {block opamp10 limits signoff/opamp10.limits.toml
-        parameters build/opamp10/design.spice decks tests/cases/operating out build/opamp10}]
+    set settings [options $words [defaults operating]]
     dict with settings {}
     file mkdir $out
     set outcomes {}

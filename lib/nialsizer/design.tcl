@@ -6,7 +6,11 @@ namespace eval ::nialsizer::design {
     # or a count of whole MIM units.
     variable choices {gmid longest}
     variable cc_keys {cc_ratio cc_units}
-    variable optional {search objective point}
+    variable optional {search objective point study}
+
+    # Keys that name a file, which resolve against the design file's folder
+    variable paths {spec point wiring}
+
     variable point_keys {cc_units gmid longest chosen}
     variable roles {input load cs source tail}
     variable length_roles {input load cs source}
@@ -35,12 +39,24 @@ proc ::nialsizer::design::read {path {with_point 1}} {
     variable cc_keys
     variable optional
     variable point_keys
+    variable paths
     set design [dict merge [dict create path $path] \
         [settings "design file $path" $path [concat $keys $choices $cc_keys $optional]]]
     foreach name $keys {
         if {![dict exists $design $name]} {
             error "design file $path: key '$name' is missing"
         }
+    }
+    block_name "design file $path" [dict get $design block]
+    foreach name $paths {
+        if {[dict exists $design $name]} {
+            dict set design $name [beside $path [dict get $design $name]]
+        }
+    }
+    if {![dict exists $design study]} {
+        dict set design study 0
+    } elseif {![string is boolean -strict [dict get $design study]]} {
+        error "design file $path: study '[dict get $design study]' is neither 1 nor 0"
     }
     if {[dict exists $design objective] && [dict get $design objective] ni {current gain}} {
         error "design file $path: objective '[dict get $design objective]' is neither current nor gain"
@@ -78,20 +94,35 @@ proc ::nialsizer::design::read {path {with_point 1}} {
     return [with_wiring $design]
 }
 
+# A block name becomes a subcircuit and a folder, so it must be a plain
+# SPICE word that no file system reads as a path.
+proc ::nialsizer::design::block_name {what name} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        error "$what: block '$name' is no name of a subcircuit and a folder, which takes a letter, then letters, digits and underscores"
+    }
+}
+
+# A path given in a file, against that file's folder. Within the current
+# folder it is shown relative to it.
+proc ::nialsizer::design::beside {path value} {
+    if {[file pathtype $value] ne "relative"} {
+        return $value
+    }
+    return [::nialsizer::shown [file join [file dirname [file normalize $path]] $value]]
+}
+
 # The variables that a script of set commands sets, each one of names
 proc ::nialsizer::design::settings {what path names} {
     if {![file isfile $path] || ![file readable $path]} {
-        error "$what does not exist or cannot be read"
+        error "$what does not exist, is no file or cannot be read"
     }
     set channel [open $path]
     set script [::read $channel]
     close $channel
-    set reader [interp create -safe]
+    set reader [::nialsizer::safe::interpreter]
     try {
         set own [$reader eval {info vars}]
-        if {[catch {$reader eval $script} message]} {
-            error "$what: $message"
-        }
+        ::nialsizer::safe::run $reader $script $what
         set result {}
         foreach name [$reader eval {info vars}] {
             if {$name in $own} continue
@@ -192,7 +223,11 @@ proc ::nialsizer::design::specification {path} {
     }
     set corners {}
     foreach corner [dict get $document corner] {
-        lappend corners [corner $path $corner]
+        set corner [corner $path $corner]
+        if {[dict get $corner name] in [lmap known $corners {dict get $known name}]} {
+            error "$path: two corners are named [dict get $corner name]"
+        }
+        lappend corners $corner
     }
     set rows {}
     foreach row [dict get $document spec] {
@@ -202,6 +237,9 @@ proc ::nialsizer::design::specification {path} {
             }
         }
         set name [dict get $row name]
+        if {$name in [lmap known $rows {dict get $known name}]} {
+            error "$path: two spec rows are named $name"
+        }
         set figure [dict get $row figure]
         if {![dict exists $figures $figure]} {
             error "$path: spec row $name has the figure '$figure', which the sizer does not predict"
@@ -217,6 +255,9 @@ proc ::nialsizer::design::specification {path} {
         }
         if {[dict size $bounds] == 0} {
             error "$path: spec row $name has neither min nor max"
+        }
+        if {[dict size $bounds] == 2 && [dict get $bounds min] > [dict get $bounds max]} {
+            error "$path: spec row $name has min [dict get $bounds min] above max [dict get $bounds max], which no figure meets"
         }
         set stretch [expr {[dict exists $row stretch] && [dict get $row stretch]}]
         set samples [expr {[dict exists $row samples] ? [dict get $row samples] : 0}]

@@ -196,11 +196,30 @@ proc ::nialsizer::netlist::block_sides {devices groups rows units} {
 }
 
 proc ::nialsizer::netlist::write_sizes {path sizes} {
-    set channel [open $path w]
+    ::nialsizer::replace $path [sizes_text $sizes]
+}
+
+proc ::nialsizer::netlist::sizes_text {sizes} {
+    set lines {}
     dict for {key value} $sizes {
-        puts $channel [list $key $value]
+        lappend lines [list $key $value]
     }
-    close $channel
+    return "[join $lines \n]\n"
+}
+
+# The files of a sizing that the benches simulate, by their paths in the
+# block's folder. The netlist comes last, since make takes it for the
+# whole set.
+proc ::nialsizer::netlist::files {design sizes generator} {
+    variable root
+    variable benches
+    set block [dict get $design block]
+    set files [list sizes.tcl [sizes_text $sizes] design.spice [parameters $design $generator]]
+    foreach name $benches {
+        lappend files [file join benches $name.sp] [bench [file join $root benches $name.sp] $block $generator]
+    }
+    lappend files $block.spice [spice $sizes]
+    return $files
 }
 
 # NETLIST
@@ -294,10 +313,9 @@ proc ::nialsizer::netlist::write_benches {folder block generator} {
     variable root
     variable benches
     file mkdir $folder
+    set files {}
     foreach name $benches {
-        set text [bench [file join $root benches $name.sp] $block $generator]
-        set channel [open [file join $folder $name.sp] w]
-        puts -nonewline $channel $text
-        close $channel
+        lappend files [file join $folder $name.sp] [bench [file join $root benches $name.sp] $block $generator]
     }
+    ::nialsizer::replace_all $files
 }

@@ -1,6 +1,6 @@
 package ifneeded nialsizer 0.1 [list apply {{dir} {
     set parts {
-        files kit ngspice characterize lut toml wiring design
+        files safe kit ngspice characterize lut toml wiring design
         method/devices method/operating_point method/loop method/slew method/resistor
         method/figures method/gain_step method/sizing method/checks
         netlist report check yield worked search operating cli

@@ -6,16 +6,6 @@ namespace eval ::nialsizer::worked {
     variable scales {
         MHz 1e-6 pF 1e12 uS 1e6 mS 1e3 uA 1e6 mA 1e3 um 1e6 V/us 1e-6 dB 1 {} 1 1/V 1 uA/um 1
     }
-
-    # Commands that the reference file or one formula may run. A formula
-    # of the write-ups runs one or two and the file one per writeup, so a
-    # script that runs this many is caught in a loop, and it gets here
-    # within milliseconds.
-    variable command_limit 10000
-
-    # Commands that wait, or loop outside the count, and that no formula
-    # needs. A child interpreter would have loops of its own.
-    variable uncounted {after time interp}
 }
 
 # READING THE WRITE-UPS' FIGURES
@@ -29,11 +19,11 @@ proc ::nialsizer::worked::read {path} {
     set channel [open $path]
     set text [::read $channel]
     close $channel
-    set reader [interpreter]
+    set reader [::nialsizer::safe::interpreter]
     interp alias $reader writeup {} ::nialsizer::worked::collect
     variable collected {}
     try {
-        run $reader $text "worked: $path"
+        ::nialsizer::safe::run $reader $text "worked: $path"
     } finally {
         interp delete $reader
     }
@@ -56,45 +46,6 @@ proc ::nialsizer::worked::collect {name body} {
         error "writeup $name is not a list of keys and values"
     }
     dict set collected $name $body
-}
-
-# SAFE INTERPRETER
-
-# A loop with an empty body runs no command, so the command limit alone
-# never stops [while 1 {}]. Each pass of while and for runs one counted
-# command first, through the hidden loop command.
-proc ::nialsizer::worked::interpreter {} {
-    variable uncounted
-    set child [interp create -safe]
-    foreach loop {while for} {
-        interp hide $child $loop
-        interp alias $child $loop {} ::nialsizer::worked::counted_loop $child $loop
-    }
-    foreach name $uncounted {
-        interp hide $child $name
-    }
-
-    # Bytecode assembler and timerate
-    interp eval $child {namespace delete ::tcl::unsupported}
-    return $child
-}
-
-proc ::nialsizer::worked::counted_loop {child loop args} {
-    set body [lindex $args end]
-    return [interp invokehidden $child $loop {*}[lrange $args 0 end-1] "info cmdcount\n$body"]
-}
-
-# The script's result, under the command limit. Errors carry the prefix.
-proc ::nialsizer::worked::run {child script prefix} {
-    variable command_limit
-    interp limit $child command -value [expr {[$child eval {info cmdcount}] + $command_limit}]
-    if {[catch {$child eval $script} result options]} {
-        if {[lrange [dict get $options -errorcode] 0 2] eq {TCL LIMIT COMMANDS}} {
-            error "$prefix: stopped at the limit of $command_limit commands"
-        }
-        error "$prefix: $result"
-    }
-    return $result
 }
 
 # RECOMPUTATION
@@ -124,12 +75,12 @@ proc ::nialsizer::worked::evaluate {name figure formula values} {
             error "worked: $name: figure $figure needs $used, which the reference file does not hold"
         }
     }
-    set child [interpreter]
+    set child [::nialsizer::safe::interpreter]
     try {
         dict for {symbol value} $values {
             $child eval [list set $symbol $value]
         }
-        set result [run $child [list expr $formula] "worked: $name: figure $figure"]
+        set result [::nialsizer::safe::run $child [list expr $formula] "worked: $name: figure $figure"]
     } finally {
         interp delete $child
     }

@@ -153,21 +153,11 @@ proc ::nialsizer::yield::generator_line {line} {
 # simulate must be what nial-sizer size would write for it now, but for
 # the line that names its generator.
 proc ::nialsizer::yield::current {design spec tables built} {
-    variable benches
     set path [dict get $design path]
-    set block [dict get $design block]
     set generator "bin/nial-sizer size $path"
     set result [::nialsizer::method::size $design $spec $tables]
     set sizes [::nialsizer::netlist::sizes $design $result $generator]
-
-    # As write_sizes writes them
-    set expected [list sizes.tcl "[join [lmap {key value} $sizes {list $key $value}] \n]\n"]
-    lappend expected $block.spice [::nialsizer::netlist::spice $sizes]
-    lappend expected design.spice [::nialsizer::netlist::parameters $design $generator]
-    foreach bench $benches {
-        lappend expected [file join benches $bench.sp] [::nialsizer::netlist::bench \
-            [file join $::nialsizer::root benches $bench.sp] $block $generator]
-    }
+    set expected [::nialsizer::netlist::files $design $sizes $generator]
 
     foreach {name text} $expected {
         set file [file join $built $name]
@@ -255,22 +245,13 @@ proc ::nialsizer::yield::run {design_path built tables runs seed jobs login} {
 }
 
 # yield.csv and count.txt are written into the new folder, which then
-# takes the place of the old one. Between the two renames no folder stands
-# at yield, and a kill there leaves the old set whole in yield.old and the
-# new one in yield.new.
+# takes the place of the old one.
 proc ::nialsizer::yield::keep {outcome} {
     set folder [dict get $outcome folder]
     set fresh [dict get $outcome fresh]
-    set old $folder.old
     ::nialsizer::replace_all [list [file join $fresh yield.csv] [csv $outcome] \
         [file join $fresh count.txt] "[passing $outcome]/[dict size [dict get $outcome results]]\n"]
-
-    file delete -force $old
-    if {[file exists $folder]} {
-        file rename $folder $old
-    }
-    file rename $fresh $folder
-    file delete -force $old
+    ::nialsizer::replace_folder $folder $fresh
     return $folder
 }
 

@@ -29,6 +29,12 @@ namespace eval ::nialsizer::method {
     variable least_gain 0.01
     variable ceiling_step 1.1
 
+    # The later passes and the L6 trade have brought the worst current of a
+    # first pass down 3.1 times, from 3314 to 1074 uA for the hand-chosen
+    # opamp10 with the wiring of the single-column layout. A first pass
+    # that misses a current row by ten times cannot come back.
+    variable hopeless_current 10.0
+
     # The ratio of need to reach given to a block that holds p2 while no
     # MR fits it yet
     variable least_miss 1.001
@@ -442,6 +448,20 @@ proc ::nialsizer::method::progress {text} {
 # steps down one length at a time, which trades gain for a smaller C1 and
 # so for less current in M6.
 proc ::nialsizer::method::size {design spec tables} {
+    if {[catch {sized_design $design $spec $tables} result options]} {
+        set code [dict get $options -errorcode]
+        if {[dict exists $design path] && [lrange $code 0 1] in {{NIALSIZER GRID} {NIALSIZER SETTLE}}} {
+            return -code error -errorcode $code [format \
+                "design file %s: %s. The likely cause is its gm/ID (key gmid, %s) or its input levels (keys vcm and input_range)" \
+                [dict get $design path] $result [dict get $design gmid]]
+        }
+        return -options $options $result
+    }
+    return $result
+}
+
+# The method of size, whose bias errors size names by their keys
+proc ::nialsizer::method::sized_design {design spec tables} {
     variable root
     variable mirrored
     variable candidates
@@ -531,10 +551,33 @@ proc ::nialsizer::method::sized_lengths {design spec corners} {
             }
             return -options $options $sized
         }
+        if {$pass == 1 && !([dict exists $design study] && [dict get $design study])} {
+            hopeless $spec $sized
+        }
         set start [start_counts $sized]
         set vds [role_vds [dict get $sized points]]
     }
     return -code error -errorcode {NIALSIZER LENGTH} "the gain step's lengths do not hold after $length_passes passes"
+}
+
+# Fails where the first pass draws hopeless_current times a binding
+# current row's max at some corner, naming the row.
+proc ::nialsizer::method::hopeless {spec sized} {
+    variable hopeless_current
+    foreach row [dict get $spec rows] {
+        if {[dict get $row figure] ne "current" || [dict get $row stretch] || [dict get $row samples] > 0} continue
+        if {![dict exists $row max]} continue
+        set max [dict get $row max]
+        dict for {corner figures} [dict get $sized predictions] {
+            if {$corner ni [dict get $row corners]} continue
+            set current [dict get $figures current]
+            if {$current > $hopeless_current * $max} {
+                return -code error -errorcode {NIALSIZER HOPELESS} [format \
+                    "row %s: the first pass draws %.4g uA at %s, more than %g times its max of %g uA, which the later passes cannot bring back" \
+                    [dict get $row name] $current $corner $hopeless_current $max]
+            }
+        }
+    }
 }
 
 # Fingers of M5 and M7 of a sizing, where the next one starts

@@ -1,6 +1,6 @@
 # SPECIFICATION
 set block buffer_wide
-set spec tests/cases/block/buffer_wide.limits.toml
+set spec buffer_wide.limits.toml
 
 # TOPOLOGY AND BIAS
 set input pmos
@@ -18,7 +18,7 @@ set longest {input 1.5 load 4 cs 1 source 4}
 # 0.2 of the 22 pF load is 21.35 MIM units, whose nearest whole count 21
 # is odd, so the sizer has to take the even 22.
 set cc_ratio 0.2
-set wiring designs/allowance.wiring.tcl
+set wiring ../../../designs/allowance.wiring.tcl
 
 # Predicted GBW and slew are held this far beyond their rows.
 set spec_margin 0.1

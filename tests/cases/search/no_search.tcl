@@ -1,6 +1,6 @@
 # SPECIFICATION
 set block search_case
-set spec signoff/opamp10.limits.toml
+set spec ../../../signoff/opamp10.limits.toml
 
 # TOPOLOGY AND BIAS
 set input pmos
@@ -11,5 +11,5 @@ set finger_um 5
 
 
 # COMPENSATION
-set wiring designs/allowance.wiring.tcl
+set wiring ../../../designs/allowance.wiring.tcl
 set spec_margin 0.1

@@ -1,6 +1,6 @@
 # SPECIFICATION
 set block search_case
-set spec signoff/opamp10.limits.toml
+set spec ../../../signoff/opamp10.limits.toml
 
 # TOPOLOGY AND BIAS
 set input pmos
@@ -18,8 +18,8 @@ set search {
     longest {input 1.5 load {1 4} cs 0.5 source 1.5}
 }
 set objective current
-set point build/tests/search/case.point.tcl
+set point ../../../build/tests/search/case.point.tcl
 
 # COMPENSATION
-set wiring designs/allowance.wiring.tcl
+set wiring ../../../designs/allowance.wiring.tcl
 set spec_margin 0.1

@@ -1,6 +1,6 @@
 # SPECIFICATION
 set block opamp10_hand
-set spec signoff/opamp10.limits.toml
+set spec ../../../signoff/opamp10.limits.toml
 
 # TOPOLOGY AND BIAS
 set input pmos
@@ -25,7 +25,7 @@ set longest {input 1.5 load 4 cs 1 source 1.5}
 
 # COMPENSATION
 set cc_ratio 0.2
-set wiring designs/allowance.wiring.tcl
+set wiring ../../../designs/allowance.wiring.tcl
 
 # Predicted GBW and slew are held this far beyond their rows.
 set spec_margin 0.1
