@@ -1,0 +1,2 @@
+set block looping
+for {} 1 {} {}

@@ -1,0 +1,24 @@
+kind = "analog"
+kit = "sky130"
+
+# CORNERS
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 2.5
+temp = 27
+params = {cload = 10e-12, ibias_scale = 1.0}
+
+[[corner]]
+name = "tt"
+process = "ff"
+vdd = 2.75
+temp = -40
+params = {cload = 10e-12, ibias_scale = 1.2}
+
+# ROWS
+[[spec]]
+name = "gbw"
+figure = "loop.gbw_mhz"
+min = 10
+unit = "MHz"

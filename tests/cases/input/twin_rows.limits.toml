@@ -1,0 +1,23 @@
+kind = "analog"
+kit = "sky130"
+
+# CORNERS
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 2.5
+temp = 27
+params = {cload = 10e-12, ibias_scale = 1.0}
+
+# ROWS
+[[spec]]
+name = "gbw"
+figure = "loop.gbw_mhz"
+min = 10
+unit = "MHz"
+
+[[spec]]
+name = "gbw"
+figure = "loop.gbw_mhz"
+max = 100
+unit = "MHz"

@@ -1,0 +1,2 @@
+set block looping
+while 1 {}

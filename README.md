@@ -39,6 +39,36 @@ bin/nial-sizer size designs/opamp10.tcl
 
 It writes sizes.tcl, report.md, predictions.tcl, design.spice, the benches and opamp10.spice into build/opamp10/, with front.dat and its picture front.png where the point came from a search, and prints a line for each sizing of the block that it tries, so that a user sees it work. The tail current is the least that meets GBW and both slew edges at every corner, and the output current the least that holds p2 at 2.3 times gm1/Cc, each solved down as well as up with the other held. Once neither moves, a tail one step smaller is tried with its own least output current, and the rounds go on from there if that pair holds every rule. Where p2 or MR's window cannot be held at a long L6, L6 steps down before the sizer fails, and each refusal names its rule, corner and figure. report.md holds every predicted figure at every corner and the rows that the prediction meets or misses. netlist/opamp10.spice is the committed netlist, which `make netlist` copies from the build after a change, and the sign-off fails when the two differ. Our note "Sizing method" in doc/ describes the steps, the models behind the predictions and how they compare with ngspice.
 
+size ends with exit status 1 and the missed rows on its last line when the prediction misses a binding row, a row that is neither a stretch nor a mismatch row, unless the design file marks the block as a study. It still writes its outputs then, so that report.md shows the misses. It fails early, naming the row, where the first pass already draws more than ten times a current row's max.
+
+Every option is checked before the sizing starts. The outputs are written beside their places and renamed in once all of them are whole, the netlist last, so a size that fails or is stopped while it writes leaves the earlier set. The renames themselves take a few system calls one after another, and a size stopped among them would leave a newer sizes.tcl beside an older netlist. make then sizes again, since the netlist is its target, and the yield refuses such a set by name.
+
+`bin/nial-sizer help` lists the commands, and `bin/nial-sizer COMMAND --help` gives one command's options with their defaults. `make help` lists the targets and says which of them CI runs.
+
+## Design and limits files
+
+A design file is a Tcl script of set commands. The sizer reads it in a safe interpreter, which has no file or process commands and stops the script after 10000 commands, so a script caught in a loop fails at once. A path in the file resolves against the file's own folder. A default folder of the tool, such as build/lut, lies in the project's root whatever the current folder.
+
+| key | value |
+|---|---|
+| block | name of the subcircuit and of its folder in build/, a letter followed by letters, digits and underscores |
+| spec | the limits file |
+| input | pmos or nmos, the input pair's device |
+| vcm | input level of the loop and supply benches in V |
+| input_range | low and high input levels in V, the slew bench's step, with vcm between them |
+| ibias | reference current in A |
+| finger_um | finger width in um, which must be that of the tables and unit cells |
+| wiring | the wiring file, which holds the capacitance that the layout adds to each net |
+| spec_margin | share by which the predicted GBW and slew exceed their rows |
+| gmid | gm/ID of each role, input, load, cs, source and tail, with tail equal to source |
+| longest | longest length in um that the gain step may give input, load, cs and source |
+| cc_ratio or cc_units | Cc as a share of the load, or as an even count of MIM units |
+| point | the search's point file, which then holds gmid, longest and cc_units in their place |
+| search and objective | the search's grid and whether it keeps least current or most gain |
+| study | 1 where the block may miss binding rows, as the NMOS-input variant does, 0 where not given |
+
+A limits file is TOML. Its kit is sky130. Each `[[corner]]` holds a name, a process of tt, ss, ff, sf and fs, vdd in V, temp in degrees C, res and cap corners of low, nom or high (nom where not given), and params with cload and ibias_scale. Each `[[spec]]` row holds a name, a figure of the benches such as loop.gbw_mhz, a unit, and a min, a max or both. A row may be a stretch, may have samples for the mismatch runs, and may name the corners it holds at. The reader refuses two corners or two rows of one name, and a row whose min lies above its max. signoff/opamp10.limits.toml is the example to start from.
+
 ## Search
 
 The method leaves Cc, the gm/ID of each role and the longest length of each role to the designer. The design file's search key gives a list of each, and `bin/nial-sizer search` sizes every point of that grid by the whole method. `make search` runs it for opamp10 on all cores. CI never runs it, and `make` and `make test` size the committed point alone.
@@ -62,7 +92,7 @@ The search writes every candidate into build/opamp10/search/candidates.tsv and t
 
 ## NMOS-input variant
 
-designs/opamp10_nmos.tcl sizes the same topology with an NMOS input pair, for its netlist only. It is not laid out, checked or signed off.
+designs/opamp10_nmos.tcl sizes the same topology with an NMOS input pair, for its netlist only. It is not laid out, checked or signed off. It misses the current and phase margin rows, and its key study lets size end with exit status 0 all the same.
 
 ```
 bin/nial-sizer size designs/opamp10_nmos.tcl
@@ -80,7 +110,7 @@ The benches are written per block. Each template in benches/ instantiates the su
 | slew.sp | sr_rise_vus, sr_fall_vus and sr_vus, the slower, each edge read from 10 to 50 % of the step between vlow and vhigh |
 | supply.sp | idd_ua, the whole current from VDD with the reference branch |
 
-The sign-off holds the rows on the netlist that it extracts from the layout. `make check` runs the benches on the same netlist at every corner and writes build/opamp10/check.md, the sizer's predictions against ngspice. A comparison outside its tolerance fails the check unless signoff/pending names it as check:opamp10:CORNER:FIGURE.
+The sign-off holds the rows on the netlist that it extracts from the layout. `make check` runs the benches on the same netlist at every corner and writes build/opamp10/check.md, the sizer's predictions against ngspice. A comparison outside its tolerance fails the check unless signoff/pending names it as check:opamp10:CORNER:FIGURE. A failed check keeps its check.md for reading, and make runs the check again the next time, since only the stamp check.passed marks a check that passed.
 
 ```
 bin/nial-sizer check build/opamp10 -j 2 --pending signoff/pending
