@@ -229,6 +229,16 @@ test input-extracted-options {extracted refuses a missing runs folder and pendin
     list $first $second [still_old $folder {extracted.md}]
 } -result {2 2 {}}
 
+test input-operating-options {operating refuses a missing limits file, parameters file and decks folder before it writes} -body {
+    set folder [old_outputs [file join $scratch operating_options] {operating.md}]
+    set netlist [file join $root netlist opamp10.spice]
+    set result {}
+    foreach {name value} [list limits [file join $scratch none.toml] parameters [file join $scratch none.spice] decks [file join $scratch no_decks]] {
+        lappend result [lindex [sizer $scratch operating $netlist --out $folder --$name $value] 0]
+    }
+    list $result [still_old $folder {operating.md}]
+} -result {{2 2 2} {}}
+
 # WHOLE OUTPUTS
 
 # The netlist is the last file that size writes. With its place beside

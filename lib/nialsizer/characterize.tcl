@@ -258,9 +258,10 @@ proc ::nialsizer::characterize::read_terminal {folder biases} {
 # TABLES OF ONE PAIR
 
 # Turns the sweep files of a finished run into the text of one table per
-# device and one triode table per device, as a list of file and text. ngspice gives a pfet's ID and Vth as positive
-# magnitudes, and its sweep runs VSG, VSD and VBS, so both devices read
-# alike. id, gm and gds are stored as the terminals see them.
+# device and one triode table per device, as a list of file and text.
+# ngspice gives a pfet's ID and Vth as positive magnitudes, and its sweep
+# runs VSG, VSD and VBS, so both devices read alike. id, gm and gds are
+# stored as the terminals see them.
 proc ::nialsizer::characterize::table_texts {lengths folder} {
     variable saved
     variable vsb_planes

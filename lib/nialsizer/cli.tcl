@@ -567,6 +567,10 @@ proc ::nialsizer::cli::operating {words} {
         return -code error -errorcode USAGE "operating needs the extracted netlist of the block"
     }
     set settings [options $words [defaults operating]]
+    readable $settings limits "limits file"
+    readable $settings parameters "design parameters"
+    folder $settings decks "decks"
+    writable out [dict get $settings out]
     dict with settings {}
     file mkdir $out
     set outcomes {}

@@ -426,7 +426,7 @@ proc ::nialsizer::report::predictions {design result} {
             resistor_fingers [dict get $op resistor fingers]]
     }
     set wiring [dict get $design wiring_read]
-    return [dict create design [dict get $design path] spec [dict get $design spec] \
+    return [dict create design [dict get $design path] spec [file normalize [dict get $design spec]] \
         wiring [dict create file [dict get $design wiring_file] ground [dict get $wiring ground] \
         coupling [dict get $wiring coupling]] corners $corners]
 }

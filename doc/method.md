@@ -31,12 +31,12 @@ The method's code is in lib/nialsizer/method/, one file for each part, so that e
 
 ## Inputs
 
-The specification is signoff/opamp10.limits.toml, read by the sizer's own TOML reader, so every limit and corner is written once. Rows with samples are held by the mismatch runs and are not predicted. The design file is a Tcl script of set commands, read in a safe interpreter.
+The specification is signoff/opamp10.limits.toml, read by the sizer's own TOML reader, so every limit and corner is written once. Rows with samples are held by the mismatch runs and are not predicted. The design file is a Tcl script of set commands, read in a safe interpreter under a limit of 10000 commands. Its paths resolve against its own folder.
 
 | key | opamp10 | meaning |
 |---|---|---|
 | block | opamp10 | name of the subcircuit and of its folder in build/ |
-| spec | signoff/opamp10.limits.toml | rows and corners |
+| spec | ../signoff/opamp10.limits.toml | rows and corners |
 | input | pmos | input pair polarity, pmos or nmos |
 | vcm | 0.45 V | input common mode of the benches |
 | input_range | 0.2 and 0.65 V | the slew bench's levels, where step 13 checks headroom |
@@ -44,13 +44,14 @@ The specification is signoff/opamp10.limits.toml, read by the sizer's own TOML r
 | finger_um | 5 | unit finger, which must be the tables' finger |
 | search | a list of Cc units, of the gm/ID of each role and of the longest length of each role | the grid of the search, below |
 | objective | current | which candidate the search keeps |
-| point | designs/opamp10.point.tcl | the point file that the search writes, which gives gmid, longest and cc_units |
+| point | opamp10.point.tcl | the point file that the search writes, which gives gmid, longest and cc_units |
 | gmid | from the point file | operating points by role, the tail's equal to the sources' |
 | longest | from the point file | the longest length the gain step may take, which must have cells |
 | cc_ratio | not set | Cc over CL, for a design file without a point |
 | cc_units | from the point file | Cc in whole MIM units, even, in place of cc_ratio |
-| wiring | designs/opamp10.wiring.tcl | the wiring file, each net's wiring and coupling from the last extraction |
+| wiring | opamp10.wiring.tcl | the wiring file, each net's wiring and coupling from the last extraction |
 | spec_margin | 0.1 | how far predicted GBW and slew are held beyond their rows, and in the search every binding row |
+| study | not set | 1 where the block may miss binding rows, so that size still ends with exit status 0 |
 
 ## Steps
 
@@ -323,7 +324,7 @@ designs/opamp10_nmos.tcl sizes the same topology with an NMOS input pair, for it
 
 - That VGS is small and spreads widely over the corners with M6 at gm/ID 10, and no MR held gm6·Rz inside its window at every corner. The design file takes M6 at gm/ID 6 with L at most 0.5 um.
 - The input sits between 1.4 and 1.75 V, where M1 and M2 keep their VDS above node 1 and the tail sink stays saturated at 2.25 V. Scratch sizings with the common mode at 1.8 to 1.95 V ran off the tables' VDS grid at sf_cold_low or tt_low, and with M6 at gm/ID 4 or 5 the tail or mirror node found no balance at sf_cold_low.
-- `bin/nial-sizer size designs/opamp10_nmos.tcl` at commit bcfd42e predicts every corner and writes the netlist. At fast_cold_high it misses the current row with 2944 uA and the phase margin row with 56.6 degrees. It misses the stretch DC gain with 49.5 dB at sf_cold_low, and meets GBW and slew in its prediction.
+- `bin/nial-sizer size designs/opamp10_nmos.tcl` at commit bcfd42e predicts every corner and writes the netlist. At fast_cold_high it misses the current row with 2944 uA and the phase margin row with 56.6 degrees. It misses the stretch DC gain with 49.5 dB at sf_cold_low, and meets GBW and slew in its prediction. Its design file sets study 1, so size names the two binding misses on its last line and ends with exit status 0.
 
 ## Against ngspice
 
