@@ -69,13 +69,16 @@ proc anchored {text folder} {
     return [join $lines \n]
 }
 
-# The hand-sized case with one line replaced, in the scratch folder
-proc hand_with {name pattern replacement} {
+# A design file with one line replaced, in the scratch folder, by
+# default the hand-sized case
+proc hand_with {name pattern replacement {design {}}} {
     global root scratch
-    set folder [file join $root tests cases size]
-    set text [anchored [slurp [file join $folder hand.tcl]] $folder]
+    if {$design eq ""} {
+        set design [file join $root tests cases size hand.tcl]
+    }
+    set text [anchored [slurp $design] [file dirname $design]]
     if {[regsub -line $pattern $text $replacement text] != 1} {
-        error "the pattern $pattern is not in the case"
+        error "the pattern $pattern is not in [file tail $design]"
     }
     return [spill [file join $scratch $name.tcl] $text]
 }
@@ -163,8 +166,9 @@ test input-gmid-one {a gm/ID of 1 on M6 fails naming the key gmid} -body {
 test input-binding-miss {size fails with the missed binding rows on its last line, and writes its outputs} -body {
     set out [file join $scratch nmos_binding]
     file delete -force $out
-    lassign [sizer $scratch size [file join $cases nmos_binding.tcl] --out $out] status output
-    list $status [last_line $output] [file exists [file join $out report.md]] [file exists [file join $out nmos_binding.spice]]
+    set design [hand_with nmos_binding {^set study 1$} {set study 0} [file join $root designs opamp10_nmos.tcl]]
+    lassign [sizer $scratch size $design --out $out] status output
+    list $status [last_line $output] [file exists [file join $out report.md]] [file exists [file join $out opamp10_nmos.spice]]
 } -match glob -result {1 {nial-sizer: binding rows predicted missed: phase_margin, current, and the design file */nmos_binding.tcl is no study (key study)} 1 1}
 
 test input-study {a study may miss its binding rows, and size says which} -body {
@@ -177,7 +181,8 @@ test input-study-garbled {a study that is no boolean fails} -body {
 } -match glob -result {design file *study.tcl: study 'maybe' is neither 1 nor 0}
 
 test input-hopeless {a current row that the first pass misses ten times over fails naming the row} -body {
-    lassign [sizer $scratch size [file join $cases starved.tcl] --out [file join $scratch starved]] status output
+    set design [hand_with starved {^set spec .*$} "set spec [file join $cases starved.limits.toml]"]
+    lassign [sizer $scratch size $design --out [file join $scratch starved]] status output
     list $status [last_line $output]
 } -match glob -result {1 {nial-sizer: row current: the first pass draws * uA at tt, more than 10 times its max of 40 uA, which the later passes cannot bring back}}
 

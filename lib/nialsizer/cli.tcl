@@ -336,10 +336,6 @@ proc ::nialsizer::cli::size {words} {
     }
 }
 
-proc ::nialsizer::cli::write {path text} {
-    ::nialsizer::replace $path $text
-}
-
 # SEARCH
 
 # The search writes the point file that the design names, and keeps every
@@ -374,7 +370,7 @@ proc ::nialsizer::cli::search {words} {
         flush stdout
     }}]
     set results [::nialsizer::search::run $path $design $spec [dict get $settings tables] $grid $indices $folder $jobs $reporter]
-    write [file join $folder candidates.tsv] [::nialsizer::search::table $results]
+    ::nialsizer::replace [file join $folder candidates.tsv] [::nialsizer::search::table $results]
     foreach refusal [::nialsizer::search::refusals $results] {
         puts "search: [lindex $refusal 1] refused by [lindex $refusal 0]"
     }
@@ -410,9 +406,13 @@ proc ::nialsizer::cli::check {words} {
     }
     set result [::nialsizer::check::run $folder [dict get $settings tables] [dict get $settings j]]
     set block [dict get [::nialsizer::check::read_dict [file join $folder sizes.tcl]] block]
-    set verdict [::nialsizer::check::verdict $result $block $listed]
+    verdict check [::nialsizer::check::verdict $result $block $listed]
+}
+
+# Prints a verdict's lines and fails with its errors
+proc ::nialsizer::cli::verdict {prefix verdict} {
     foreach line [dict get $verdict lines] {
-        puts "check: $line"
+        puts "$prefix: $line"
     }
     if {[llength [dict get $verdict errors]] > 0} {
         error [join [dict get $verdict errors] "\n"]
@@ -474,7 +474,7 @@ proc ::nialsizer::cli::wiring {words} {
     set sizes [::nialsizer::check::read_dict $sizes_path]
     set next [::nialsizer::wiring::next $file $fresh $sizes $round [dict get $settings run] \
         [::nialsizer::wiring::commit $target]]
-    write $target [::nialsizer::wiring::text $next "bin/nial-sizer wiring write"]
+    ::nialsizer::replace $target [::nialsizer::wiring::text $next "bin/nial-sizer wiring write"]
     puts "wiring: round $round [expr {$converged ? "converged, the wiring of $target stays" : "has not converged, $target now holds its extraction"}]"
 }
 
@@ -495,14 +495,8 @@ proc ::nialsizer::cli::extracted {words} {
     }
     set result [::nialsizer::check::extracted $folder [dict get $settings runs]]
     set block [dict get [::nialsizer::check::read_dict [file join $folder sizes.tcl]] block]
-    write [file join $folder extracted.md] [::nialsizer::check::extracted_markdown $block [dict get $settings runs] $result]
-    set verdict [::nialsizer::check::verdict $result $block $listed extracted]
-    foreach line [dict get $verdict lines] {
-        puts "extracted: $line"
-    }
-    if {[llength [dict get $verdict errors]] > 0} {
-        error [join [dict get $verdict errors] "\n"]
-    }
+    ::nialsizer::replace [file join $folder extracted.md] [::nialsizer::check::extracted_markdown $block [dict get $settings runs] $result]
+    verdict extracted [::nialsizer::check::verdict $result $block $listed extracted]
 }
 
 # YIELD
@@ -517,7 +511,6 @@ proc ::nialsizer::cli::yield {words} {
     set settings [options $words [defaults yield]]
     require $settings runs
     dict with settings {}
-    ::nialsizer::yield::options $runs $seed $j $sshloginfile $tables
     set block [dict get [::nialsizer::design::read $design] block]
     set outcome [::nialsizer::yield::run $design [::nialsizer::project [file join build $block]] $tables \
         $runs $seed $j $sshloginfile]
@@ -588,7 +581,7 @@ proc ::nialsizer::cli::operating {words} {
             lappend failed $finding
         }
     }
-    write [file join $out operating.md] [::nialsizer::operating::markdown $netlist $outcomes]
+    ::nialsizer::replace [file join $out operating.md] [::nialsizer::operating::markdown $netlist $outcomes]
     if {[llength $failed] > 0} {
         error "[join $failed { and }] failed, in [file join $out operating.md]"
     }

@@ -195,10 +195,6 @@ proc ::nialsizer::netlist::block_sides {devices groups rows units} {
         [expr {max($output_height, $level + $input_height)}]]
 }
 
-proc ::nialsizer::netlist::write_sizes {path sizes} {
-    ::nialsizer::replace $path [sizes_text $sizes]
-}
-
 proc ::nialsizer::netlist::sizes_text {sizes} {
     set lines {}
     dict for {key value} $sizes {
