@@ -17,7 +17,7 @@ OPAMP10_GDS := build/opamp10/opamp10.gds
 
 .DELETE_ON_ERROR:
 
-.PHONY: all setup characterize size search netlist check worked layout extract wiring wiring-loop operating check-rings yield unit signoff extracted test bench help
+.PHONY: all setup characterize size search netlist check worked layout extract wiring wiring-loop operating check-rings yield unit signoff extracted crossings test bench help
 
 all: characterize size layout
 
@@ -42,6 +42,7 @@ help:
 	@echo "unit          yes  the unit tests of tests/"
 	@echo "signoff       yes  the sign-off of opamp10"
 	@echo "extracted     yes  the sizer's predictions against the sign-off's extracted figures"
+	@echo "crossings     no   the benches at the crossings and over the input on the extracted block, build/opamp10/crossings.md"
 	@echo "test          yes  every CI stage in turn, each on past a failure, with its time"
 	@echo "bench         no   the benchmarks of bench/"
 	@echo "help          no   this list"
@@ -64,7 +65,8 @@ build/lut/mim.tsv: $(CHARACTERIZER) | setup
 # SIZING
 size: $(OPAMP10)
 
-$(OPAMP10): designs/opamp10.tcl designs/opamp10.point.tcl designs/opamp10.wiring.tcl signoff/opamp10.limits.toml $(wildcard benches/*.sp) \
+$(OPAMP10): designs/opamp10.tcl designs/opamp10.point.tcl designs/opamp10.wiring.tcl signoff/opamp10.limits.toml \
+    signoff/opamp10.crossings.toml $(wildcard benches/*.sp) \
     build/lut/mim.tsv $(SIZER) plot/front.gp | setup
 	bin/nial-sizer size designs/opamp10.tcl
 	gnuplot -e "data='build/opamp10/front.dat'; picture='build/opamp10/front.png'" plot/front.gp
@@ -162,6 +164,12 @@ signoff: layout size
 # The sizer's predictions against the sign-off's extracted figures
 extracted: | setup
 	bin/nial-sizer extracted build/opamp10 --runs build/signoff/opamp10/spec --pending signoff/pending
+
+# CROSSINGS, NOT RUN IN CI
+# The loop and slew benches at each crossing of signoff/opamp10.crossings.toml,
+# and the loop bench over the input at every corner, through signoff sim
+crossings: build/extracted/opamp10.spice $(OPAMP10) | setup
+	bin/nial-sizer crossings build/opamp10 -j $(JOBS) --pending signoff/pending
 
 # Each stage runs on after one fails, as make -k does, and prints its time.
 STAGES := characterize size check worked unit wiring operating check-rings yield signoff extracted

@@ -1,6 +1,7 @@
 # SPECIFICATION
 set block opamp10
 set spec ../signoff/opamp10.limits.toml
+set crossings ../signoff/opamp10.crossings.toml
 
 # TOPOLOGY AND BIAS
 set input pmos

@@ -16,7 +16,7 @@ The findings are those of "Design review of the architecture". Its first round, 
      - A replica stack biasing MR needs about 2.45 V at sf and ss -40 C with 2.25 V, so Rz rises to 0.5 MOhm and the phase margin falls near zero.
      - high
      - MR in an isolated p-well with its body on node 1 and its gate on VDD, and the sizer fails when MR's overdrive is under 0.15 V at any corner or crossing.
-     - Half written. tests/size.test holds MR's overdrive check just under and just over 0.15 V (size-overdrive-under, size-overdrive-over), and report.md gives the overdrive at every corner at vcm and at both ends of the input range. ``make crossings`` at ss and fs -40 C with 2.25 V is not built.
+     - Written, with one run outside CI. tests/size.test holds MR's overdrive check just under and just over 0.15 V (size-overdrive-under, size-overdrive-over), and report.md gives the overdrive at every corner and at each crossing of signoff/opamp10.crossings.toml, at vcm and at both ends of the input range. tests/crossings.test sizes opamp10 with a crossing at fs -40 C and 2.2 V and asks that it fails on MR's overdrive (crossings-size-overdrive). ``make crossings`` runs the loop and slew benches at ss and fs -40 C with 2.25 V (slow_cold_low and fs_cold_low) on the extracted block, outside CI as the plan places it.
    * - R2
      - With the zero placed on p2, halving the built Cc still leaves 58 to 70 degrees, so the half_cc fault is not caught.
      - high

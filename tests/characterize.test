@@ -130,7 +130,7 @@ test runner-cannot-start {a run whose folder is missing fails at once and the ot
 
 test decks-seven {seven process and temperature pairs, one ngspice process each} -body {
     ::nialsizer::kit::pair_names
-} -result {tt_27 ss_125 ff_n40 sf_n40 fs_125 ss_n40 ff_125}
+} -result {tt_27 ss_125 ff_n40 sf_n40 fs_125 ss_n40 ff_125 fs_n40 sf_125}
 
 test decks-one-library {every characterization deck loads the library exactly once} -body {
     set counts {}
@@ -451,19 +451,19 @@ proc old_copy {name} {
 
 test characterize-narrow-whole {the narrow characterization finishes at -j 1, and runs at two values differ in every file} -body {
     list [lindex [narrow {value 1e-6} -j 1 --out $old] 0] [lindex [narrow {value 2e-6} -j 1 --out $new] 0] [states $new $old $new]
-} -result {0 0 {ff_125 new ff_n40 new fs_125 new mim.tsv new sf_n40 new ss_125 new ss_n40 new tt_27 new}}
+} -result {0 0 {ff_125 new ff_n40 new fs_125 new fs_n40 new mim.tsv new sf_125 new sf_n40 new ss_125 new ss_n40 new tt_27 new}}
 
 test characterize-jobs-zero {-j 0 is refused naming the option, and the output folder is left as it was} -body {
     set out [old_copy jobs_zero]
     list [refusal -j 0 --out $out] [states $out $old $new] [file exists [file join $out runs]] \
         [file mtime [file join $out mim.tsv]]
-} -result {{2 {nial-sizer: option -j needs a positive whole number of jobs, not '0'}} {ff_125 old ff_n40 old fs_125 old mim.tsv old sf_n40 old ss_125 old ss_n40 old tt_27 old} 0 1000000000}
+} -result {{2 {nial-sizer: option -j needs a positive whole number of jobs, not '0'}} {ff_125 old ff_n40 old fs_125 old fs_n40 old mim.tsv old sf_125 old sf_n40 old ss_125 old ss_n40 old tt_27 old} 0 1000000000}
 
 test characterize-jobs-garbled {-j that is no whole number is refused before the output folder is touched} -body {
     set out [old_copy jobs_garbled]
     list [refusal -j two --out $out] [refusal -j 1.5 --out $out] \
         [states $out $old $new] [file exists [file join $out runs]]
-} -result {{2 {nial-sizer: option -j needs a positive whole number of jobs, not 'two'}} {2 {nial-sizer: option -j needs a positive whole number of jobs, not '1.5'}} {ff_125 old ff_n40 old fs_125 old mim.tsv old sf_n40 old ss_125 old ss_n40 old tt_27 old} 0}
+} -result {{2 {nial-sizer: option -j needs a positive whole number of jobs, not 'two'}} {2 {nial-sizer: option -j needs a positive whole number of jobs, not '1.5'}} {ff_125 old ff_n40 old fs_125 old fs_n40 old mim.tsv old sf_125 old sf_n40 old ss_125 old ss_n40 old tt_27 old} 0}
 
 test characterize-out-file {--out naming a file, or a folder beneath a file, is refused} -body {
     set file [makeFile text out_file]
@@ -478,14 +478,14 @@ test characterize-out-file {--out naming a file, or a folder beneath a file, is 
 test characterize-killed {a characterization killed in its second run leaves the first pair's new tables and the old ones of every other pair and mim.tsv} -body {
     set out [old_copy killed]
     list [narrow {value 2e-6 kill ss_125} -j 1 --out $out] [states $out $old $new] [file mtime [file join $out mim.tsv]]
-} -result {{killed SIGKILL} {ff_125 old ff_n40 old fs_125 old mim.tsv old sf_n40 old ss_125 old ss_n40 old tt_27 new} 1000000000}
+} -result {{killed SIGKILL} {ff_125 old ff_n40 old fs_125 old fs_n40 old mim.tsv old sf_125 old sf_n40 old ss_125 old ss_n40 old tt_27 new} 1000000000}
 
 test characterize-read-back-fails {a pair whose tables fail the read-back keeps its old tables, the others take their new ones, and mim.tsv is left as it was} -body {
     set out [old_copy read_back]
     lassign [narrow {value 2e-6 falling ss_125} -j 1 --out $out] code output
     list $code [string match "*ss_125/nfet.tsv line 2: plane at L 1, VSB 0, VDS 0.45 has VGS 0.1 V where the grid's 0 V is due*" $output] \
         [states $out $old $new] [file mtime [file join $out mim.tsv]]
-} -result {1 1 {ff_125 new ff_n40 new fs_125 new mim.tsv old sf_n40 new ss_125 old ss_n40 new tt_27 new} 1000000000}
+} -result {1 1 {ff_125 new ff_n40 new fs_125 new fs_n40 new mim.tsv old sf_125 new sf_n40 new ss_125 old ss_n40 new tt_27 new} 1000000000}
 
 # BUILT TABLES AGAINST THE SWEPT GRID
 

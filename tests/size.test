@@ -141,11 +141,11 @@ test size-halving-bound {a node that the halving drives to a bound of its span f
 # CHECKS OF THE METHOD
 
 test size-overdrive-under {MR with overdrive just under 0.15 V fails, naming the corner} -body {
-    refused {::nialsizer::method::resistor_check sf_cold_low vcm {overdrive 0.1499} 0.15}
+    refused {::nialsizer::method::resistor_check "corner sf_cold_low" vcm {overdrive 0.1499} 0.15}
 } -result {corner sf_cold_low: MR has 0.150 V of overdrive with the input at vcm, under the method's 0.15 V}
 
 test size-overdrive-over {MR with overdrive just over 0.15 V passes} -body {
-    refused {::nialsizer::method::resistor_check sf_cold_low vcm {overdrive 0.1501} 0.15}
+    refused {::nialsizer::method::resistor_check "corner sf_cold_low" vcm {overdrive 0.1501} 0.15}
 } -result ok
 
 test size-saturation-under {a device just out of saturation fails, naming the corner} -body {

@@ -56,6 +56,14 @@ namespace eval ::nialsizer::cli {
             options {runs {folder of the sign-off's run logs} pending {list of known misses, whose extracted:BLOCK:CORNER:FIGURE rows do not fail}}
             defaults {runs {} pending {}}
         }
+        crossings {
+            usage {crossings FOLDER [-j JOBS] [--pending FILE] [--from V] [--to V] [--step V] [--netlist extracted|schematic]}
+            does {runs the loop and slew benches at the crossings that the sizing in FOLDER names, and the loop bench at every corner over a sweep of the input, through signoff sim on the extracted block}
+            options {j {cores for signoff sim} pending {list of known misses, whose crossing:BLOCK:CROSSING:ROW and input_range:BLOCK:CORNER:LEVEL:ROW rows do not fail}
+                from {lowest input level in V} to {highest input level in V} step {step of the input in V}
+                netlist {the extracted block or the sized netlist}}
+            defaults {j 1 pending {} from 0.05 to 1.0 step 0.05 netlist extracted}
+        }
         yield {
             usage {yield DESIGN --runs N [--seed S] [-j JOBS] [--sshloginfile FILE] [--tables DIR]}
             does {runs mismatch samples of the sized block at the corner of the rows with samples, once the stored sizing is the design's own}
@@ -105,6 +113,7 @@ proc ::nialsizer::main {argv} {
             check        { ::nialsizer::cli::check $words }
             wiring       { ::nialsizer::cli::wiring $words }
             extracted    { ::nialsizer::cli::extracted $words }
+            crossings    { ::nialsizer::cli::crossings $words }
             yield        { ::nialsizer::cli::yield $words }
             worked       { ::nialsizer::cli::worked $words }
             operating    { ::nialsizer::cli::operating $words }
@@ -281,7 +290,7 @@ proc ::nialsizer::cli::size {words} {
         set out [::nialsizer::project [file join build $block]]
     }
     writable out $out
-    set spec [::nialsizer::design::specification [dict get $design spec]]
+    set spec [::nialsizer::design::sizing_spec $design]
     set ::nialsizer::method::reporter [list apply {{text} {
         puts "size: $text"
         flush stdout
@@ -360,7 +369,7 @@ proc ::nialsizer::cli::search {words} {
     set sample [dict get $settings sample]
     set seed [dict get $settings seed]
     set indices [::nialsizer::search::visited $grid $sample $seed]
-    set spec [::nialsizer::design::specification [dict get $design spec]]
+    set spec [::nialsizer::design::sizing_spec $design]
     set folder [::nialsizer::project [file join build [dict get $design block] search]]
     file mkdir $folder
     set objective [dict get $design objective]
@@ -497,6 +506,50 @@ proc ::nialsizer::cli::extracted {words} {
     set block [dict get [::nialsizer::check::read_dict [file join $folder sizes.tcl]] block]
     ::nialsizer::replace [file join $folder extracted.md] [::nialsizer::check::extracted_markdown $block [dict get $settings runs] $result]
     verdict extracted [::nialsizer::check::verdict $result $block $listed extracted]
+}
+
+# CROSSINGS
+
+# The crossings and the sweep of the input. Misses that the pending list
+# names are printed, and crossings.md is written before the verdict.
+proc ::nialsizer::cli::crossings {words} {
+    set words [lassign $words folder]
+    if {$folder eq "" || [string match -* $folder]} {
+        return -code error -errorcode USAGE "crossings needs the folder that nial-sizer size wrote"
+    }
+    set settings [options $words [defaults crossings]]
+    jobs $settings
+    if {[dict get $settings netlist] ni {extracted schematic}} {
+        return -code error -errorcode USAGE "option --netlist needs extracted or schematic, not '[dict get $settings netlist]'"
+    }
+    foreach name {from to step} {
+        if {![::nialsizer::finite [dict get $settings $name]] || [dict get $settings $name] < 0} {
+            return -code error -errorcode USAGE "option --$name needs a level in V, not '[dict get $settings $name]'"
+        }
+    }
+    dict with settings {}
+    if {$step <= 0 || $to < $from} {
+        return -code error -errorcode USAGE "options --from $from, --to $to and --step $step give no levels"
+    }
+    set levels {}
+    set count [expr {int(round(($to - $from) / $step))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend levels [expr {round(($from + $index * $step) * 1e6) / 1e6}]
+    }
+    set listed {}
+    if {$pending ne ""} {
+        readable $settings pending "list of known misses"
+        set listed [concat [::nialsizer::check::listed $pending crossing] [::nialsizer::check::listed $pending input_range]]
+    }
+    set result [::nialsizer::crossings::run $folder $levels $j $netlist]
+    set predictions [dict get $result predictions]
+    ::nialsizer::replace [file join $folder crossings.md] [::nialsizer::crossings::markdown $result]
+    set judged [concat [dict get $result crossings] [dict get $result levels]]
+    set verdict [::nialsizer::crossings::verdict $judged [dict get $predictions block] [dict get $predictions input_range] $listed]
+    set span [dict get $result span]
+    dict lappend verdict lines [expr {$span eq "" ? "no input level holds every binding row at every corner" :
+        [format "every binding row holds at every corner with the input from %g to %g V" {*}$span]}]
+    verdict crossings $verdict
 }
 
 # YIELD

@@ -6,10 +6,10 @@ namespace eval ::nialsizer::design {
     # or a count of whole MIM units.
     variable choices {gmid longest}
     variable cc_keys {cc_ratio cc_units}
-    variable optional {search objective point study}
+    variable optional {search objective point study crossings}
 
     # Keys that name a file, which resolve against the design file's folder
-    variable paths {spec point wiring}
+    variable paths {spec point wiring crossings}
 
     variable point_keys {cc_units gmid longest chosen}
     variable roles {input load cs source tail}
@@ -274,6 +274,40 @@ proc ::nialsizer::design::specification {path} {
             unit [dict get $row unit] {*}$bounds stretch $stretch samples $samples corners $row_corners]
     }
     return [dict create path $path corners $corners rows $rows]
+}
+
+# The specification with the crossings that the design names, which the
+# method holds to MR's overdrive and predicts
+proc ::nialsizer::design::sizing_spec {design} {
+    set spec [specification [dict get $design spec]]
+    if {[dict exists $design crossings]} {
+        dict set spec crossings [crossings [dict get $design crossings] $spec]
+    }
+    return $spec
+}
+
+# Corners of a crossings file, a sign-off configuration of our own that
+# adds them to the block's. Its include and other keys are the sign-off's.
+proc ::nialsizer::design::crossings {path spec} {
+    if {![file readable $path]} {
+        error "crossings file $path cannot be read"
+    }
+    set document [::nialsizer::toml::read $path]
+    if {![dict exists $document corner] || [llength [dict get $document corner]] == 0} {
+        error "$path: no crossing"
+    }
+    set names [lmap corner [dict get $spec corners] {dict get $corner name}]
+    set crossings {}
+    foreach corner [dict get $document corner] {
+        set corner [corner $path $corner]
+        set name [dict get $corner name]
+        if {$name in $names} {
+            error "$path: the crossing $name has the name of a corner or of another crossing"
+        }
+        lappend names $name
+        lappend crossings $corner
+    }
+    return $crossings
 }
 
 proc ::nialsizer::design::corner {path corner} {

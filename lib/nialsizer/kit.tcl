@@ -9,7 +9,7 @@ namespace eval ::nialsizer::kit {
     variable finger {w 5 nf 1 ad 1.5 as 1.5 pd 10.6 ps 10.6}
 
     # Every process and temperature pair that a corner or a crossing uses
-    variable pairs {{tt 27} {ss 125} {ff -40} {sf -40} {fs 125} {ss -40} {ff 125}}
+    variable pairs {{tt 27} {ss 125} {ff -40} {sf -40} {fs 125} {ss -40} {ff 125} {fs -40} {sf 125}}
 
     variable processes {tt ss ff sf fs}
 

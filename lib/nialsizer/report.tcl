@@ -178,6 +178,24 @@ proc ::nialsizer::report::markdown {design spec result sizes generator} {
     }
     lappend out [table [list corner {VGS (V)} {overdrive at vcm (V)} "at $low V (V)" "at $high V (V)" {Rz (kOhm)} gm6·Rz] $rows] ""
 
+    # CROSSINGS
+    if {[dict exists $result crossings]} {
+        lappend out "## Crossings" ""
+        lappend out "The crossings of [::nialsizer::shown [dict get $design crossings]] lie beyond the corners of the specification. MR keeps its overdrive there by the same rule, and the other figures are predicted for `make crossings` to compare." ""
+        set rows {}
+        dict for {name crossing} [dict get $result crossings] {
+            set corner [dict get $crossing corner]
+            set predicted [dict get $crossing figures]
+            lappend rows [list $name [dict get $corner process] [format %g [dict get $corner temp]] [format %g [dict get $corner vdd]] \
+                [dict get $corner cap] [format %g [dict get $corner ibias_scale]] \
+                [value gbw [dict get $predicted gbw]] [value phase_margin [dict get $predicted phase_margin]] \
+                [value slew [dict get $predicted slew]] [value dc_gain [dict get $predicted dc_gain]] \
+                {*}[lmap end {vcm low high} {format %.3f [dict get $crossing overdrive $end]}]]
+        }
+        lappend out [table [list crossing process {T (C)} {VDD (V)} passives ibias_scale {GBW (MHz)} {PM (deg)} {slew (V/us)} {DC gain (dB)} \
+            {MR overdrive at vcm (V)} "at $low V (V)" "at $high V (V)"] $rows] ""
+    }
+
     # METHOD
     lappend out "## Steps of the method" ""
     set values {}
@@ -426,7 +444,18 @@ proc ::nialsizer::report::predictions {design result} {
             resistor_fingers [dict get $op resistor fingers]]
     }
     set wiring [dict get $design wiring_read]
-    return [dict create design [dict get $design path] spec [file normalize [dict get $design spec]] \
+    set predictions [dict create design [dict get $design path] block [dict get $design block] \
+        spec [file normalize [dict get $design spec]] vcm [dict get $design vcm] input_range [dict get $design input_range] \
         wiring [dict create file [dict get $design wiring_file] ground [dict get $wiring ground] \
         coupling [dict get $wiring coupling]] corners $corners]
+    if {[dict exists $result crossings]} {
+        dict set predictions crossings_file [file normalize [dict get $design crossings]]
+        dict for {name crossing} [dict get $result crossings] {
+            dict set predictions crossings $name [dict create \
+                corner [dict remove [dict get $crossing corner] name pair] \
+                figures [dict filter [dict get $crossing figures] key gbw phase_margin dc_gain slew_rise slew_fall slew current] \
+                overdrive [dict get $crossing overdrive]]
+        }
+    }
+    return $predictions
 }

@@ -472,7 +472,7 @@ proc ::nialsizer::search::answer {channel} {
 # tables stay loaded from one point to the next.
 proc ::nialsizer::search::worker {design_path tables folder} {
     set design [::nialsizer::design::read $design_path 0]
-    set spec [::nialsizer::design::specification [dict get $design spec]]
+    set spec [::nialsizer::design::sizing_spec $design]
     set log [open [file join $folder sizing.log] w]
     fconfigure $log -buffering line -encoding utf-8
     set ::nialsizer::method::reporter [list puts $log]

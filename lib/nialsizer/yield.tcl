@@ -190,7 +190,7 @@ proc ::nialsizer::yield::run {design_path built tables runs seed jobs login} {
 
     set design [::nialsizer::design::read $design_path]
     set block [dict get $design block]
-    set spec [::nialsizer::design::specification [dict get $design spec]]
+    set spec [::nialsizer::design::sizing_spec $design]
     lassign [rows $spec] corner rows
     current $design $spec $tables $built
 

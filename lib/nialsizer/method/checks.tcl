@@ -25,7 +25,7 @@ proc ::nialsizer::method::check {design corners result_name} {
                 if {$end ne "vcm" && $device ne "M5"} continue
                 overdrive_check $name $end $device $values
             }
-            resistor_check $name $end [dict get $op resistor] $least_overdrive
+            resistor_check "corner $name" $end [dict get $op resistor] $least_overdrive
         }
     }
 }
@@ -37,9 +37,37 @@ proc ::nialsizer::method::overdrive_check {corner end device values} {
     }
 }
 
-proc ::nialsizer::method::resistor_check {corner end resistor least} {
+proc ::nialsizer::method::resistor_check {where end resistor least} {
     if {[dict get $resistor overdrive] < $least} {
-        return -code error -errorcode {NIALSIZER OVERDRIVE} [format "corner %s: MR has %.3f V of overdrive with the input at %s, under the method's %g V" \
-            $corner [dict get $resistor overdrive] $end $least]
+        return -code error -errorcode {NIALSIZER OVERDRIVE} [format "%s: MR has %.3f V of overdrive with the input at %s, under the method's %g V" \
+            $where [dict get $resistor overdrive] $end $least]
+    }
+}
+
+# CROSSINGS
+
+# The sizes at each crossing that the design names, with the figures the
+# benches measure there. Only MR's overdrive is a rule at a crossing, at
+# vcm and both ends of the input range, as at the corners.
+proc ::nialsizer::method::check_crossings {design crossings result_name} {
+    variable least_overdrive
+    upvar 1 $result_name result
+    set sizes [dict get $result sizes]
+    lassign [dict get $design input_range] low high
+    foreach corner $crossings {
+        set name [dict get $corner name]
+        set op [at_corner $corner {operating_point $design $sizes $corner [level $corner [dict get $design vcm]]}]
+        set op [at_corner $corner {with_resistor $sizes $corner $op}]
+        set ends [dict create vcm $op]
+        foreach {end vin} [list low $low high $high] {
+            set point [at_corner $corner {loop_point $design $sizes $corner [level $corner $vin]}]
+            dict set ends $end [at_corner $corner {with_resistor $sizes $corner $point}]
+        }
+        dict for {end point} $ends {
+            resistor_check "crossing $name" $end [dict get $point resistor] $least_overdrive
+        }
+        dict set result crossings $name [dict create corner $corner \
+            figures [at_corner $corner {figures $design $sizes $corner $op 0}] \
+            overdrive [dict map {end point} $ends {dict get $point resistor overdrive}]]
     }
 }

@@ -521,6 +521,10 @@ proc ::nialsizer::method::sized_design {design spec tables} {
     set result [dict replace $sized gain_step $step attempts $attempts]
     progress "step 13 at both ends of the input range"
     check $design $corners result
+    if {[dict exists $spec crossings]} {
+        progress "MR's overdrive at the crossings"
+        check_crossings $design [dict get $spec crossings] result
+    }
     return $result
 }
 
