@@ -128,7 +128,7 @@ test runner-cannot-start {a run whose folder is missing fails at once and the ot
 
 # CHARACTERIZATION DECKS
 
-test decks-seven {seven process and temperature pairs, one ngspice process each} -body {
+test decks-pairs {nine process and temperature pairs, those of the corners and the crossings, one ngspice process each} -body {
     ::nialsizer::kit::pair_names
 } -result {tt_27 ss_125 ff_n40 sf_n40 fs_125 ss_n40 ff_125 fs_n40 sf_125}
 
@@ -139,7 +139,7 @@ test decks-one-library {every characterization deck loads the library exactly on
         lappend counts [regexp -all -line {^\.lib } $text]
     }
     set counts
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
 
 test decks-grid {a deck sweeps every VSB and VDS plane of the grid, with each length its own finger} -body {
     set text [::nialsizer::characterize::deck tt 27]

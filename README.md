@@ -2,7 +2,7 @@
 
 nial-sizer sizes two-stage Miller op-amps on SKY130 from gm/ID tables and proves its method on blocks that it sizes, lays out and signs off. The first proof block is opamp10, a PMOS-input op-amp for 2.5 V, 10 pF and 10 MHz. We follow the plan in the nial-sizer architecture, and our review table in doc/ keeps the findings that the plan was fixed for.
 
-So far the project holds the device tables, the sizer and its search with opamp10's design file, point file, wiring file and netlist, the benches and the check against ngspice, the hand-drawn unit cells, and the layout of opamp10 tiled from its sizes with its sign-off after extraction, the loop that brings the extracted wiring back into the sizing, and the operating points of two review findings on the extracted block. Everything else of the plan is listed in signoff/pending with its reason.
+So far the project holds the device tables, the sizer and its search with opamp10's design file, point file, wiring file and netlist, the benches and the check against ngspice, the hand-drawn unit cells, and the layout of opamp10 tiled from its sizes with its sign-off after extraction, the loop that brings the extracted wiring back into the sizing, the operating points of two review findings on the extracted block, and the runs at the crossings and over the input. Everything else of the plan is listed in signoff/pending with its reason.
 
 ## Commands
 
@@ -21,7 +21,7 @@ We use ngspice 45, Magic, netgen and KLayout as they are installed, with the sky
 
 ## Device tables
 
-`make characterize` sweeps both devices at the seven process and temperature pairs into build/lut/, one ngspice process per pair, and the MIM unit at its three capacitor corners. `bin/nial-sizer lookup` reads the tables.
+`make characterize` sweeps both devices at the nine process and temperature pairs of the corners and crossings into build/lut/, one ngspice process per pair, and the MIM unit at its three capacitor corners. `bin/nial-sizer lookup` reads the tables.
 
 ```
 bin/nial-sizer lookup nfet --corner tt_27 --l 1 --vds 0.6 --gmid 12
@@ -66,6 +66,7 @@ A design file is a Tcl script of set commands. The sizer reads it in a safe inte
 | point | the search's point file, which then holds gmid, longest and cc_units in their place |
 | search and objective | the search's grid and whether it keeps least current or most gain |
 | study | 1 where the block may miss binding rows, as the NMOS-input variant does, 0 where not given |
+| crossings | a sign-off configuration of our own that adds the crossings as corners, where the sizer holds MR's overdrive and predicts the figures (section "Crossings and the input range") |
 
 A limits file is TOML. Its kit is sky130. Each `[[corner]]` holds a name, a process of tt, ss, ff, sf and fs, vdd in V, temp in degrees C, res and cap corners of low, nom or high (nom where not given), and params with cload and ibias_scale. Each `[[spec]]` row holds a name, a figure of the benches such as loop.gbw_mhz, a unit, and a min, a max or both. A row may be a stretch, may have samples for the mismatch runs, and may name the corners it holds at. The reader refuses two corners or two rows of one name, and a row whose min lies above its max. signoff/opamp10.limits.toml is the example to start from.
 
@@ -132,6 +133,31 @@ bin/nial-sizer operating build/extracted/opamp10.spice
 The tool finds the devices from their nets on every run, since Magic names the instances afresh with each layout. The tail is the well of the pfets gated by INP and INN. The pair's dummies are the pfets in that well with drain, gate and source on one net, which need not be the tail, so a dummy tied to the wrong rail is still judged. MR's fingers are the nfets gated by VDD. The currents are the BSIM4 operating values of the kit's model, read as @m.xdut.NAME.MODEL[id], [ibd], [ibs] and the like.
 
 The limits and the reasons for them are in lib/nialsizer/operating.tcl. A finding whose netlist, deck or log cannot be read fails, and so does one with no device to judge. tests/operating.test runs the committed netlist, which passes, and two fault copies in tests/cases/operating, one with a pair dummy on VDD and one with MR between CC and OUT, which fail R10 and R11 in turn.
+
+## Crossings and the input range
+
+The crossings are the corners that the ranges allow beyond the specification's six. signoff/opamp10.crossings.toml adds them to the block's sign-off configuration as corners of its own, and is no part of the sign-off run. Each takes the specification's corner of its process and changes only what its name says.
+
+| crossing | what changes |
+|---|---|
+| slow_cold_low | slow_hot_low at -40 C |
+| fast_hot_low | fast_cold_high at 125 C and 2.25 V |
+| fs_cold_low | fs_hot_high at -40 C and 2.25 V |
+| sf_hot_high | sf_cold_low at 125 C and 2.75 V |
+| slow_hot_low_passives_low | slow_hot_low with low passives |
+| fast_cold_high_passives_high | fast_cold_high with high passives |
+| fast_cold_high_bias_low | fast_cold_high with ibias_scale 0.8 |
+| slow_hot_low_bias_high | slow_hot_low with ibias_scale 1.2 |
+
+The design file names this file under its key crossings. The sizer then fails where MR's overdrive falls under 0.15 V at a crossing, at vcm or at either end of the input range, as at the corners, and report.md gives the overdrive and the predicted figures at each crossing.
+
+`make crossings`, which CI does not run, extracts the layout and runs `nial-sizer crossings`. It runs the loop and slew benches at each crossing, and the loop bench at every corner of the specification with the input from 0.05 to 1.0 V in steps of 50 mV, through `signoff sim` on the extracted block. build/opamp10/crossings.md sets the predictions beside the simulated figures and gives the input range over which every binding row holds at every corner.
+
+```
+bin/nial-sizer crossings build/opamp10 -j 8 --pending signoff/pending
+```
+
+A binding row missed at a crossing, or at an input level inside the design's input_range, fails unless signoff/pending names it as crossing:BLOCK:CROSSING:ROW or input_range:BLOCK:CORNER:LEVEL:ROW. A level outside input_range only bounds the range that crossings.md states. A run that gives no value fails, and so does a pending row whose place now meets its row or that no run judges. Each crossing and each corner has its own `signoff sim` run, since a run that fails leaves no value of its row anywhere in that run.
 
 ## Yield
 

@@ -9,12 +9,14 @@ The sizer reads every device figure from tables that `nial-sizer characterize` s
 | pair | process | temperature | used by |
 |---|---|---|---|
 | tt_27 | tt | 27 C | tt, tt_low |
-| ss_125 | ss | 125 C | slow_hot_low |
-| ff_n40 | ff | -40 C | fast_cold_high |
+| ss_125 | ss | 125 C | slow_hot_low and the crossings slow_hot_low_passives_low and slow_hot_low_bias_high |
+| ff_n40 | ff | -40 C | fast_cold_high and the crossings fast_cold_high_passives_high and fast_cold_high_bias_low |
 | sf_n40 | sf | -40 C | sf_cold_low |
 | fs_125 | fs | 125 C | fs_hot_high |
-| ss_n40 | ss | -40 C | crossing at ss, -40 C |
-| ff_125 | ff | 125 C | crossing at ff, 125 C |
+| ss_n40 | ss | -40 C | the crossing slow_cold_low |
+| ff_125 | ff | 125 C | the crossing fast_hot_low |
+| fs_n40 | fs | -40 C | the crossing fs_cold_low |
+| sf_125 | sf | 125 C | the crossing sf_hot_high |
 
 Each pair leaves four tab-separated tables in build/lut/PAIR/, and the capacitor runs leave build/lut/mim.tsv.
 

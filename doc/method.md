@@ -65,7 +65,7 @@ Every condition is checked at every corner of the specification with that corner
 6. The gain step picks the lengths, below.
 7. Fingers are whole. M5, M7 and M8 are mirrored from IBIAS by finger count, the pair takes a multiple of four per side, and every other device but MR an even count. MR takes any count that step 9 picks.
 8. M6 is sized at its gm/ID, and the load takes the even finger count that carries ID1 nearest to VGS6, so node 1 sits near the mirror node. report.md gives the difference at each corner.
-9. MR is an nfet in triode with its gate on VDD and its body on node 1. We take the smallest MR by gate area whose gm6·Rz stays within 5 % of the best centring in the window of 1.2 to 6, with the pole of Rz and C1 beyond 4 GBW at every corner. The sizer fails when MR's overdrive falls under 0.15 V at vcm or either end of the input range.
+9. MR is an nfet in triode with its gate on VDD and its body on node 1. We take the smallest MR by gate area whose gm6·Rz stays within 5 % of the best centring in the window of 1.2 to 6, with the pole of Rz and C1 beyond 4 GBW at every corner. The sizer fails when MR's overdrive falls under 0.15 V at vcm or either end of the input range, at every corner and at every crossing that the design file's crossings key names. At a crossing MR's overdrive is the only rule, and the other figures are predicted for `make crossings` to set beside its runs.
 10. M8 is the diode on IBIAS at the source gm/ID. M5 shares its gate and length, so the design's tail gm/ID must equal its source gm/ID.
 11. Every figure is predicted at every corner, as report.md shows, with the phase margin with Cc halved.
 12. Both edges of the slew bench are integrated over node 1, OUT and the bias node (below).
