@@ -36,5 +36,13 @@ meas ac phase_at_unity find loop_phase when loop_db=0
 let gbw_mhz = unity / 1e6
 let pm_deg = 180 + phase_at_unity
 print gbw_mhz pm_deg
+
+* VECTORS FOR THE PLOTS
+* Frequency, loop_db and loop_phase into loop.data beside the deck. The
+* measures above have read both vectors, so wrdata cannot meet a missing
+* one, whose error would void the run.
+set wr_singlescale
+set wr_vecnames
+wrdata loop.data loop_db loop_phase
 .endc
 .end

@@ -33,5 +33,13 @@ if sr_fall_vus < sr_rise_vus
   let sr_vus = sr_fall_vus
 end
 print sr_rise_vus sr_fall_vus sr_vus
+
+* VECTORS FOR THE PLOTS
+* Time, v(inp) and v(out) into slew.data beside the deck. The measures
+* above have read v(out), and inp is the source's own node, so wrdata
+* cannot meet a missing vector, whose error would void the run.
+set wr_singlescale
+set wr_vecnames
+wrdata slew.data v(inp) v(out)
 .endc
 .end
