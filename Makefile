@@ -17,7 +17,7 @@ OPAMP10_GDS := build/opamp10/opamp10.gds
 
 .DELETE_ON_ERROR:
 
-.PHONY: all setup characterize size search netlist check worked layout extract wiring wiring-loop operating check-rings yield unit signoff extracted test bench help
+.PHONY: all setup characterize size search netlist check worked layout extract wiring wiring-loop operating check-rings yield unit signoff extracted plots test bench help
 
 all: characterize size layout
 
@@ -42,6 +42,7 @@ help:
 	@echo "unit          yes  the unit tests of tests/"
 	@echo "signoff       yes  the sign-off of opamp10"
 	@echo "extracted     yes  the sizer's predictions against the sign-off's extracted figures"
+	@echo "plots         no   the datasheet's Bode and slew plots at the worst corner, from the sign-off run's vectors"
 	@echo "test          yes  every CI stage in turn, each on past a failure, with its time"
 	@echo "bench         no   the benchmarks of bench/"
 	@echo "help          no   this list"
@@ -162,6 +163,25 @@ signoff: layout size
 # The sizer's predictions against the sign-off's extracted figures
 extracted: | setup
 	bin/nial-sizer extracted build/opamp10 --runs build/signoff/opamp10/spec --pending signoff/pending
+
+# PLOTS OF THE SIGN-OFF RUN, NOT RUN IN CI
+# The Bode plot at the corner of least GBW and the edges at the corner of
+# least slew, from the vectors that the sign-off's benches wrote beside
+# their runs. A picture goes into doc/ only once the figure that the
+# script reads from the vectors agrees with the sign-off's own within 1 %.
+SIGNOFF_RUNS := build/signoff/opamp10/spec
+
+plots: | setup
+	@mkdir -p build/plots
+	@for plot in "loop gbw gbw_mhz" "slew slew sr_vus"; do \
+	  set -- $$plot; \
+	  corner=$$(bin/plot-bench worst $(SIGNOFF_RUNS)/values.csv $$2) || exit 1; \
+	  figures=$$(bin/plot-bench $$1 $(SIGNOFF_RUNS)/$$1/$$corner/$$1.data build/plots/opamp10_$$1.png) || exit 1; \
+	  echo "plots: $$1 at $$corner, the corner of least $$2"; \
+	  echo "$$figures"; \
+	  bin/plot-bench agree $(SIGNOFF_RUNS)/values.csv $$2 $$corner "$$(echo "$$figures" | sed -n "s/^$$3 = //p")" || exit 1; \
+	  cp build/plots/opamp10_$$1.png doc/opamp10_$$1.png; \
+	done
 
 # Each stage runs on after one fails, as make -k does, and prints its time.
 STAGES := characterize size check worked unit wiring operating check-rings yield signoff extracted
