@@ -17,7 +17,7 @@ OPAMP10_GDS := build/opamp10/opamp10.gds
 
 .DELETE_ON_ERROR:
 
-.PHONY: all setup characterize size search netlist check worked layout extract wiring wiring-loop operating check-rings yield unit signoff extracted crossings test bench help
+.PHONY: all setup characterize size search netlist check worked layout extract wiring wiring-loop operating check-rings yield unit signoff extracted crossings plots test bench help
 
 all: characterize size layout
 
@@ -43,6 +43,7 @@ help:
 	@echo "signoff       yes  the sign-off of opamp10"
 	@echo "extracted     yes  the sizer's predictions against the sign-off's extracted figures"
 	@echo "crossings     no   the benches at the crossings and over the input on the extracted block, build/opamp10/crossings.md"
+	@echo "plots         no   the datasheet's Bode and slew plots at the worst corner, from the sign-off run's vectors"
 	@echo "test          yes  every CI stage in turn, each on past a failure, with its time"
 	@echo "bench         no   the benchmarks of bench/"
 	@echo "help          no   this list"
@@ -170,6 +171,25 @@ extracted: | setup
 # and the loop bench over the input at every corner, through signoff sim
 crossings: build/extracted/opamp10.spice $(OPAMP10) | setup
 	bin/nial-sizer crossings build/opamp10 -j $(JOBS) --pending signoff/pending
+
+# PLOTS OF THE SIGN-OFF RUN, NOT RUN IN CI
+# The Bode plot at the corner of least GBW and the edges at the corner of
+# least slew, from the vectors that the sign-off's benches wrote beside
+# their runs. A picture goes into doc/ only once the figure that the
+# script reads from the vectors agrees with the sign-off's own within 1 %.
+SIGNOFF_RUNS := build/signoff/opamp10/spec
+
+plots: | setup
+	@mkdir -p build/plots
+	@for plot in "loop gbw gbw_mhz" "slew slew sr_vus"; do \
+	  set -- $$plot; \
+	  corner=$$(bin/plot-bench worst $(SIGNOFF_RUNS)/values.csv $$2) || exit 1; \
+	  figures=$$(bin/plot-bench $$1 $(SIGNOFF_RUNS)/$$1/$$corner/$$1.data build/plots/opamp10_$$1.png) || exit 1; \
+	  echo "plots: $$1 at $$corner, the corner of least $$2"; \
+	  echo "$$figures"; \
+	  bin/plot-bench agree $(SIGNOFF_RUNS)/values.csv $$2 $$corner "$$(echo "$$figures" | sed -n "s/^$$3 = //p")" || exit 1; \
+	  cp build/plots/opamp10_$$1.png doc/opamp10_$$1.png; \
+	done
 
 # Each stage runs on after one fails, as make -k does, and prints its time.
 STAGES := characterize size check worked unit wiring operating check-rings yield signoff extracted
