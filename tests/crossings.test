@@ -10,9 +10,6 @@ set scratch [file join [tcltest::temporaryDirectory] crossings]
 file delete -force $scratch
 file mkdir $scratch
 
-testConstraint signoff [expr {[auto_execok signoff] ne ""}]
-testConstraint tables [file exists [file join $root build lut mim.tsv]]
-
 proc refused {script} {
     if {[catch {uplevel 1 $script} message]} {
         return $message
@@ -71,7 +68,7 @@ set current {name current max 800 stretch 0 samples 0 bench_figure supply.idd_ua
 
 # THE RUNNER ON THE STAND-IN
 
-test crossings-listed {a crossing and an input level that miss GBW are printed as listed, and crossings.md gives the range} -constraints signoff -body {
+test crossings-listed {a crossing and an input level that miss GBW are printed as listed, and crossings.md gives the range} -body {
     set folder [standin listed {hot_high cold_low}]
     set pending [spill [file join $scratch listed.pending] $both_listed]
     lassign [runner $folder --pending $pending] status output
@@ -83,7 +80,7 @@ test crossings-listed {a crossing and an input level that miss GBW are printed a
         [string match "*| hot_high | ss | 125 | 2.75 | nom | 1 | 12.10 / 12.01 |*| met |*" $report]
 } -result {0 1 1 1 1 1}
 
-test crossings-unlisted {a crossing that misses GBW with no pending row fails and names the row to add} -constraints signoff -body {
+test crossings-unlisted {a crossing that misses GBW with no pending row fails and names the row to add} -body {
     set folder [standin unlisted {hot_high cold_low}]
     set pending [spill [file join $scratch unlisted.pending] "input_range:standin:tt_low:0.2:gbw  listed\n"]
     lassign [runner $folder --pending $pending] status output
@@ -91,7 +88,7 @@ test crossings-unlisted {a crossing that misses GBW with no pending row fails an
         [file exists [file join $folder crossings.md]]
 } -result {1 1 1}
 
-test crossings-run-fails {a crossing whose deck fails in ngspice fails, though its other rows are listed} -constraints signoff -body {
+test crossings-run-fails {a crossing whose deck fails in ngspice fails, though its other rows are listed} -body {
     set folder [standin broken {hot_high cold_low broken}]
     set pending [spill [file join $scratch broken.pending] $both_listed]
     lassign [runner $folder --pending $pending] status output
@@ -100,14 +97,14 @@ test crossings-run-fails {a crossing whose deck fails in ngspice fails, though i
         [string match "*at cold_low: the run gave no value*" $output]
 } -result {1 1 1 0}
 
-test crossings-stale-row {a pending row of a crossing that now meets its row fails} -constraints signoff -body {
+test crossings-stale-row {a pending row of a crossing that now meets its row fails} -body {
     set folder [standin stale {hot_high cold_low}]
     set pending [spill [file join $scratch stale.pending] "$both_listed\ncrossing:standin:hot_high:gbw  old\n"]
     lassign [runner $folder --pending $pending] status output
     list $status [string match "*crossing:standin:hot_high:gbw is met now, so its row leaves the pending list*" $output]
 } -result {1 1}
 
-test crossings-unknown-row {a pending row that names a crossing no run judges fails} -constraints signoff -body {
+test crossings-unknown-row {a pending row that names a crossing no run judges fails} -body {
     set folder [standin unknown {hot_high cold_low}]
     set pending [spill [file join $scratch unknown.pending] "$both_listed\ncrossing:standin:nowhere:gbw  old\n"]
     lassign [runner $folder --pending $pending] status output
@@ -157,7 +154,7 @@ word.csv line 2: the value 'fast' is not a number
 place.csv line 2: 'tt at 0.2' is neither a corner nor a corner at a level of vcm
 level.csv line 2: the level 'low' is not a number}
 
-test crossings-values-missing {a run that left no values.csv fails} -constraints signoff -body {
+test crossings-values-missing {a run that left no values.csv fails} -body {
     string match "*no such file*" [string tolower [refused {::nialsizer::crossings::values [file join $scratch none.csv]}]]
 } -result 1
 
@@ -250,7 +247,7 @@ test crossings-file-empty {a crossings file without a corner, or one that cannot
 
 # At fs -40 C with 2.25 V MR keeps about 0.15 V with the input at 0.2 V,
 # so a supply 50 mV lower, outside the ranges, takes it under.
-test crossings-size-overdrive {the sizer fails where MR's overdrive at a crossing falls under 0.15 V, naming the crossing} -constraints tables -body {
+test crossings-size-overdrive {the sizer fails where MR's overdrive at a crossing falls under 0.15 V, naming the crossing} -body {
     set design [::nialsizer::design::read [file join $root designs opamp10.tcl]]
     dict set design crossings [spill [file join $scratch low.crossings.toml] \
         "\[\[corner\]\]\nname = \"fs_cold_lower\"\nprocess = \"fs\"\nvdd = 2.2\ntemp = -40\nres = \"low\"\ncap = \"low\"\nparams = {cload = 10e-12, ibias_scale = 1.2}\n"]
@@ -258,6 +255,43 @@ test crossings-size-overdrive {the sizer fails where MR's overdrive at a crossin
     set message [refused {::nialsizer::method::size $design [::nialsizer::design::sizing_spec $design] [file join $root build lut]}]
     regexp {^crossing fs_cold_lower: MR has 0\.1[0-4]\d V of overdrive with the input at (low|vcm), under the method's 0.15 V$} $message
 } -result 1
+
+# The sizer's MR overdrive at a crossing against ngspice on the sized
+# netlist, at fs_cold_low with the input at 0.2 V, where it lies closest
+# to its floor
+test crossings-overdrive-ngspice {MR's predicted overdrive at fs_cold_low agrees with ngspice within 10 mV at vcm and at 0.2 V} -body {
+    set predictions [::nialsizer::check::read_dict [file join $root build opamp10 predictions.tcl]]
+    set crossing [dict get $predictions crossings fs_cold_low]
+    set corner [dict get $crossing corner]
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set device {@m.xdut.xmr_1.msky130_fd_pr__nfet_g5v0d10v5}
+    set deck "MR of opamp10 at fs_cold_low
+.lib $library [dict get $corner process]
+.include [file join $root build opamp10 opamp10.spice]
+.temp [dict get $corner temp]
+vdd vdd 0 [dict get $corner vdd]
+ibias ibias 0 [expr {20e-6 * [dict get $corner ibias_scale]}]
+vinp inp 0 0.2
+xdut vdd 0 inp out out ibias opamp10
+.control
+op
+let low = $device\[vgs\] - $device\[vth\]
+print low
+alter vinp [dict get $predictions vcm]
+op
+let middle = $device\[vgs\] - $device\[vth\]
+print middle
+.endc
+.end
+"
+    set folder [::nialsizer::ngspice::run [file join $scratch overdrive] $deck]
+    set log [slurp [file join $folder ngspice.log]]
+    if {![regexp -line {^low = (\S+)} $log -> low] || ![regexp -line {^middle = (\S+)} $log -> middle]} {
+        error "no overdrive in [file join $folder ngspice.log]"
+    }
+    list [expr {abs($low - [dict get $crossing overdrive low]) < 0.01}] [expr {abs($middle - [dict get $crossing overdrive vcm]) < 0.01}] \
+        [expr {[dict get $crossing overdrive low] < [dict get $crossing overdrive vcm]}]
+} -result {1 1 1}
 
 file delete -force $scratch
 cleanupTests

@@ -457,6 +457,8 @@ proc old_set_stands {copy} {
 
 # A design beside opamp10's in the copy whose point file has a
 # gm/ID of the input in place of 8
+# The pair at other gm/ID, without the crossings, where MR's overdrive at
+# fs_cold_low falls under 0.15 V with the pair at gm/ID 10
 proc other_design {copy name gmid} {
     set designs [file join $copy designs]
     set point [string map [list {input 8 } "input $gmid "] [slurp [file join $designs opamp10.point.tcl]]]
@@ -464,6 +466,9 @@ proc other_design {copy name gmid} {
     set text [slurp [file join $designs opamp10.tcl]]
     if {[regsub -all {opamp10\.point\.tcl} $text $name.point.tcl text] != 1} {
         error "designs/opamp10.tcl names its point file other than once"
+    }
+    if {[regsub -all -line {^set crossings .*$} $text {} text] != 1} {
+        error "designs/opamp10.tcl names its crossings other than once"
     }
     makeFile $text $name.tcl $designs
     return designs/$name.tcl
@@ -477,7 +482,7 @@ test yield-cli-unsized {a design that cannot be sized fails with the sizer's own
     cd $copy
     try {
         set read [::nialsizer::design::read $design]
-        set spec [::nialsizer::design::specification [dict get $read spec]]
+        set spec [::nialsizer::design::sizing_spec $read]
         catch {::nialsizer::method::size $read $spec $tables} expected
     } finally {
         cd $back
