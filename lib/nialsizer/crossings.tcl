@@ -9,9 +9,11 @@ namespace eval ::nialsizer::crossings {
 # RUNS
 
 # The sign-off's simulation of some benches at some corners, at each
-# level of the input where levels are given, in a fresh folder. A figure that the sign-off could not
-# measure leaves no value in values.csv, which the caller finds missing.
+# level of the input where levels are given, in a fresh folder. A figure
+# that the sign-off could not measure leaves no value in values.csv, which
+# the caller finds missing. signoff runs from the configuration's project.
 proc ::nialsizer::crossings::simulate {config benches corners out jobs netlist {levels {}}} {
+    set out [file normalize $out]
     file delete -force $out
     set command [list signoff sim [file tail [file dirname $config]]/[file tail $config] {*}$benches \
         --corner [join $corners ,] --samples 0 -j $jobs --out $out]
