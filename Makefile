@@ -17,7 +17,7 @@ OPAMP10_GDS := build/opamp10/opamp10.gds
 
 .DELETE_ON_ERROR:
 
-.PHONY: all setup characterize size search netlist check worked layout extract wiring wiring-loop operating check-rings yield unit signoff extracted test bench help
+.PHONY: all setup characterize size search netlist check worked layout extract wiring wiring-loop operating check-rings yield xschem unit signoff extracted test bench help
 
 all: characterize size layout
 
@@ -39,6 +39,7 @@ help:
 	@echo "operating     yes  the operating points of the extracted block, build/opamp10/operating.md"
 	@echo "check-rings   yes  the guard rings of the GDS"
 	@echo "yield         yes  RUNS mismatch runs at the low supply, counted by the tool and by awk"
+	@echo "xschem        yes  the xschem views drawn again into build/opamp10/xschem, held to the sized netlist by netgen"
 	@echo "unit          yes  the unit tests of tests/"
 	@echo "signoff       yes  the sign-off of opamp10"
 	@echo "extracted     yes  the sizer's predictions against the sign-off's extracted figures"
@@ -152,6 +153,14 @@ yield: $(OPAMP10) | setup
 check-rings: $(OPAMP10_GDS)
 	$(PYTHON_EXE) layout/rings.py $(OPAMP10_GDS)
 
+# XSCHEM VIEWS
+# The views drawn from the sizes, netlisted by xschem and compared with
+# the sized netlist by netgen LVS
+xschem: $(OPAMP10) xschem/draw.tcl xschem/lvs.tcl | setup
+	rm -rf build/opamp10/xschem
+	tclsh xschem/draw.tcl build/opamp10/sizes.tcl build/opamp10/xschem
+	tclsh xschem/lvs.tcl build/opamp10/xschem/opamp10.sch $(OPAMP10) build/opamp10/xschem/lvs
+
 # TESTS AND SIGN-OFF
 unit: $(OPAMP10_GDS) build/extracted/opamp10.spice | setup
 	tclsh tests/all.tcl
@@ -164,7 +173,7 @@ extracted: | setup
 	bin/nial-sizer extracted build/opamp10 --runs build/signoff/opamp10/spec --pending signoff/pending
 
 # Each stage runs on after one fails, as make -k does, and prints its time.
-STAGES := characterize size check worked unit wiring operating check-rings yield signoff extracted
+STAGES := characterize size xschem check worked unit wiring operating check-rings yield signoff extracted
 
 test:
 	@failed=0; \

@@ -14,7 +14,7 @@ proc run_check {banner {absent {}} {python_code 0}} {
     global check
     set folder [makeDirectory stub_tools]
     file delete -force {*}[glob -nocomplain -directory $folder *]
-    foreach tool {ngspice magic netgen klayout signoff python} {
+    foreach tool {ngspice magic netgen klayout xschem signoff python} {
         if {$tool in $absent} continue
         set body "#!/bin/bash\n"
         if {$tool eq "ngspice"} {
@@ -49,7 +49,7 @@ proc case {name} {
 
 test tools-all-there {every tool present and ngspice 45 passes} -body {
     run_check $good
-} -result {0 {tools: ngspice 45, magic, netgen, klayout, signoff and the klayout module of PYTHON_EXE are there}}
+} -result {0 {tools: ngspice 45, magic, netgen, klayout, xschem, signoff and the klayout module of PYTHON_EXE are there}}
 
 test tools-ngspice-44 {one version below fails} -body {
     run_check [case ngspice-v-44.txt]
@@ -68,6 +68,10 @@ test tools-ngspice-garbled {a banner with no version fails} -body {
 test tools-missing-magic {a missing tool fails with its name} -body {
     run_check $good magic
 } -result {1 {missing tool: magic}}
+
+test tools-missing-xschem {a missing xschem fails with its name} -body {
+    run_check $good xschem
+} -result {1 {missing tool: xschem}}
 
 test tools-missing-signoff-and-ngspice {every missing tool is named} -body {
     run_check $good {ngspice signoff}

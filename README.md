@@ -98,6 +98,55 @@ designs/opamp10_nmos.tcl sizes the same topology with an NMOS input pair, for it
 bin/nial-sizer size designs/opamp10_nmos.tcl
 ```
 
+## xschem views
+
+xschem/opamp10.sym and xschem/opamp10.sch are opamp10's symbol and schematic for xschem, so that a designer can place the block in a testbench of their own. xschem/draw.tcl writes both from a sizes file, and the first lines of each file say so. They are not drawn by hand. After a new sizing we draw them again and commit them.
+
+```
+tclsh xschem/draw.tcl build/opamp10/sizes.tcl xschem
+```
+
+- The symbol is an op-amp triangle whose pins stand in the order of the sizes' ports, which is the order of the subcircuit's pins.
+- The schematic holds the ports as pins, then one of the kit's symbols for each device, one for each group's dummies and one for Cc, in a grid of four columns. A short wire ends on a label of its net at every terminal.
+- Each of those symbols is an instance array such as M6[29:0]. xschem writes it as one instance for each finger, with W 5, nf 1 and the unit cell's AD, AS, PD and PS, as the sizer's netlist holds them. The dummies have all four terminals on their group's dummy net.
+- draw.tcl reads the sizes file as data, line by line. A missing file, a line that is not one key and its value, or a device without a whole count of fingers stops it with exit status 1 and the fault, before it writes anything.
+
+| port | pin | place on the symbol |
+|---|---|---|
+| VDD | iopin | top |
+| VSS | iopin | bottom |
+| INP | ipin | left, marked + |
+| INN | ipin | left, marked - |
+| OUT | opin | tip |
+| IBIAS | ipin | left, below the inputs |
+
+To place the symbol, a testbench's own xschemrc adds the project's xschem folder to the kit's library path. xschem then finds opamp10.sch beside the symbol and writes `.subckt opamp10` with the ports in the symbol's order.
+
+```
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :/path/to/nial-sizer/xschem
+```
+
+tests/cases/xschem/buffer.sch is such a testbench, a unity-gain buffer on 10 pF that the unit tests netlist.
+
+`make xschem` draws the views again from build/opamp10/sizes.tcl into build/opamp10/xschem, and xschem/lvs.tcl netlists the schematic with xschem and compares it with build/opamp10/opamp10.spice by netgen LVS with the kit's setup. netgen ends with exit status 0 whatever it finds, so the verdict comes from its report alone. The top cell's final result must be "Circuits match uniquely." with no property or port errors. The target takes well under a second, so it runs in `make test` after size.
+
+xschem exits 1 without a netlist where HOME has no .xschem folder, as in CI. lvs.tcl therefore runs it with a HOME of its own in the build folder, which also keeps a user's own xschemrc out of the netlist. xschem is among the tools that `.ci/check-tools` asks for.
+
+We chose the arrays over mult so that xschem's netlist holds every finger as its own instance, as the sizer's does. netgen's setup merges parallel devices, and it matched a form of the schematic with mult in place of each array as well.
+
+tests/xschem.test holds the views to the sizes.
+
+| test | shows |
+|---|---|
+| views current | the committed views are what draw.tcl writes from build/opamp10/sizes.tcl |
+| note kept | xschem reads the committed schematic and keeps the note when it saves it |
+| LVS match | xschem's netlist of the committed schematic matches the sized netlist, one instance for each finger |
+| M6 one finger fewer, one more | netgen finds a property error on M6's W, and the match fails |
+| testbench | buffer.sch netlists the block with its ports in order and every finger of M6 |
+| netgen reports | a report without a final result, a missing report, failed pins and altered pin lists all fail |
+| bad sizes | a missing file, a line that does not parse, a device without fingers and one of zero fingers all fail, naming the fault |
+
 ## Benches and check
 
 The three benches in benches/ are plain ngspice decks of the unity-gain buffer, each fed from {vdd}, loaded with {cload} and biased with {ibias * ibias_scale}. vcm, ibias and the step's levels come from the design file through build/opamp10/design.spice, which the sizer writes and the sign-off includes.
