@@ -10,14 +10,14 @@ On a fresh machine these two commands do all the set-up and the work.
 
 ```
 make         # the main job, opamp10: the device tables, its sizing and netlist, and its layout
-make test    # the device tables, the sizing, the check against ngspice, the worked figures, the unit tests, the wiring against the fresh extraction, the operating points of the extracted block, the ring check, 30 yield samples, the whole sign-off run of opamp10 and the prediction against its extracted figures
+make test    # the device tables, the sizing, the xschem views held to the sized netlist, the check against ngspice, the worked figures, the unit tests, the wiring against the fresh extraction, the operating points of the extracted block, the ring check, 30 yield samples, the whole sign-off run of opamp10 and the prediction against its extracted figures
 ```
 
 Both first run the Makefile's set-up, which installs the Debian packages tcl, tcllib, make, parallel and gnuplot-nox when any of them is missing. make itself has to be there to start, so `.ci/run` installs the same packages before it calls make. It then checks the tools below, runs `make test`, prints signoff/pending and ends with a line of passed and failed counts. `make test` runs its stages one after another, goes on past a stage that fails, and prints each stage's time.
 
 ## Tools
 
-We use ngspice 45, Magic, netgen and KLayout as they are installed, with the sky130A kit under `$PDK_ROOT`. `$PYTHON_EXE` names the Python that holds KLayout's module, which the ring check and the layout picture use. The project also needs `signoff`, the sign-off command, which judges what the build leaves. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+We use ngspice 45, Magic, netgen, KLayout and xschem as they are installed, with the sky130A kit under `$PDK_ROOT`. `$PYTHON_EXE` names the Python that holds KLayout's module, which the ring check and the layout picture use. gnuplot draws the search's front and the datasheet's plots. The project also needs `signoff`, the sign-off command, which judges what the build leaves. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## Device tables
 
@@ -207,6 +207,17 @@ bin/nial-sizer crossings build/opamp10 -j 8 --pending signoff/pending
 ```
 
 A binding row missed at a crossing, or at an input level inside the design's input_range, fails unless signoff/pending names it as crossing:BLOCK:CROSSING:ROW or input_range:BLOCK:CORNER:LEVEL:ROW. A level outside input_range only bounds the range that crossings.md states. A run that gives no value fails, and so does a pending row whose place now meets its row or that no run judges. Each crossing and each corner has its own `signoff sim` run, since a run that fails leaves no value of its row anywhere in that run.
+
+## Datasheet plots
+
+The loop and slew benches write their vectors beside each run with ngspice's wrdata, loop.data with the frequency, loop gain and phase, and slew.data with the time, input and output. `make plots`, which CI does not run, draws doc/opamp10_loop.png and doc/opamp10_slew.png with bin/plot-bench and gnuplot from the sign-off run's folders in build/signoff/opamp10/spec, at the corner of least GBW and the corner of least slew that the run's values.csv gives.
+
+```
+bin/plot-bench worst build/signoff/opamp10/spec/values.csv gbw
+bin/plot-bench loop build/signoff/opamp10/spec/loop/slow_hot_low/loop.data build/plots/opamp10_loop.png
+```
+
+The script reads GBW and the phase margin, or both edges from 10 to 50 % of the step, from the vectors themselves, and a picture goes into doc/ only where that reading agrees with the sign-off's own figure within 1 %. A missing, empty or garbled vector file, one without the header that wrdata writes, one of fewer than ten points and a loop gain that never crosses 0 dB fail before gnuplot runs. tests/plot.test holds these cases and the pick of the worst corner in both orders.
 
 ## Yield
 
