@@ -169,7 +169,7 @@ The steps fix how a candidate is sized, and leave Cc, the gm/ID of each role and
 - A candidate that the method refuses is counted by the rule that stopped it, from the error code of its step. A sized candidate that misses a row by the margin is counted by that row.
 - The point file designs/opamp10.point.tcl holds the kept choices and the search's record, and `size` sizes that point alone (review R22).
 
-The search of opamp10 ran at commit f0ca48d on 7 workers, counting the wiring of the compact floorplan that `make wiring-loop` had converged on at the point before. Its grid is the design file's.
+The search of opamp10 ran at commit 3009b28 on 5 workers, with MR's overdrive held at the eight crossings of the design file and counting the wiring of the compact floorplan that `make wiring-loop` had converged on at this point. Its grid is the design file's.
 
 | choice | values |
 |---|---|
@@ -187,15 +187,16 @@ The search of opamp10 ran at commit f0ca48d on 7 workers, counting the wiring of
 |---|---|
 | visited | 1080 |
 | sized | 990 |
-| met every row by the margin | 265 |
+| met every row by the margin | 122 |
 | refused, step 6, no length reaches the gm/ID at every corner | 360 |
-| refused, step 3, an edge or GBW that the tail cannot reach | 256 |
-| refused, the current row short of the margin | 147 |
-| refused, a bias outside the tables | 41 |
-| refused, step 13, a device out of saturation | 6 |
-| refused, steps 2 to 5, currents that do not settle | 5 |
+| refused, step 9, MR's overdrive under 0.15 V | 275 |
+| refused, step 3, an edge or GBW that the tail cannot reach | 234 |
+| refused, the current row short of the margin | 51 |
+| refused, a bias outside the tables | 29 |
+| refused, step 13, a device out of saturation | 7 |
+| refused, steps 2 to 5, currents that do not settle | 2 |
 
-All 360 refusals of step 6 are of M6. At gm/ID 15 no drawn length up to 1 um reaches it at every corner, and at 14 none up to 0.5 um does. 188 of the 256 refusals of step 3 have Cc of 14 or 16 units. The picture shows the front of current against DC gain, from the point file, drawn by plot/front.gp in `make size` at commit 8210b9f.
+All 360 refusals of step 6 are of M6. At gm/ID 15 no drawn length up to 1 um reaches it at every corner, and at 14 none up to 0.5 um does. 179 of the 234 refusals of step 3 have Cc of 14 or 16 units. The refusals of step 9 are new with the crossings. We sized every 25th of them again, 11 in all, and each stopped at fs_cold_low, fs at -40 C and 2.25 V with ibias_scale 1.2, with 0.112 to 0.149 V of overdrive. The search before the crossings, at commit f0ca48d, kept the same point, and 265 candidates met every row there. A rule that only refuses cannot move the point of least current off a candidate that still meets it. The picture shows the front of current against DC gain, from the point file, drawn by plot/front.gp in `make size` at commit COMMIT_FRONT.
 
 ![front of the search](search_front.png)
 
@@ -214,7 +215,7 @@ The search of commit 413a016 counted 50 fF of wiring on node 1 alone and kept Cc
 | free study, least current, sources at 4 um | no | 346 | 76.4 | 69.6 | | | the plan's section "Budgets" |
 | free study, highest DC gain | no | 410 | 80.8 | 63.0 | 11.6 | 14.4 | the plan's section "Budgets" |
 
-- The plan's budget of at most 500 uA for the least-current point under the method is not met once the wiring is counted. The search keeps 515.9 uA with the wiring of the point before, and with its own converged wiring the point draws 542.0 uA predicted and 541.9 uA in the check at fs_hot_high. It stands in signoff/pending.
+- The plan's budget of at most 500 uA for the least-current point under the method is not met once the wiring is counted. The search at f0ca48d kept 515.9 uA with the wiring of the point before, and with its own converged wiring, as the search at 3009b28 counts it, the point draws 542.0 uA predicted and 541.9 uA in the check at fs_hot_high. It stands in signoff/pending.
 - The gain point has Cc 16 units, the pair at gm/ID 10 and 1.5 um, M6 at 13 and 1 um, the sources at 6. Its Cc is the grid's largest, and it draws 715.6 uA against the 720 uA that the margin leaves, so the current row bounds it.
 - The gain point's check.md at 9886d5e held 503 of 503 comparisons inside their tolerances, and opamp10's at 8210b9f holds 503 of 503.
 - The plan's section "Search" names the p2 rule as what separates the method from the free study's points. At opamp10's point p2 binds at fs_hot_high with 1.015 of its need.
