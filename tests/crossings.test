@@ -77,7 +77,7 @@ test crossings-listed {a crossing and an input level that miss GBW are printed a
         [string match "*gbw missed at tt_low with the input at 0.2 V, 9.01, listed as input_range:standin:tt_low:0.2:gbw*" $output] \
         [string match "*with the input from 0.25 to 0.45 V*" $output] \
         [string match "*| cold_low | ff | -40 | 2 | nom | 1 | 9.20 / 9.01 |*| missed |*" $report] \
-        [string match "*| hot_high | ss | 125 | 2.75 | nom | 1 | 12.10 / 12.01 |*| met |*" $report]
+        [string match "*| hot_high | ss | 125 | 2.75 | nom | 1 | 12.10 / 12.01 | 71.00 / 70.00 | 17.00 / 16.50 | 61.00 / 60.00 | 0.400 | met |*" $report]
 } -result {0 1 1 1 1 1}
 
 test crossings-unlisted {a crossing that misses GBW with no pending row fails and names the row to add} -body {

@@ -303,7 +303,7 @@ proc ::nialsizer::crossings::markdown {result} {
 
     # CROSSINGS
     lappend out "## Crossings" ""
-    lappend out "Each crossing takes the corner of its process from the specification and changes what its name says. Each cell reads predicted, then simulated." ""
+    lappend out "Each crossing takes the corner of its process from the specification and changes what its name says. Each cell reads predicted, then simulated. MR's overdrive is the sizer's, the least of vcm and both ends of the input range." ""
     set judged [dict get $result crossings]
     set table {}
     dict for {name crossing} [dict get $predictions crossings] {
@@ -316,15 +316,17 @@ proc ::nialsizer::crossings::markdown {result} {
             dict set simulated [dict get $entry row] [dict get $entry value]
         }
         foreach key {gbw phase_margin slew dc_gain} {
-            set value [expr {[dict exists $simulated $key] ? [dict get $simulated $key] : ""}]
-            lappend cells [format "%.2f / %s" [dict get $crossing figures $key] \
-                [expr {$value eq "" ? "none" : [format %.2f $value]}]]
+            set value none
+            if {[dict exists $simulated $key] && [dict get $simulated $key] ne ""} {
+                set value [format %.2f [dict get $simulated $key]]
+            }
+            lappend cells [format "%.2f / %s" [dict get $crossing figures $key] $value]
         }
-        lappend cells [format %.3f [dict get $crossing overdrive vcm]] [state $here]
+        lappend cells [format %.3f [tcl::mathfunc::min {*}[dict values [dict get $crossing overdrive]]]] [state $here]
         lappend table $cells
     }
     lappend out [::nialsizer::report::table {crossing process {T (C)} {VDD (V)} passives ibias_scale \
-        {GBW (MHz)} {PM (deg)} {slew (V/us)} {DC gain (dB)} {MR overdrive (V)} status} $table] ""
+        {GBW (MHz)} {PM (deg)} {slew (V/us)} {DC gain (dB)} {least MR overdrive (V)} status} $table] ""
     set table {}
     foreach row $rows {
         set worst [worst $row $judged]
