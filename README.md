@@ -331,10 +331,10 @@ bin/nial-sizer extracted build/opamp10 --runs build/signoff/opamp10/spec --pendi
 
 ## Results
 
-The sign-off run of `make test` on the block that `make layout` builds ends SIGNOFF PASS in the work tree at commit 554d97b, with the lock compared. It passes DRC, LVS and extraction, and holds every binding row on the extracted netlist at every corner and in 30 mismatch samples.
+The sign-off run of `make test` on the block that `make layout` builds ends SIGNOFF PASS in the work tree at commit f618fe4, with the lock compared. It passes DRC, LVS and extraction, and holds every binding row on the extracted netlist at every corner and in 30 mismatch samples.
 
-| cell | DRC | LVS | extraction | area | wiring to the rails |
+| cell | DRC | LVS | extraction | area | wiring |
 |---|---|---|---|---|---|
-| opamp10 | no violation | 169 devices and 6 ports match | passed | 8022 um² | 520 fF |
+| opamp10 | no violation | 169 devices and 6 ports match | passed | 8021.6 um² | 901.5 fF |
 
-The stretch DC gain row is missed, 56.8 dB at fs_hot_high against 80 dB, and stands in signoff/pending with the other open items. Our datasheet "opamp10" in doc/ gives the table of that run beside the schematic's and the prediction.
+The stretch DC gain row is missed, 56.8 dB at fs_hot_high against 80 dB, and stands in signoff/pending with the other open items. Our datasheet "opamp10" in doc/ gives the rows of that run at every corner beside the schematic's and the prediction, the crossings, the input range, the yield, the plots and the layout.

@@ -196,7 +196,7 @@ The search of opamp10 ran at commit 3009b28 on 5 workers, with MR's overdrive he
 | refused, step 13, a device out of saturation | 7 |
 | refused, steps 2 to 5, currents that do not settle | 2 |
 
-All 360 refusals of step 6 are of M6. At gm/ID 15 no drawn length up to 1 um reaches it at every corner, and at 14 none up to 0.5 um does. 179 of the 234 refusals of step 3 have Cc of 14 or 16 units. The refusals of step 9 are new with the crossings. We sized every 25th of them again, 11 in all, and each stopped at fs_cold_low, fs at -40 C and 2.25 V with ibias_scale 1.2, with 0.112 to 0.149 V of overdrive. The search before the crossings, at commit f0ca48d, kept the same point, and 265 candidates met every row there. A rule that only refuses cannot move the point of least current off a candidate that still meets it. The picture shows the front of current against DC gain, from the point file, drawn by plot/front.gp in `make size` at commit COMMIT_FRONT.
+All 360 refusals of step 6 are of M6. At gm/ID 15 no drawn length up to 1 um reaches it at every corner, and at 14 none up to 0.5 um does. 179 of the 234 refusals of step 3 have Cc of 14 or 16 units. The refusals of step 9 are new with the crossings. We sized every 25th of them again, 11 in all, and each stopped at fs_cold_low, fs at -40 C and 2.25 V with ibias_scale 1.2, with 0.112 to 0.149 V of overdrive. The search before the crossings, at commit f0ca48d, kept the same point, and 265 candidates met every row there. A rule that only refuses cannot move the point of least current off a candidate that still meets it. The picture shows the front of current against DC gain, from the point file, drawn by plot/front.gp in `make size` at commit 5110159.
 
 ![front of the search](search_front.png)
 
