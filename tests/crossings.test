@@ -131,10 +131,10 @@ test crossings-options {levels that leave out vcm, or no levels at all, are refu
 
 # VALUES OF THE SIGN-OFF
 
-test crossings-values-read {values.csv gives each row with its corner and level} -body {
-    set path [spill [file join $scratch values.csv] "row,where,value,unit,netlist\ngbw,tt vcm=0.2,9.5,MHz,layout\ngbw,slow_cold_low,11.2,MHz,layout\n"]
+test crossings-values-read {values.csv gives each row with its corner, level, sample and line} -body {
+    set path [spill [file join $scratch values.csv] "row,where,value,unit,netlist\ngbw,tt vcm=0.2,9.5,MHz,layout\ngbw,slow_cold_low,11.2,MHz,layout\ngbw,tt_low sample 3,16.9,MHz,layout\n"]
     ::nialsizer::crossings::values $path
-} -result {{gbw tt 0.2 9.5} {gbw slow_cold_low {} 11.2}}
+} -result {{gbw tt 0.2 {} 9.5 2} {gbw slow_cold_low {} {} 11.2 3} {gbw tt_low {} 3 16.9 4}}
 
 test crossings-values-garbled {a values.csv with a wrong header, a short line, a word for a value or a bad place fails} -body {
     set lines {}
@@ -149,26 +149,27 @@ test crossings-values-garbled {a values.csv with a wrong header, a short line, a
     }
     string map [list $scratch/ ""] [join $lines \n]
 } -result {header.csv line 1: the header is not row,where,value,unit,netlist
-short.csv line 2: 3 fields, not 5
-word.csv line 2: the value 'fast' is not a number
-place.csv line 2: 'tt at 0.2' is neither a corner nor a corner at a level of vcm
+short.csv line 2 holds 3 fields, not 5
+word.csv line 2: the value 'fast' of gbw at tt is not a number
+place.csv line 2: 'tt at 0.2' is no corner, no corner at a level of vcm and no sample of a corner
 level.csv line 2: the level 'low' is not a number}
 
-test crossings-values-missing {a run that left no values.csv fails} -body {
-    string match "*no such file*" [string tolower [refused {::nialsizer::crossings::values [file join $scratch none.csv]}]]
-} -result 1
+test crossings-values-missing {a run that left no values.csv, or an empty one, fails} -body {
+    list [string map [list $scratch/ ""] [refused {::nialsizer::crossings::values [file join $scratch none.csv]}]] \
+        [string map [list $scratch/ ""] [refused {::nialsizer::crossings::values [spill [file join $scratch empty.csv] ""]}]]
+} -result {{none.csv: no such file} {empty.csv is empty}}
 
 # JUDGEMENT
 
-test crossings-judge {a value just under a min misses, just over it meets, and a missing value is a failed run} -body {
-    set values {{gbw tt {} 9.999} {gbw tt_low {} 10.001}}
+test crossings-judge {a value just under a min misses, just over it meets, and a corner with only a sample value is a failed run} -body {
+    set values {{gbw tt {} {} 9.999 2} {gbw tt_low {} {} 10.001 3} {gbw ss {} 4 10.5 4}}
     lmap entry [::nialsizer::crossings::judge [list $gbw] {loop} $values {{tt {}} {tt_low {}} {ss {}}}] {
         dict get $entry state
     }
 } -result {missed met failed}
 
 test crossings-judge-benches {a row of a bench that did not run is not judged} -body {
-    llength [::nialsizer::crossings::judge [list $gbw $current] {loop} {{gbw tt {} 11}} {{tt {}}}]
+    llength [::nialsizer::crossings::judge [list $gbw $current] {loop} {{gbw tt {} {} 11 2}} {{tt {}}}]
 } -result 1
 
 test crossings-worst-least {the least GBW is picked with its place, in both orders} -body {

@@ -215,7 +215,7 @@ test plot-worst-no-row {a values file without the row fails} -body {
 
 test plot-worst-garbled {a value of the row that does not parse fails, naming its line} -body {
     plot_bench worst values_garbled.csv gbw
-} -result {1 {plot-bench: values_garbled.csv line 4: the value '24.O7621' of gbw at fast_cold_high is no number}}
+} -result {1 {plot-bench: values_garbled.csv line 4: the value '24.O7621' of gbw at fast_cold_high is not a number}}
 
 test plot-worst-short-line {a line of four fields fails, naming it} -body {
     plot_bench worst values_short_line.csv gbw

@@ -40,12 +40,20 @@ proc ::nialsizer::crossings::simulate {config benches corners out jobs netlist {
     return [dict create values [values $path] output $output]
 }
 
-# Rows of a values.csv as row, corner, input level or {}, and value
+# Rows of a values.csv that signoff leaves beside its runs, as row,
+# corner, input level or {}, sample or {}, value and line number
 proc ::nialsizer::crossings::values {path} {
     variable header
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
     set channel [open $path]
-    set lines [split [string trimright [read $channel] \n] \n]
+    set text [read $channel]
     close $channel
+    if {[string trim $text] eq ""} {
+        error "$path is empty"
+    }
+    set lines [split [string trimright $text \n] \n]
     if {[lindex $lines 0] ne [join $header ,]} {
         error "$path line 1: the header is not [join $header ,]"
     }
@@ -55,23 +63,22 @@ proc ::nialsizer::crossings::values {path} {
         incr number
         set fields [split $line ,]
         if {[llength $fields] != [llength $header]} {
-            error "$path line $number: [llength $fields] fields, not [llength $header]"
+            error "$path line $number holds [llength $fields] fields, not [llength $header]"
         }
         lassign $fields row where value
-        if {![::nialsizer::finite $value]} {
-            error "$path line $number: the value '$value' is not a number"
-        }
+        set level {}
+        set sample {}
         if {[regexp {^(\S+) vcm=(\S+)$} $where -> corner level]} {
-            if {![::nialsizer::finite $level]} {
+            if {[::nialsizer::decimal $level] eq ""} {
                 error "$path line $number: the level '$level' is not a number"
             }
-        } elseif {[regexp {^\S+$} $where]} {
-            set corner $where
-            set level {}
-        } else {
-            error "$path line $number: '$where' is neither a corner nor a corner at a level of vcm"
+        } elseif {![regexp {^([A-Za-z][A-Za-z0-9_]*)( sample ([0-9]+))?$} $where -> corner -> sample]} {
+            error "$path line $number: '$where' is no corner, no corner at a level of vcm and no sample of a corner"
         }
-        lappend values [list $row $corner $level $value]
+        if {[::nialsizer::decimal $value] eq ""} {
+            error "$path line $number: the value '$value' of $row at $where is not a number"
+        }
+        lappend values [list $row $corner $level $sample [::nialsizer::decimal $value] $number]
     }
     return $values
 }
@@ -79,8 +86,8 @@ proc ::nialsizer::crossings::values {path} {
 # The value of a row at a corner and level, or {} where the run gave none
 proc ::nialsizer::crossings::value_of {values row corner {level {}}} {
     foreach entry $values {
-        lassign $entry name where at value
-        if {$name ne $row || $where ne $corner} continue
+        lassign $entry name where at sample value
+        if {$name ne $row || $where ne $corner || $sample ne ""} continue
         if {($level eq "" && $at eq "") || ($level ne "" && $at ne "" && abs($at - $level) < 1e-9)} {
             return $value
         }

@@ -32,6 +32,17 @@ proc ::nialsizer::finite {value} {
     return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e308}]
 }
 
+# A decimal number as ngspice and signoff write them, as a double, or
+# nothing. Tcl's own reading would also take hex, nan and inf, and an
+# integer with a leading zero as octal.
+proc ::nialsizer::decimal {text} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text] || [scan $text %g value] != 1
+        || !(abs($value) < 1e308)} {
+        return ""
+    }
+    return $value
+}
+
 # RUN FOLDERS
 
 # Writes deck.sp and .spiceinit into a new or emptied folder.
