@@ -220,6 +220,21 @@ test crossings-span-vcm {a miss at vcm gives no range, and a sweep without vcm f
         [refused {::nialsizer::crossings::span [sweep {0.2 met 0.5 met}] {0.2 0.5} 0.45}]
 } -result {{} {the sweep of the input does not hold vcm, 0.45 V}}
 
+test crossings-span-unjudged {a level where no binding row was judged is not held} -body {
+    set judged [list [entry gbw tt 0.3 11 met] [entry dc_gain tt 0.2 60 met 1] [entry gbw tt 0.45 11 met]]
+    ::nialsizer::crossings::span $judged {0.2 0.3 0.45} 0.45
+} -result {0.3 0.45}
+
+test crossings-no-rows {a limits file with no row of the loop or slew bench fails the run before any level} -body {
+    set folder [standin rowless {hot_high}]
+    set limits [file join [file dirname $folder] signoff standin.limits.toml]
+    set text [slurp $limits]
+    set rows "\[\[spec\]\]\nname = \"current\"\nfigure = \"supply.idd_ua\"\nmax = 800\nunit = \"uA\"\n"
+    spill $limits "[string range $text 0 [string first {# ROWS} $text]-1]$rows"
+    lassign [runner $folder] status output
+    list $status [string match "*no row of the benches loop and slew was judged at the crossings*" $output]
+} -result {1 1}
+
 test crossings-key-range {a miss inside the design's input range needs a pending row, one outside it bounds the range only} -body {
     list [::nialsizer::crossings::key opamp10 [entry gbw slow_hot_low 0.2 9.98 missed] {0.2 0.65}] \
         [::nialsizer::crossings::key opamp10 [entry gbw slow_hot_low 0.15 8.8 missed] {0.2 0.65}] \

@@ -123,6 +123,17 @@ proc outcome {path} {
     list [catch {verdicts $path} message] $message
 }
 
+# The small case with another formula for gm1, and more lines after it
+proc small_with {name formula {more {}}} {
+    global cases scratch
+    set small [slurp [file join $cases small.tcl]]
+    set text [string map [list {formula {$gmid * $tail / 2}} [list formula $formula]] $small]
+    if {![string match {*formula {$gmid * $tail / 2}*} $small]} {
+        error "tests/cases/worked/small.tcl has no formula of gm1 to replace"
+    }
+    return [makeFile "$text$more" $name.tcl $scratch]
+}
+
 proc value_of {formula} {
     list [catch {::nialsizer::worked::evaluate small gm1 $formula {}} message] $message
 }
@@ -137,18 +148,18 @@ test worked-exec {a formula that calls exec fails and runs nothing} -setup {
     cd $scratch
     file delete exec-ran
 } -body {
-    list {*}[outcome [file join $cases exec.tcl]] [file exists exec-ran]
+    list {*}[outcome [small_with exec {[exec touch exec-ran] + $gmid * $tail / 2}]] [file exists exec-ran]
 } -cleanup {
     file delete exec-ran
     cd $here
 } -result {1 {worked: small: figure gm1: invalid command name "exec"} 0}
 
 test worked-while {an endless while fails at the command limit} -body {
-    outcome [file join $cases while.tcl]
+    outcome [small_with while {[while 1 {}]}]
 } -result {1 {worked: small: figure gm1: stopped at the limit of 10000 commands}}
 
 test worked-for {an endless for fails at the command limit} -body {
-    outcome [file join $cases for.tcl]
+    outcome [small_with for {[for {} 1 {} {}]}]
 } -result {1 {worked: small: figure gm1: stopped at the limit of 10000 commands}}
 
 # The formula's expr is one command and each abs() one more.
@@ -184,7 +195,7 @@ test worked-not-a-number {a formula that gives no finite number fails} -body {
 } -result {{1 {worked: small: figure gm1 comes to 'abc', not a number}} {1 {worked: small: figure gm1 comes to 'Inf', not a number}}}
 
 test worked-file-loop {a reference file that loops fails at the command limit} -body {
-    list [catch {::nialsizer::worked::read [file join $cases file_loop.tcl]} message] $message
+    list [catch {::nialsizer::worked::read [small_with file_loop {$gmid * $tail / 2} "\nwhile 1 {}\n"]} message] $message
 } -match glob -result {1 {worked: *file_loop.tcl: stopped at the limit of 10000 commands}}
 
 # One writeup, one expr and the abs() calls

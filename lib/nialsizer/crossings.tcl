@@ -123,17 +123,20 @@ proc ::nialsizer::crossings::judge {rows benches values places} {
 }
 
 # The levels around vcm at which every binding row is met at every
-# corner, as the least and greatest of that unbroken run
+# corner, as the least and greatest of that unbroken run. A level where no
+# binding row was judged is not held.
 proc ::nialsizer::crossings::span {judged levels vcm} {
     set held {}
     foreach level [lsort -real $levels] {
-        set good 1
+        set good 0
         foreach entry $judged {
             if {[dict get $entry level] eq "" || abs([dict get $entry level] - $level) > 1e-9} continue
             if {[dict get $entry stretch]} continue
             if {[dict get $entry state] ne "met"} {
                 set good 0
+                break
             }
+            set good 1
         }
         lappend held $level $good
     }
@@ -286,11 +289,17 @@ proc ::nialsizer::crossings::run {folder levels jobs netlist} {
         set outcome [simulate $config $crossing_benches [list $name] [file join $runs $name] $jobs $netlist]
         lappend judged {*}[reasons [judge [dict get $spec rows] $crossing_benches [dict get $outcome values] [list [list $name {}]]] $outcome]
     }
+    if {[llength $judged] == 0} {
+        error "no row of the benches [join $crossing_benches { and }] was judged at the crossings"
+    }
     set swept {}
     foreach corner $corners {
         set outcome [simulate $config $level_benches [list $corner] [file join $runs $corner] $jobs $netlist $levels]
         set places [lmap level $levels {list $corner $level}]
         lappend swept {*}[reasons [judge [dict get $spec rows] $level_benches [dict get $outcome values] $places] $outcome]
+    }
+    if {[llength $swept] == 0} {
+        error "no row of the bench [join $level_benches { and }] was judged over the input"
     }
     return [dict create predictions $predictions spec $spec crossings $judged levels $swept \
         span [span $swept $levels $vcm] netlist $netlist]

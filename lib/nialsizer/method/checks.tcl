@@ -11,14 +11,9 @@ proc ::nialsizer::method::check {design corners result_name} {
     variable least_overdrive
     upvar 1 $result_name result
     set sizes [dict get $result sizes]
-    lassign [dict get $design input_range] low high
     foreach corner $corners {
         set name [dict get $corner name]
-        set ends [dict create vcm [dict get $result points $name]]
-        foreach {end vin} [list low $low high $high] {
-            set op [at_corner $corner {loop_point $design $sizes $corner [level $corner $vin]}]
-            dict set ends $end [at_corner $corner {with_resistor $sizes $corner $op}]
-        }
+        set ends [input_ends $design $sizes $corner [dict get $result points $name]]
         dict set result ends $name $ends
         dict for {end op} $ends {
             dict for {device values} [dict get $op devices] {
@@ -28,6 +23,18 @@ proc ::nialsizer::method::check {design corners result_name} {
             resistor_check "corner $name" $end [dict get $op resistor] $least_overdrive
         }
     }
+}
+
+# The operating point at vcm given, with those at both ends of the input
+# range, each with MR at its node 1
+proc ::nialsizer::method::input_ends {design sizes corner op} {
+    lassign [dict get $design input_range] low high
+    set ends [dict create vcm $op]
+    foreach {end vin} [list low $low high $high] {
+        set point [at_corner $corner {loop_point $design $sizes $corner [level $corner $vin]}]
+        dict set ends $end [at_corner $corner {with_resistor $sizes $corner $point}]
+    }
+    return $ends
 }
 
 proc ::nialsizer::method::overdrive_check {corner end device values} {
@@ -53,16 +60,11 @@ proc ::nialsizer::method::check_crossings {design crossings result_name} {
     variable least_overdrive
     upvar 1 $result_name result
     set sizes [dict get $result sizes]
-    lassign [dict get $design input_range] low high
     foreach corner $crossings {
         set name [dict get $corner name]
         set op [at_corner $corner {operating_point $design $sizes $corner [level $corner [dict get $design vcm]]}]
         set op [at_corner $corner {with_resistor $sizes $corner $op}]
-        set ends [dict create vcm $op]
-        foreach {end vin} [list low $low high $high] {
-            set point [at_corner $corner {loop_point $design $sizes $corner [level $corner $vin]}]
-            dict set ends $end [at_corner $corner {with_resistor $sizes $corner $point}]
-        }
+        set ends [input_ends $design $sizes $corner $op]
         dict for {end point} $ends {
             resistor_check "crossing $name" $end [dict get $point resistor] $least_overdrive
         }

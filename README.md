@@ -206,7 +206,7 @@ The design file names this file under its key crossings. The sizer then fails wh
 bin/nial-sizer crossings build/opamp10 -j 8 --pending signoff/pending
 ```
 
-A binding row missed at a crossing, or at an input level inside the design's input_range, fails unless signoff/pending names it as crossing:BLOCK:CROSSING:ROW or input_range:BLOCK:CORNER:LEVEL:ROW. A level outside input_range only bounds the range that crossings.md states. A run that gives no value fails, and so does a pending row whose place now meets its row or that no run judges. Each crossing and each corner has its own `signoff sim` run, since a run that fails leaves no value of its row anywhere in that run.
+A binding row missed at a crossing, or at an input level inside the design's input_range, fails unless signoff/pending names it as crossing:BLOCK:CROSSING:ROW or input_range:BLOCK:CORNER:LEVEL:ROW. A level outside input_range only bounds the range that crossings.md states. A run that gives no value fails, and so do a run in which no row of its benches is judged and a pending row whose place now meets its row or that no run judges. Each crossing and each corner has its own `signoff sim` run, since a run that fails leaves no value of its row anywhere in that run.
 
 ## Datasheet plots
 
