@@ -12,6 +12,8 @@ opamp10 is a PMOS-input two-stage Miller op-amp for 2.5 V, a 10 pF load and 10 M
 | OUT | output | drives 10 pF |
 | IBIAS | input | reference current sink, 20 uA nominal |
 
+The rows hold with INP driven from a low-impedance source, as the ideal voltage source of our testbenches is. A resistance in series with INP lies inside the buffer's loop and can take the phase margin under its row, so a high-impedance node needs a buffer of its own before INP.
+
 xschem/opamp10.sym and xschem/opamp10.sch place the block in an xschem testbench. The README's section "xschem views" says how, and the unit tests hold xschem's netlist of the schematic to the sized netlist by netgen LVS.
 
 ## Rows of the specification
